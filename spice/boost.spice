@@ -1,0 +1,42 @@
+* Ullvar negative-bitline boost
+
+.subckt boost NEG BOOST WSEL VDD VSS
+
+* Only the written column kicks: its WSEL gates the pulse. A column whose drivers are
+* off holds little but the MIMs on NEG, so a kick there would go far below ground.
+XNANDP1 CLAMP BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNANDP2 CLAMP WSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNANDN1 CLAMP BOOST NAND_MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNANDN2 NAND_MID WSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* The clamp opens on the NAND's own edge and the plate falls one inverter later, so the
+* fighting cell has only one local gate delay to charge the floating NEG.
+* 2 um: about 1.5 kOhm, holds NEG at VSS while the driver discharges a full bitline
+XCLAMP NEG CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pulse inverter, L = 0.18: off in standby
+XPULSEP KICK CLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPULSEN KICK CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* kick inverter: 1.5 um NMOS pulls the 28 fF plate down in about 100 ps
+XKICKP PLATE KICK VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XKICKN PLATE KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* MIMs, all one 2.5 x 2.5 um unit (14 fF), so the kick ratio is a ratio of like capacitors
+* and moves with the cap corner only through the 20 fF of bitline and junctions.
+* kick: two units, top plate on NEG
+XCKICK1 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCKICK2 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+* ballast: ten units to VSS, for k = 0.15; the 190 fF also slows the droop after the cell flips
+XCBAL1 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCBAL2 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCBAL3 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCBAL4 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCBAL5 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCBAL6 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCBAL7 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCBAL8 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCBAL9 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCBAL10 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+
+.ends boost

@@ -1,0 +1,28 @@
+* Ullvar column write driver
+
+.subckt write_driver BL BLB NEG WSEL WD WD_N VDD VSS
+
+* PMOS that are off in standby have L = 0.18: at 0.15 they leak 200 nA/um at ff, 125 C
+
+* select inverter
+XSELP WSEL_N WSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSELN WSEL_N WSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* BL gate: WSEL and not WD (writes 0)
+XBLP1 BLGATE_MID WSEL_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XBLP2 BLGATE WD BLGATE_MID VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XBLN1 BLGATE WSEL_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBLN2 BLGATE WD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* BLB gate: WSEL and WD (writes 1)
+XBBP1 BBGATE_MID WSEL_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XBBP2 BBGATE WD_N BBGATE_MID VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XBBN1 BBGATE WSEL_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBBN2 BBGATE WD_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* pull-downs to NEG, not VSS, so the boost reaches the bitline
+* 1.5 um: BL from VDD to under 10 mV in about 0.3 ns at ss, 1.40 V, -40 C, against a fighting cell
+XDRVL BL BLGATE NEG VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XDRVR BLB BBGATE NEG VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+.ends write_driver
