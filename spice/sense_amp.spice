@@ -1,0 +1,52 @@
+* Ullvar sense amplifier
+
+.subckt sense_amp SBL SBLB SAE PRE_N ONE_N ZERO_N VDD VSS
+
+* sense line precharge and equalizer
+* 0.42 um: restores only the sense lines (about 10 fF), with nanoseconds to spare
+XPRECHARGE SBL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPRECHARGEB SBLB PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEQUALIZE SBL PRE_N SBLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* tail
+* 2.5 um: fastest tail that keeps the SAE load near 5.5 fF with the four resets
+XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* input pair
+* 4/0.25 um: 1 um2 gives 4.5 mV sigma a device, and this is the widest shape at that area
+XINPUT DRAIN SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XINPUTB DRAINB SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* latch
+* 5/0.2 um: with the sense lines near VDD the inputs fall into triode early, and these devices
+* then carry the decision almost one to one, so they get the same 1 um2 as the inputs
+XLATCHN OUT OUTB DRAIN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLATCHNB OUTB OUT DRAINB VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 1/0.3 um: they only restore the high side after the decision, so their offset share is tiny
+XLATCHP OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLATCHPB OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset
+* minimum: least load on SAE
+XRESET OUT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRESETB OUTB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRESETDRAIN DRAIN SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRESETDRAINB DRAINB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* output buffers
+* The buffers keep the latch nodes free of the output latch, whose input load depends on its state.
+* 4/0.18 um pull-up: ONE must rise as soon as OUT passes the slow PMOS threshold at ss, -40 C.
+* L is 0.18 because this device is off across VDD in standby. At 0.15 um it would leak 0.6 uA at ff, 125 C, at 0.18 um 8 nA.
+* 0.42 um pull-down: resets ONE after SAE falls
+XBUFFERP ONE OUT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBUFFERN ONE OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBUFFERPB ZERO OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBUFFERNB ZERO OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 3 um pull-down: ONE_N drives the Q driver gate in the output stage (about 10 fF)
+* 0.42 um pull-up: returns ONE_N high after SAE falls, off the critical path
+XDRIVEN ONE_N ONE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDRIVEP ONE_N ONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDRIVENB ZERO_N ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDRIVEPB ZERO_N ZERO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+.ends sense_amp
