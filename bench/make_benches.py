@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+"""Types out the macro-level testbenches and the expectations their checks read.
+
+Each deck drives the pins from PWL sources through two bench inverters on a supply of
+their own (VDRV), so that the macro's current is measured alone, and loads each Q with
+15 fF.  Run it after changing a sequence: python3 bench/make_benches.py
+"""
+
+import json
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+ROWS = 16
+COLUMNS = 16
+BITS = 8
+WORDS = 32
+PERIOD = 20e-9          # 50 MHz
+OFFSET = 5e-9           # first rising edge; samples at multiples of PERIOD fall 5 ns before an edge
+EDGE = 100e-12
+Q_LOAD = "15f"
+
+# Setup and hold at the pins, as the datasheet gives them.  The function bench holds
+# every input valid only inside this window and drives the opposite value outside it.
+SETUP = 0.5e-9
+HOLD = 0.5e-9
+
+BUFFER = """\
+* bench input buffer: two kit inverters on VDRV
+.subckt bench_buffer IN OUT VDRV VSS
+XP1 MID IN VDRV VDRV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XN1 MID IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XP2 OUT MID VDRV VDRV sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.30 ps=7.30
+XN2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends bench_buffer
+"""
+
+PINS = ["CEN", "WEN"] + [f"A{k}" for k in range(5)] + [f"D{k}" for k in range(BITS)]
+
+
+def cell_of(word, bit):
+    """Row and column of bit `bit` of word `word`."""
+    return word >> 1, 2 * bit + (word & 1)
+
+
+def cell_node(row, column, node="q"):
+    return f"xmacro.xcolumn{column}.xcell{row}.{node}"
+
+
+def checkerboard_value(word):
+    """0x00 or 0xFF, so that the cells alternate along rows and columns."""
+    row = word >> 1
+    return 0xFF if (row + word) & 1 else 0x00
+
+
+class Sequence:
+    """Cycles of pin values, one rising clock edge each."""
+
+    def __init__(self, duty=0.5, windowed=False, nbl_en=1):
+        self.duty = duty
+        self.windowed = windowed
+        self.nbl_en = nbl_en
+        self.cycles = []
+
+    def idle(self):
+        self.cycles.append(dict(CEN=1, WEN=1, address=0, data=0, kind="idle"))
+
+    def write(self, address, data):
+        self.cycles.append(dict(CEN=0, WEN=0, address=address, data=data, kind="write"))
+
+    def read(self, address):
+        self.cycles.append(dict(CEN=0, WEN=1, address=address, data=0, kind="read"))
+
+    def deselect(self, address, data):
+        # CEN high with a write set up: nothing may move
+        self.cycles.append(dict(CEN=1, WEN=0, address=address, data=data, kind="deselect"))
+
+    def edge(self, index):
+        return OFFSET + index * PERIOD
+
+    @property
+    def stop(self):
+        return len(self.cycles) * PERIOD + PERIOD
+
+    @staticmethod
+    def level(cycle, pin):
+        if pin in ("CEN", "WEN"):
+            return cycle[pin]
+        if pin[0] == "A":
+            return (cycle["address"] >> int(pin[1:])) & 1
+        return (cycle["data"] >> int(pin[1:])) & 1
+
+    def pin_points(self, pin):
+        """(time, level) corners of one pin's waveform."""
+        points = []
+        previous = self.level(self.cycles[0], pin)
+        points.append((0.0, previous))
+        for index, cycle in enumerate(self.cycles):
+            value = self.level(cycle, pin)
+            if self.windowed:
+                start = self.edge(index) - SETUP - EDGE
+                stop = self.edge(index) + HOLD
+                points.append((start, 1 - value))
+                points.append((start + EDGE, value))
+                points.append((stop, value))
+                points.append((stop + EDGE, 1 - value))
+            else:
+                change = self.edge(index) - (1 - self.duty) * PERIOD
+                if index and value != previous:
+                    points.append((change, previous))
+                    points.append((change + EDGE, value))
+            previous = value
+        return points
+
+    def clock_points(self):
+        points = [(0.0, 0)]
+        for index in range(len(self.cycles)):
+            rise = self.edge(index)
+            fall = rise + self.duty * PERIOD
+            points += [(rise, 0), (rise + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
+        return points
+
+    def pwl(self, points):
+        text = " ".join(f"{time * 1e9:.3f}n {'{vdd}' if level else '0'}" for time, level in points)
+        return f"PWL({text})"
+
+    def sources(self):
+        lines = ["* pins"]
+        lines.append(f"VCLKIN clk_in 0 {self.pwl(self.clock_points())}")
+        lines.append("XBUFCLK clk_in clk vdrv 0 bench_buffer")
+        for pin in PINS:
+            name = pin.lower()
+            lines.append(f"V{pin}IN {name}_in 0 {self.pwl(self.pin_points(pin))}")
+            lines.append(f"XBUF{pin} {name}_in {name} vdrv 0 bench_buffer")
+        level = "{vdd}" if self.nbl_en else "0"
+        lines.append(f"VNBLIN nbl_en_in 0 {level}")
+        lines.append("XBUFNBL nbl_en_in nbl_en vdrv 0 bench_buffer")
+        return "\n".join(lines)
+
+
+def macro_instance():
+    pins = "clk cen wen " + " ".join(f"a{k}" for k in range(5)) + " "
+    pins += " ".join(f"d{k}" for k in range(BITS)) + " nbl_en "
+    pins += " ".join(f"q{k}" for k in range(BITS))
+    lines = [f"XMACRO {pins} vdd 0 ullvar"]
+    lines += [f"CQ{k} q{k} 0 {Q_LOAD}" for k in range(BITS)]
+    return "\n".join(lines)
+
+
+def initial_conditions(values):
+    """values[(row, column)] = 0 or 1, the level of node q."""
+    lines = ["* every cell starts from a set state, and the one-shot idle (its set flop cleared)",
+             ".ic v(xmacro.xcontrol.xreg_go.s)=0"]
+    for (row, column), value in sorted(values.items()):
+        q, qb = ("{vdd}", "0") if value else ("0", "{vdd}")
+        lines.append(f".ic v({cell_node(row, column)})={q} v({cell_node(row, column, 'qb')})={qb}")
+    return "\n".join(lines)
+
+
+def header(title, sequence):
+    return "\n".join([
+        f"* Ullvar {title}",
+        "* Generated by bench/make_benches.py; edit that script, not this file.",
+        "",
+        ".param vdd=1.8",
+        ".include spice/column.spice",
+        ".include spice/wire_loads.spice",
+        ".include spice/ullvar.spice",
+        "",
+        BUFFER,
+        "VDD vdd 0 {vdd}",
+        "VDRV vdrv 0 {vdd}",
+        "",
+        sequence.sources(),
+        "",
+        macro_instance(),
+        "",
+    ])
+
+
+def write_deck(name, text, expectations=None):
+    (HERE / f"{name}.sp").write_text(text)
+    if expectations is not None:
+        (HERE / f"{name}.json").write_text(json.dumps(expectations, indent=1) + "\n")
+
+
+def function_bench():
+    sequence = Sequence(duty=0.3, windowed=True)
+    pattern = {0: 0xA5, 1: 0x5A, 30: 0x3C, 31: 0xC3}
+    sequence.idle()
+    for word, data in pattern.items():
+        sequence.write(word, data)
+    sequence.read(0)
+    sequence.read(31)
+    sequence.deselect(0, 0xFF)
+    sequence.read(1)
+    sequence.read(30)
+    sequence.read(0)
+
+    # written cells start from the complement; the rest hold zeros
+    values = {(row, column): 0 for row in range(ROWS) for column in range(COLUMNS)}
+    for word, data in pattern.items():
+        for bit in range(BITS):
+            values[cell_of(word, bit)] = 1 - ((data >> bit) & 1)
+
+    step = 50e-12
+    names = [f"v(q{k})" for k in range(BITS)] + [f"v(xmacro.wl{r})" for r in range(ROWS)]
+    reads = []
+    deselected = []
+    for index, cycle in enumerate(sequence.cycles):
+        if cycle["kind"] == "read":
+            reads.append(dict(cycle=index, word=cycle["address"], data=pattern[cycle["address"]],
+                              strobe=sequence.edge(index) + PERIOD - 1e-9))
+        if cycle["kind"] == "deselect":
+            deselected.append(dict(cycle=index, start=sequence.edge(index), stop=sequence.edge(index + 1)))
+    text = header("function testbench: four writes, five reads and a deselected cycle, 30% duty", sequence)
+    text += initial_conditions(values) + "\n\n"
+    text += "\n".join([
+        ".options interp",
+        ".control",
+        "save " + " ".join(names),
+        f"tran {step * 1e12:.0f}p {sequence.stop * 1e9:.0f}n",
+        "wrdata samples.txt " + " ".join(names),
+        ".endc",
+        ".end",
+    ]) + "\n"
+    write_deck("function", text, dict(step=step, vectors=names, bits=BITS, rows=ROWS,
+                                      reads=reads, deselected=deselected))
+
+
+def checkerboard_bench(name, nbl_en, title):
+    sequence = Sequence(duty=0.5, nbl_en=nbl_en)
+    sequence.idle()
+    for word in range(WORDS):
+        sequence.write(word, checkerboard_value(word))
+    for word in range(WORDS):
+        sequence.read(word)
+
+    target = {}
+    for word in range(WORDS):
+        for bit in range(BITS):
+            target[cell_of(word, bit)] = (checkerboard_value(word) >> bit) & 1
+    start = {key: 1 - value for key, value in target.items()}
+
+    cells = [(row, column) for row in range(ROWS) for column in range(COLUMNS)]
+    names = [f"v(q{k})" for k in range(BITS)] + [f"v({cell_node(row, column)})" for row, column in cells]
+    cycles = []
+    for index, cycle in enumerate(sequence.cycles):
+        cycles.append(dict(kind=cycle["kind"], word=cycle["address"],
+                           data=checkerboard_value(cycle["address"])))
+    text = header(title, sequence)
+    text += initial_conditions(start) + "\n\n"
+    # Output is interpolated to one point a cycle, 15 ns after each edge, which keeps
+    # 264 saved nodes small; the solver's own step is capped at 1 ns.
+    text += "\n".join([
+        ".options interp",
+        ".control",
+        "save " + " ".join(names),
+        f"tran {PERIOD * 1e9:.0f}n {sequence.stop * 1e9:.0f}n 0 1n",
+        "wrdata samples.txt " + " ".join(names),
+        ".endc",
+        ".end",
+    ]) + "\n"
+    write_deck(name, text, dict(period=PERIOD, vectors=names, bits=BITS,
+                                cells=[dict(row=row, column=column, target=target[(row, column)])
+                                       for row, column in cells],
+                                cycles=cycles))
+
+
+def read_bench():
+    # Q holds 0x55 from the first read, then word 31 is rewritten to 0xAA and read:
+    # every bit toggles, four rising and four falling.
+    sequence = Sequence(duty=0.5)
+    sequence.idle()
+    sequence.write(31, 0x55)
+    sequence.read(31)
+    sequence.write(31, 0xAA)
+    sequence.read(31)
+    values = {(row, column): 0 for row in range(ROWS) for column in range(COLUMNS)}
+    edge = sequence.edge(4)
+    lines = [
+        ".control",
+        "save v(vdd) v(clk) " + " ".join(f"v(q{k})" for k in range(BITS)),
+        f"tran 50p {sequence.stop * 1e9:.0f}n",
+        "wrdata read_wave.txt v(clk) " + " ".join(f"v(q{k})" for k in range(BITS)),
+        "meas tran supply find v(vdd) at=1n",
+        "let half = supply / 2",
+    ]
+    for bit in range(BITS):
+        direction = "rise" if (0xAA >> bit) & 1 else "fall"
+        lines.append(f"meas tran access{bit} trig v(clk) val=$&half rise=5 "
+                     f"targ v(q{bit}) val=$&half {direction}=1 td={edge * 1e9:.1f}n")
+    lines.append("compose accesses values " + " ".join(f"access{bit}" for bit in range(BITS)))
+    lines.append("let access_ns = 1e9 * vecmax(accesses)")
+    lines += ["print access_ns", ".endc", ".end"]
+    text = header("read testbench: clock to Q of a read that toggles every bit", sequence)
+    text += initial_conditions(values) + "\n\n" + "\n".join(lines) + "\n"
+    write_deck("read", text)
+
+
+def power_bench():
+    # alternating write and read over both columns and four rows; averaged over 8 cycles
+    sequence = Sequence(duty=0.5)
+    sequence.idle()
+    sequence.idle()
+    words = [0, 9, 22, 31]
+    for index, word in enumerate(words):
+        sequence.write(word, 0x5A if index & 1 else 0xA5)
+        sequence.read(word)
+    values = {(row, column): (row + column) & 1 for row in range(ROWS) for column in range(COLUMNS)}
+    start, stop = sequence.edge(2), sequence.edge(2 + 2 * len(words))
+    lines = [
+        ".control",
+        "save i(vdd) v(vdd)",
+        f"tran 50p {stop * 1e9:.0f}n",
+        f"meas tran supply_a avg i(vdd) from={start * 1e9:.0f}n to={stop * 1e9:.0f}n",
+        f"meas tran supply_v avg v(vdd) from={start * 1e9:.0f}n to={stop * 1e9:.0f}n",
+        "let supply_uw = -1e6 * supply_a * supply_v",
+        "print supply_uw",
+        ".endc",
+        ".end",
+    ]
+    text = header("power testbench: alternating write and read at 50 MHz", sequence)
+    text += initial_conditions(values) + "\n\n" + "\n".join(lines) + "\n"
+    write_deck("power", text)
+
+
+def standby_bench():
+    # one write, then the clock stops low; leakage is averaged once the one-shot is idle
+    sequence = Sequence(duty=0.5)
+    sequence.idle()
+    sequence.write(13, 0x96)
+    values = {(row, column): (row * 3 + column) & 1 for row in range(ROWS) for column in range(COLUMNS)}
+    stop = sequence.edge(2) + 60e-9
+    lines = [
+        ".control",
+        "save i(vdd)",
+        f"tran 50p {stop * 1e9:.0f}n",
+        f"meas tran leak_a avg i(vdd) from={(stop - 20e-9) * 1e9:.0f}n to={stop * 1e9:.0f}n",
+        "let leak_ua = -1e6 * leak_a",
+        "print leak_ua",
+        ".endc",
+        ".end",
+    ]
+    text = header("standby testbench: supply current with the clock stopped after a write", sequence)
+    text += initial_conditions(values) + "\n\n" + "\n".join(lines) + "\n"
+    write_deck("standby", text)
+
+
+if __name__ == "__main__":
+    function_bench()
+    checkerboard_bench("checkerboard", 1, "checkerboard testbench: 32 writes then 32 reads, assist on")
+    checkerboard_bench("checkerboard_noassist", 0,
+                       "checkerboard testbench with the assist off (NBL_EN low)")
+    read_bench()
+    power_bench()
+    standby_bench()

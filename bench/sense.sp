@@ -1,0 +1,93 @@
+* Ullvar sense testbench: reads of a 1 (word 30) and a 0 (word 31) through bit 0
+
+.param vdd=1.8
+.include spice/column.spice
+.include spice/wire_loads.spice
+.include bench/slice.spice
+
+* bench input buffer: two kit inverters on VDRV
+.subckt bench_buffer IN OUT VDRV VSS
+XP1 MID IN VDRV VDRV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XN1 MID IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XP2 OUT MID VDRV VDRV sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.30 ps=7.30
+XN2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends bench_buffer
+
+VDD vdd 0 {vdd}
+VDRV vdrv 0 {vdd}
+
+* clock: rising edges at 5 and 25 ns; CEN 0, WEN 1, A 30 then 31, NBL_EN 1
+VCLKIN clk_in 0 PWL(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
+XBUFCLK clk_in clk vdrv 0 bench_buffer
+XBUFCEN 0 cen vdrv 0 bench_buffer
+XBUFWEN vdrv wen vdrv 0 bench_buffer
+VA0IN a0_in 0 PWL(0 0 15n 0 15.1n {vdd})
+XBUFA0 a0_in a0 vdrv 0 bench_buffer
+XBUFA1 vdrv a1 vdrv 0 bench_buffer
+XBUFA2 vdrv a2 vdrv 0 bench_buffer
+XBUFA3 vdrv a3 vdrv 0 bench_buffer
+XBUFA4 vdrv a4 vdrv 0 bench_buffer
+XBUFD0 0 d0 vdrv 0 bench_buffer
+XBUFNBL vdrv nbl_en vdrv 0 bench_buffer
+
+XSLICE clk cen wen a0 a1 a2 a3 a4 d0 nbl_en q0 vdd 0 slice
+CQ0 q0 0 15f
+
+* each cell read holds the opposite of the other 15 cells on its bitlines, the worst for
+* the split; the one-shot starts idle (its set flop cleared)
+.ic v(xslice.xcontrol.xreg_go.s)=0
+.ic v(xslice.xcolumn0.xcell0.q)=0 v(xslice.xcolumn0.xcell0.qb)={vdd}
+.ic v(xslice.xcolumn0.xcell1.q)=0 v(xslice.xcolumn0.xcell1.qb)={vdd}
+.ic v(xslice.xcolumn0.xcell2.q)=0 v(xslice.xcolumn0.xcell2.qb)={vdd}
+.ic v(xslice.xcolumn0.xcell3.q)=0 v(xslice.xcolumn0.xcell3.qb)={vdd}
+.ic v(xslice.xcolumn0.xcell4.q)=0 v(xslice.xcolumn0.xcell4.qb)={vdd}
+.ic v(xslice.xcolumn0.xcell5.q)=0 v(xslice.xcolumn0.xcell5.qb)={vdd}
+.ic v(xslice.xcolumn0.xcell6.q)=0 v(xslice.xcolumn0.xcell6.qb)={vdd}
+.ic v(xslice.xcolumn0.xcell7.q)=0 v(xslice.xcolumn0.xcell7.qb)={vdd}
+.ic v(xslice.xcolumn0.xcell8.q)=0 v(xslice.xcolumn0.xcell8.qb)={vdd}
+.ic v(xslice.xcolumn0.xcell9.q)=0 v(xslice.xcolumn0.xcell9.qb)={vdd}
+.ic v(xslice.xcolumn0.xcell10.q)=0 v(xslice.xcolumn0.xcell10.qb)={vdd}
+.ic v(xslice.xcolumn0.xcell11.q)=0 v(xslice.xcolumn0.xcell11.qb)={vdd}
+.ic v(xslice.xcolumn0.xcell12.q)=0 v(xslice.xcolumn0.xcell12.qb)={vdd}
+.ic v(xslice.xcolumn0.xcell13.q)=0 v(xslice.xcolumn0.xcell13.qb)={vdd}
+.ic v(xslice.xcolumn0.xcell14.q)=0 v(xslice.xcolumn0.xcell14.qb)={vdd}
+.ic v(xslice.xcolumn0.xcell15.q)={vdd} v(xslice.xcolumn0.xcell15.qb)=0
+.ic v(xslice.xcolumn1.xcell0.q)={vdd} v(xslice.xcolumn1.xcell0.qb)=0
+.ic v(xslice.xcolumn1.xcell1.q)={vdd} v(xslice.xcolumn1.xcell1.qb)=0
+.ic v(xslice.xcolumn1.xcell2.q)={vdd} v(xslice.xcolumn1.xcell2.qb)=0
+.ic v(xslice.xcolumn1.xcell3.q)={vdd} v(xslice.xcolumn1.xcell3.qb)=0
+.ic v(xslice.xcolumn1.xcell4.q)={vdd} v(xslice.xcolumn1.xcell4.qb)=0
+.ic v(xslice.xcolumn1.xcell5.q)={vdd} v(xslice.xcolumn1.xcell5.qb)=0
+.ic v(xslice.xcolumn1.xcell6.q)={vdd} v(xslice.xcolumn1.xcell6.qb)=0
+.ic v(xslice.xcolumn1.xcell7.q)={vdd} v(xslice.xcolumn1.xcell7.qb)=0
+.ic v(xslice.xcolumn1.xcell8.q)={vdd} v(xslice.xcolumn1.xcell8.qb)=0
+.ic v(xslice.xcolumn1.xcell9.q)={vdd} v(xslice.xcolumn1.xcell9.qb)=0
+.ic v(xslice.xcolumn1.xcell10.q)={vdd} v(xslice.xcolumn1.xcell10.qb)=0
+.ic v(xslice.xcolumn1.xcell11.q)={vdd} v(xslice.xcolumn1.xcell11.qb)=0
+.ic v(xslice.xcolumn1.xcell12.q)={vdd} v(xslice.xcolumn1.xcell12.qb)=0
+.ic v(xslice.xcolumn1.xcell13.q)={vdd} v(xslice.xcolumn1.xcell13.qb)=0
+.ic v(xslice.xcolumn1.xcell14.q)={vdd} v(xslice.xcolumn1.xcell14.qb)=0
+.ic v(xslice.xcolumn1.xcell15.q)=0 v(xslice.xcolumn1.xcell15.qb)={vdd}
+
+.control
+save v(q0) v(xslice.sae) v(xslice.sbl0) v(xslice.sblb0) v(vdd)
+tran 50p 45n
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
+meas tran first find v(q0) at=24n
+meas tran second find v(q0) at=44n
+let errors = (first lt half) + (second gt half)
+print errors
+
+* split at the sense amplifier when SAE rises, positive in the direction of the data
+meas tran sense_one when v(xslice.sae)=$&half rise=1
+meas tran sense_zero when v(xslice.sae)=$&half rise=2
+meas tran true_one find v(xslice.sbl0) at=$&sense_one
+meas tran bar_one find v(xslice.sblb0) at=$&sense_one
+meas tran true_zero find v(xslice.sbl0) at=$&sense_zero
+meas tran bar_zero find v(xslice.sblb0) at=$&sense_zero
+compose splits values true_one-bar_one bar_zero-true_zero
+let split_mv = 1000 * vecmin(splits)
+print split_mv
+.endc
+.end
