@@ -4,6 +4,9 @@ CONFIG := signoff/ullvar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function read checkerboard checkerboard_noassist boost rsnm standby power write sense
 
+# A macro run holds about 2.4 GB in ngspice, so parallel runs are limited by memory as well as cores.
+JOBS := $(shell python3 -c "import os; mem = os.sysconf('SC_AVPHYS_PAGES') * os.sysconf('SC_PAGE_SIZE'); print(max(1, min(len(os.sched_getaffinity(0)), int(mem // 3e9))))")
+
 .PHONY: all sim test generate check-generated pytest signoff $(BENCHES)
 
 all: test
@@ -27,7 +30,7 @@ pytest:
 	python3 -m pytest -q tests
 
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: check-generated pytest signoff

@@ -1,0 +1,138 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was drawn, and a second reading of the plan and the
+specification added four cases (S1 to S4). Working through the first circuits added three
+more (D1 to D3). This table keeps each finding with its fix and the check that covers it.
+Figures quoted here come from the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A single small kick MIM on a 17 fF node swings from k = 0.079 to 0.149 over the cap
+       and junction corners, so no nominal k keeps the boost inside -120 to -280 mV.
+     - serious
+     - Kick and ballast MIMs from one 2.5 x 2.5 um unit (two units kick, ten units ballast,
+       about 190 fF on NEG), so k is a ratio of like capacitors.
+     - boost_level at five corners and 1.40 and 1.98 V
+   * - R2
+     - Taps that end on the clock's fall open precharge against an open word line and tie
+       the word-line width to the clock's high time.
+     - serious
+     - One-shot set on the clock's rise and reset by its own last tap; every control is a
+       window between two taps.
+     - function (30% duty cycle), supply_power
+   * - R3
+     - With one BOOST edge the clamp is still on while the plate falls and swallows the kick.
+     - serious
+     - The clamp gate is the column's NAND output; the plate falls two local inverters later.
+     - boost_level
+   * - R4
+     - A delay-line stage between clamp release and kick lets a fighting cell charge the
+       floating NEG.
+     - serious
+     - Local gap only, bitline low before the word line opens, ballast MIM. The boost
+       bench prints the lowest level and the highest level after the kick.
+     - boost_level (both values), write_mismatch
+   * - R5
+     - A write driver released while the bitline floats below ground injects its charge and
+       drives the bitline past -280 mV.
+     - serious
+     - Release order: word line, clamp, plate, driver, precharge.
+     - boost_level (lowest value covers the release)
+   * - R6
+     - The first corner set paired cap high with heavy junctions and cap low with light ones,
+       so neither end of the boost window was simulated.
+     - serious
+     - Cap high at ff_hot and sf_cold, cap low at ss_cold and fs_hot.
+     - the locked corners
+   * - R7
+     - BOOST gated only by write and NBL_EN kicks the half-selected column, whose NEG holds
+       little but the MIMs (about -0.9 V).
+     - minor
+     - Each column's boost NAND takes its own WSEL.
+     - checkerboard_flips at 1.98 V
+   * - R8
+     - With CEN high the one-shot still fires, opening a word line and moving Q.
+     - minor
+     - The one-shot's set flop is the CEN register.
+     - function (deselected cycle)
+   * - R9
+     - The checkerboard costs more CPU time than first budgeted.
+     - serious
+     - Time one checkerboard at ss_cold, 1.40 V and record it, with the whole CI run.
+     - Design notes, section CPU time
+   * - R10
+     - With SAE far behind the word line, a planted early SAE changes no verdict.
+     - serious
+     - SAE is placed by the split at the slowest crossing (about 330 mV at fs, 1.40 V, -40 C
+       in this first cut). The model and its planted early-SAE fault are still to come.
+     - sense_mismatch; model_access_error (pending)
+   * - R11
+     - The sense amplifier had no mismatch row, and minimum input devices give about 29 mV of
+       offset sigma.
+     - serious
+     - Input pair and cross-coupled NMOS of 1 um2 each; sense_mismatch and write_mismatch rows.
+     - sense_mismatch, write_mismatch
+   * - R12
+     - 256 cells at 20 nA exceed the array's leakage budget.
+     - minor
+     - Cell leakage budget of 19 nA; see D3 for what the kit actually needs.
+     - standby_leakage
+   * - S1
+     - A predecoder input slip that aliases half the rows passes a checkerboard that starts
+       from unknown contents and reads back only repeated data.
+     - serious
+     - Every cell starts at the complement of its pattern, and after the write pass all 256
+       cell nodes are compared with the physical address map (counted in errors).
+     - checkerboard; tests/test_macro_check.py (aliased predecoder)
+   * - S2
+     - A write into a cell that already holds the value, or starts balanced, proves nothing,
+       so the assist-off row can pass with a driver too weak to overturn a cell.
+     - serious
+     - Both checkerboard benches start every cell at the complement of its target and
+       refuse a run whose first sample does not show it.
+     - checkerboard, assist_off; tests/test_macro_check.py
+   * - S3
+     - Write and boost benches with bench-made pulses cannot see the real kick-to-word-line
+       timing or the real release order.
+     - serious
+     - The boost, write and sense benches run the real control, one-shot and decoder on a
+       bit-0 slice (bench/slice.spice); only the clock and static pins come from the bench.
+     - boost_level, write_mismatch, sense_mismatch
+   * - S4
+     - Inputs had no setup or hold time, so a user cannot know when A, D, WEN and CEN may move.
+     - serious
+     - Setup and hold limits in the datasheet's pin table; the function bench drives every
+       input valid only inside that window and the opposite value outside it.
+     - function at every corner
+   * - D1
+     - In this kit the corner called sf has the faster NMOS and the slower PMOS (nfet Idsat
+       +8%, pfet -13% against tt), and fs the reverse. The plan took sf as the slow-write,
+       slow-cell corner.
+     - minor
+     - Write and sense timing also checked at fs, 1.40 V, -40 C, outside CI; the locked
+       corners are kept as they are.
+     - Design notes, section Corners
+   * - D2
+     - Once the written cell has flipped, its pull-down and pass gate conduct from VSS into
+       the negative bitline (about 40 uA at tt), so the boost decays towards ground within a
+       nanosecond.
+     - serious
+     - The kick is placed one delay-line stage before the word line closes, and NEG carries
+       about 190 fF, so the level at the word line's fall stays below -150 mV.
+     - boost_level (highest value)
+   * - D3
+     - A 0.15 um pfet_01v8 leaks about 200 nA/um at ff, 1.98 V, 125 C; with minimum-length
+       pull-ups the array alone would leak about 22 uA.
+     - serious
+     - Pull-ups at L = 0.2 um and every periphery PMOS that is off in standby at L = 0.18 um
+       or more.
+     - standby_leakage
