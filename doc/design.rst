@@ -58,7 +58,7 @@ turns off while the bitline floats below ground.
 
 The boost bench prints the lowest bitline level over the boost and its release, and the highest
 level from the end of the kick (where NEG bottoms out) to the word line's fall. In the CI run
-both stay between -150 and -246 mV at every corner and at 1.40 and 1.98 V.
+both stay between -145 and -246 mV at every corner and at 1.40 and 1.98 V.
 
 The kick's path (control NAND3 and driver, column NAND, two inverters) is close in delay to the
 word line's falling path. At ff_hot, 1.40 V and at fs, 1.40 V, -40 C (a crossing outside CI) the
@@ -78,9 +78,10 @@ stale split from the last read never reaches the next one. The output stage (``o
 NAND set/clear latch whose Q driver repeats the set gate, so a 1 reaches Q in one gate and a
 0 in two. Q holds through writes and deselected cycles.
 
-SAE at T5 leaves a split of about 380 mV at ss_cold and 330 to 480 mV at fs, 1.40 V, -40 C
-(sense bench sims), more than the 150 mV the plan aims at. The read access at ss_cold, 1.40 V
-is 2.94 ns (read bench sim) against the 6 ns limit.
+SAE at T5 leaves a split of 385 to 437 mV over the 30 mismatch samples at sf_cold (CI run) and
+477 mV at fs, 1.40 V, -40 C (sim), well above the 150 mV the plan aims at, so SAE can move
+earlier once the model is in place. The read access at ss_cold, 1.40 V is 3.49 ns in the CI run
+against the 6 ns limit.
 
 Decoder
 -------
@@ -151,7 +152,27 @@ come from the bench.
 CPU time
 --------
 
-A macro run holds about 2.4 GB in ngspice and takes 25 s to read in. With KLU, one checkerboard
-(66 cycles, 1.32 us) at ss_cold, 1.40 V took 9.7 CPU-minutes (sim), inside the plan's 10. The
-function bench takes about 5 CPU-minutes, the read bench 3 and the power bench 4. The whole CI
-run is recorded in the README with its CPU time.
+A macro run holds about 2.4 GB in ngspice and takes about 25 s to read in, so the Makefile
+limits parallel runs by free memory as well as by cores. The configuration selects KLU, because
+ngspice's default sparse solver took several times longer on the macro (about 130 ms a time
+point with KLU at tt).
+
+The CI run of 2026-12-24 took 29 minutes on 8 cores and 206 CPU-minutes in all, against the
+plan's 200. One checkerboard at ss_cold, 1.40 V took 9.7 minutes (580 s), inside the plan's 10;
+the slowest, sf_cold at 1.98 V, took 18.7 minutes. The time goes to the checkerboards:
+
+=========================================  ======  ============
+Bench                                      Runs    CPU-minutes
+=========================================  ======  ============
+checkerboard (5 corners, 1.40 and 1.98 V)  10      101
+checkerboard_noassist (5 corners)          5       49
+function (5 corners)                       5       23
+write (30 + 30 samples and 1.30 V)         61      12
+sense (30 samples)                         30      9
+read, power, standby                       3       9
+boost (and the planted fault)              20      2
+rsnm (5 corners, 50 samples)               250     2
+=========================================  ======  ============
+
+The figures are wall times of single-threaded runs taken from the run folders, so they include
+some contention between the parallel runs.

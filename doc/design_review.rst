@@ -92,7 +92,8 @@ Figures quoted here come from the runs named in the last column.
      - serious
      - Every cell starts at the complement of its pattern, and after the write pass all 256
        cell nodes are compared with the physical address map (counted in errors).
-     - checkerboard; tests/test_macro_check.py (aliased predecoder)
+     - checkerboard; one checkerboard with A[4] on both predecoder inputs (sim at tt,
+       1.98 V, outside CI) gave 128 errors and 64 flips; tests/test_macro_check.py
    * - S2
      - A write into a cell that already holds the value, or starts balanced, proves nothing,
        so the assist-off row can pass with a driver too weak to overturn a cell.
@@ -127,7 +128,7 @@ Figures quoted here come from the runs named in the last column.
        nanosecond.
      - serious
      - The kick is placed one delay-line stage before the word line closes, and NEG carries
-       about 190 fF, so the level at the word line's fall stays below -150 mV.
+       about 190 fF, so the level at the word line's fall stays at -145 mV or deeper.
      - boost_level (highest value)
    * - D3
      - A 0.15 um pfet_01v8 leaks about 200 nA/um at ff, 1.98 V, 125 C; with minimum-length
@@ -136,3 +137,11 @@ Figures quoted here come from the runs named in the last column.
      - Pull-ups at L = 0.2 um and every periphery PMOS that is off in standby at L = 0.18 um
        or more.
      - standby_leakage
+   * - D4
+     - The kick's path and the word line's falling path are about equally long, so at ff_hot,
+       1.40 V and at fs, 1.40 V, -40 C the kick ends only 0 to 60 ps before the word line falls.
+       The cells there write unassisted, but the assist barely acts on them.
+     - minor
+     - Open. The kick needs a delay-line slot of its own, which is left to the corner work
+       that follows the layout.
+     - boost_level; the crossings entry of the open items

@@ -30,12 +30,15 @@ Fix: ten ballast units, which centres the boost between -150 and -246 mV over th
 Standby leakage of minimum-length PMOS
 --------------------------------------
 At ff, 1.98 V, 125 C a pfet_01v8 with L = 0.15 um leaks about 200 nA/um (12 nA/um at 0.18 um
-and 1.2 nA/um at 0.2 um). With minimum pull-ups the array alone would draw about 22 uA, and
-the decoder measured 17.9 uA on its own before it was changed.
+and 1.2 nA/um at 0.2 um). With minimum pull-ups the array alone would draw about 22 uA, the
+decoder measured 17.9 uA on its own before it was changed, and the first whole macro, with
+lengthened cells and decoder but a control block and delay line at 0.15 um, leaked 25.7 uA
+(standby sim at ff_hot).
 
-Fix: bitcell pull-ups at L = 0.2 um (read SNM drops by about 15 mV), and every periphery PMOS
-that is off in standby at L = 0.18 um or longer, in the write driver, boost, decoder, sense
-amplifier and output.
+Fix: bitcell pull-ups at L = 0.2 um (read SNM drops by about 15 mV), every PMOS of the control
+block and delay line at 0.18 um, and every other PMOS that is off in standby at 0.18 um or
+longer, in the write driver, boost, decoder, sense amplifier and output. The macro now leaks
+1.74 uA at ff_hot (CI run).
 
 Sense amplifier offset of 26 mV
 -------------------------------
@@ -51,6 +54,19 @@ Output stage too slow
 A NAND latch followed by an inverter took 350 ps from the sense amplifier to Q at ss, 1.40 V.
 
 Fix: the Q driver repeats the set gate, so a 1 reaches Q in one stage and a 0 in two.
+
+Supply power over the limit
+---------------------------
+The power bench (alternating write and read at 50 MHz, tt, 1.8 V) measured 274 uW against
+150 uW, 5.5 pJ a cycle against 3.0.
+
+Cause: a split-supply copy of the bench put 1.8 pJ of each cycle in the control block (clock
+buffer, 15 registers and the large output drivers), 0.9 pJ in the one-shot, 1.5 pJ in the
+columns, 1.0 pJ in the sense amplifiers and outputs and 0.3 pJ in the decoder. With 130 uA of
+cell current on 20 fF, every bitline of the open row swings nearly fully within any word-line
+pulse the delay line can make, and the periphery was sized for speed, not energy.
+
+Fix: none yet. The row stands in the open items with this figure.
 
 Testbench issues
 ----------------

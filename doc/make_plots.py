@@ -71,13 +71,15 @@ def boost_levels(spec, run):
 def read_access(spec, run):
     data = np.loadtxt(spec / "read" / "ss_cold" / "read_wave.txt")
     time = data[:, 0] * 1e9
-    start = 84.0
-    keep = (time > start) & (time < start + 8)
+    clock = data[:, 1]
+    half = 0.5 * clock.max()
+    edge = time[(time > 84.0) & (clock > half)][0]
+    keep = (time > edge - 1) & (time < edge + 6)
     figure, axes = plt.subplots(figsize=(5.0, 2.8), dpi=110)
-    axes.plot(time[keep] - start, data[keep, 1], "k", lw=1, label="CLK")
+    axes.plot(time[keep] - edge, clock[keep], "k", lw=1, label="CLK")
     for bit in range(8):
-        axes.plot(time[keep] - start, data[keep, 2 * bit + 3], lw=0.8, label="Q" if bit == 0 else None)
-    axes.set_xlabel("time from the read's clock edge (ns)")
+        axes.plot(time[keep] - edge, data[keep, 2 * bit + 3], lw=0.8, label="Q[7:0]" if bit == 0 else None)
+    axes.set_xlabel("time from CLK crossing VDD/2 (ns)")
     axes.set_ylabel("V")
     axes.set_title("Read at ss, 1.40 V, -40 C: every Q bit toggles", fontsize=9)
     axes.legend(fontsize=8)
