@@ -184,6 +184,19 @@ def write_deck(name, text, expectations=None):
         (HERE / f"{name}.json").write_text(json.dumps(expectations, indent=1) + "\n")
 
 
+def sampled_control(names, tran):
+    """A .control block that runs `tran` and writes the named vectors to samples.txt."""
+    return "\n".join([
+        ".options interp",
+        ".control",
+        "save " + " ".join(names),
+        tran,
+        "wrdata samples.txt " + " ".join(names),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
 def function_bench():
     sequence = Sequence(duty=0.3, windowed=True)
     pattern = {0: 0xA5, 1: 0x5A, 30: 0x3C, 31: 0xC3}
@@ -215,15 +228,7 @@ def function_bench():
             deselected.append(dict(cycle=index, start=sequence.edge(index), stop=sequence.edge(index + 1)))
     text = header("function testbench: four writes, five reads and a deselected cycle, 30% duty", sequence)
     text += initial_conditions(values) + "\n\n"
-    text += "\n".join([
-        ".options interp",
-        ".control",
-        "save " + " ".join(names),
-        f"tran {step * 1e12:.0f}p {sequence.stop * 1e9:.0f}n",
-        "wrdata samples.txt " + " ".join(names),
-        ".endc",
-        ".end",
-    ]) + "\n"
+    text += sampled_control(names, f"tran {step * 1e12:.0f}p {sequence.stop * 1e9:.0f}n")
     write_deck("function", text, dict(step=step, vectors=names, bits=BITS, rows=ROWS,
                                       reads=reads, deselected=deselected))
 
@@ -252,15 +257,7 @@ def checkerboard_bench(name, nbl_en, title):
     text += initial_conditions(start) + "\n\n"
     # Output is interpolated to one point a cycle, 15 ns after each edge, which keeps
     # 264 saved nodes small; the solver's own step is capped at 1 ns.
-    text += "\n".join([
-        ".options interp",
-        ".control",
-        "save " + " ".join(names),
-        f"tran {PERIOD * 1e9:.0f}n {sequence.stop * 1e9:.0f}n 0 1n",
-        "wrdata samples.txt " + " ".join(names),
-        ".endc",
-        ".end",
-    ]) + "\n"
+    text += sampled_control(names, f"tran {PERIOD * 1e9:.0f}n {sequence.stop * 1e9:.0f}n 0 1n")
     write_deck(name, text, dict(period=PERIOD, vectors=names, bits=BITS,
                                 cells=[dict(row=row, column=column, target=target[(row, column)])
                                        for row, column in cells],

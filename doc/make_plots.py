@@ -20,6 +20,12 @@ HERE = Path(__file__).resolve().parent
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 
 
+def finish(figure, run, name):
+    figure.text(0.01, 0.01, run, fontsize=6)
+    figure.tight_layout()
+    figure.savefig(HERE / name)
+
+
 def wing(path):
     data = np.loadtxt(path)
     return data[:, 1], data[:, 3]
@@ -38,9 +44,7 @@ def butterfly(spec, run):
     axes.set_title("Half-selected cell, 1.98 V, 125 C\nmismatch sample 1", fontsize=9)
     axes.legend(fontsize=8)
     axes.set_aspect("equal")
-    figure.text(0.01, 0.01, run, fontsize=6)
-    figure.tight_layout()
-    figure.savefig(HERE / "butterfly.png")
+    finish(figure, run, "butterfly.png")
 
 
 def boost_levels(spec, run):
@@ -63,9 +67,7 @@ def boost_levels(spec, run):
     axes.set_ylabel("low bitline (mV)")
     axes.set_title("Boost level: lowest and highest after the kick", fontsize=9)
     axes.legend(fontsize=8)
-    figure.text(0.01, 0.01, run, fontsize=6)
-    figure.tight_layout()
-    figure.savefig(HERE / "boost_levels.png")
+    finish(figure, run, "boost_levels.png")
 
 
 def read_access(spec, run):
@@ -83,9 +85,7 @@ def read_access(spec, run):
     axes.set_ylabel("V")
     axes.set_title("Read at ss, 1.40 V, -40 C: every Q bit toggles", fontsize=9)
     axes.legend(fontsize=8)
-    figure.text(0.01, 0.01, run, fontsize=6)
-    figure.tight_layout()
-    figure.savefig(HERE / "read_access.png")
+    finish(figure, run, "read_access.png")
 
 
 if __name__ == "__main__":
