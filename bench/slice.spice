@@ -5,8 +5,8 @@
 
 .subckt slice CLK CEN WEN A0 A1 A2 A3 A4 D0 NBL_EN Q0 VDD VSS
 
-XCONTROL CLK CEN WEN A0 A1 A2 A3 A4 D0 VSS VSS VSS VSS VSS VSS VSS NBL_EN RST PRE_W WLE_W WR_W RD_W SAE_W BST_W GO PRE_N WLE SAE BOOST WSEL0 WSEL1 RSEL0_N RSEL1_N RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD0_N WD1_N WD2_N WD3_N WD4_N WD5_N WD6_N WD7_N VDD VSS control
-XDELAY GO RST PRE_W WLE_W WR_W RD_W SAE_W BST_W VDD VSS delay_line
+XCONTROL CLK CEN WEN A0 A1 A2 A3 A4 D0 VSS VSS VSS VSS VSS VSS VSS NBL_EN RST PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W GO PRE_N WLE SAE BOOST WSEL0 WSEL1 RSEL0_N RSEL1_N RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD0_N WD1_N WD2_N WD3_N WD4_N WD5_N WD6_N WD7_N VDD VSS control
+XDELAY GO RST PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W VDD VSS delay_line
 XPREDECODER RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N WLE PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 VDD VSS predecoder
 XROWDECODER PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
 
@@ -17,7 +17,7 @@ XOUTPUT0 ONE_N0 ZERO_N0 Q0 VDD VSS output
 
 XWIRECOLUMN0 BL0 BLB0 NEG0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N RSEL0_N WSEL0 WD0 WD0_N BOOST SBL0 SBLB0 VSS wire_loads_column
 XWIRECOLUMN1 BL1 BLB1 NEG1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N RSEL1_N WSEL1 WD0 WD0_N BOOST SBL0 SBLB0 VSS wire_loads_column
-XWIREPERIPHERY CLK GO PRE_W WLE_W WR_W RD_W SAE_W BST_W RST PRE_N WLE SAE BOOST WSEL0 WSEL1 RSEL0_N RSEL1_N RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD0_N WD1_N WD2_N WD3_N WD4_N WD5_N WD6_N WD7_N VSS wire_loads_periphery
+XWIREPERIPHERY CLK GO PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W RST PRE_N WLE SAE BOOST WSEL0 WSEL1 RSEL0_N RSEL1_N RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD0_N WD1_N WD2_N WD3_N WD4_N WD5_N WD6_N WD7_N VSS wire_loads_periphery
 
 * the other 14 columns on word line 15, bitlines held at VDD
 XLOADCELL0 VDD VDD WL15 VDD VSS bitcell
@@ -44,7 +44,7 @@ CLOADWSEL0 WSEL0 VSS 29f
 CLOADWSEL1 WSEL1 VSS 29f
 CLOADRSEL0 RSEL0_N VSS 16f
 CLOADRSEL1 RSEL1_N VSS 16f
-CLOADSAE SAE VSS 35f
+CLOADSAE SAE VSS 27f
 CLOADWD1 WD1 VSS 5f
 CLOADWD1N WD1_N VSS 5f
 CLOADWD2 WD2 VSS 5f

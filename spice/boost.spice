@@ -15,28 +15,32 @@ XNANDN2 NAND_MID WSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=
 XCLAMP NEG CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pulse inverter, L = 0.18: off in standby
-XPULSEP KICK CLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* 1.26 p: KICK rises on the kick's own path
+XPULSEP KICK CLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XPULSEN KICK CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* kick inverter: 1.5 um NMOS pulls the 28 fF plate down in about 100 ps
-XKICKP PLATE KICK VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XKICKN PLATE KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* kick inverter
+* 3 um NMOS: the plate is down within about 60 ps at ss, 1.40 V, -40 C, so the slot
+* before the word line falls is spent with NEG low
+XKICKN PLATE KICK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 1 um PMOS, L = 0.18: the plate only rises after the clamp has closed
+XKICKP PLATE KICK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MIMs, all one 2.5 x 2.5 um unit (14 fF), so the kick ratio is a ratio of like capacitors
 * and moves with the cap corner only through the 20 fF of bitline and junctions.
 * kick: two units, top plate on NEG
-XCKICK1 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCKICK2 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCKICK1 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCKICK2 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 * ballast: ten units to VSS, for k = 0.15; the 190 fF also slows the droop after the cell flips
-XCBAL1 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCBAL2 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCBAL3 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCBAL4 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCBAL5 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCBAL6 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCBAL7 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCBAL8 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCBAL9 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCBAL10 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XCBAL1 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCBAL2 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCBAL3 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCBAL4 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCBAL5 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCBAL6 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCBAL7 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCBAL8 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCBAL9 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCBAL10 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 .ends boost

@@ -35,7 +35,7 @@ def netlist(split=False):
     word_lines = names("WL", ROWS)
     registered = " ".join(f"RA{k} RA{k}_N" for k in range(1, 5))
     data = f"{names('WD', BITS)} {names('WD', BITS, '_N')}"
-    windows = "RST PRE_W WLE_W WR_W RD_W SAE_W BST_W"
+    windows = "RST PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W"
     predecode = f"{names('PA', 4)} {names('PB', 4)}"
 
     lines = [
@@ -47,7 +47,7 @@ def netlist(split=False):
         "* timing and decode",
         f"XCONTROL CLK CEN WEN {names('A', 5)} {names('D', BITS)} NBL_EN {windows} GO PRE_N WLE SAE BOOST"
         f" WSEL0 WSEL1 RSEL0_N RSEL1_N {registered} {data} {vdd('control')} VSS control",
-        f"XDELAY GO RST PRE_W WLE_W WR_W RD_W SAE_W BST_W {vdd('delay')} VSS delay_line",
+        f"XDELAY GO RST PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W {vdd('delay')} VSS delay_line",
         f"XPREDECODER {registered} WLE {predecode} {vdd('decoder')} VSS predecoder",
         f"XROWDECODER {predecode} {word_lines} {vdd('decoder')} VSS row_decoder",
         "",
@@ -71,7 +71,7 @@ def netlist(split=False):
             f" WSEL{parity} WD{bit} WD{bit}_N BOOST SBL{bit} SBLB{bit} VSS wire_loads_column"
         )
     lines.append(
-        f"XWIREPERIPHERY CLK GO PRE_W WLE_W WR_W RD_W SAE_W BST_W RST PRE_N WLE SAE BOOST WSEL0 WSEL1"
+        f"XWIREPERIPHERY CLK GO PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W RST PRE_N WLE SAE BOOST WSEL0 WSEL1"
         f" RSEL0_N RSEL1_N {registered} {predecode} {data} VSS wire_loads_periphery"
     )
     lines += ["", f".ends {name}"]

@@ -9,22 +9,22 @@ XPRECHARGEB SBLB PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as
 XEQUALIZE SBL PRE_N SBLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * tail
-* 2.5 um: fastest tail that keeps the SAE load near 5.5 fF with the four resets
-XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 1.5 um: the amplifier resolves within 0.3 ns at ss, 1.40 V, and SAE sees about 4 fF
+XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * input pair
-* 4/0.25 um: 1 um2 gives 4.5 mV sigma a device, and this is the widest shape at that area
-XINPUT DRAIN SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XINPUTB DRAINB SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2/0.5 um: 1 um2 gives 4.5 mV sigma a device, with half the drain of a wider shape
+XINPUT DRAIN SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XINPUTB DRAINB SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * latch
-* 5/0.2 um: with the sense lines near VDD the inputs fall into triode early, and these devices
+* 2/0.5 um: with the sense lines near VDD the inputs fall into triode early, and these devices
 * then carry the decision almost one to one, so they get the same 1 um2 as the inputs
-XLATCHN OUT OUTB DRAIN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XLATCHNB OUTB OUT DRAINB VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 1/0.3 um: they only restore the high side after the decision, so their offset share is tiny
-XLATCHP OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLATCHPB OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLATCHN OUT OUTB DRAIN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLATCHNB OUTB OUT DRAINB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.64/0.3 um: they only restore the high side after the decision, so their offset share is tiny
+XLATCHP OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.3 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XLATCHPB OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.3 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
 * reset
 * minimum: least load on SAE
@@ -35,18 +35,18 @@ XRESETDRAINB DRAINB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 a
 
 * output buffers
 * The buffers keep the latch nodes free of the output latch, whose input load depends on its state.
-* 4/0.18 um pull-up: ONE must rise as soon as OUT passes the slow PMOS threshold at ss, -40 C.
-* L is 0.18 because this device is off across VDD in standby. At 0.15 um it would leak 0.6 uA at ff, 125 C, at 0.18 um 8 nA.
+* 1.26/0.18 um pull-up: ONE must rise soon after OUT passes the slow PMOS threshold at ss, -40 C.
+* L is 0.18 because this device is off across VDD in standby. At 0.15 um it would leak about 0.2 uA at ff, 125 C.
 * 0.42 um pull-down: resets ONE after SAE falls
-XBUFFERP ONE OUT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBUFFERP ONE OUT VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XBUFFERN ONE OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBUFFERPB ZERO OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBUFFERPB ZERO OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XBUFFERNB ZERO OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 3 um pull-down: ONE_N drives the Q driver gate in the output stage (about 10 fF)
+* 1.26 um pull-down: ONE_N drives the Q driver gate in the output stage (about 5 fF)
 * 0.42 um pull-up: returns ONE_N high after SAE falls, off the critical path
-XDRIVEN ONE_N ONE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDRIVEN ONE_N ONE VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XDRIVEP ONE_N ONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDRIVENB ZERO_N ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDRIVENB ZERO_N ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XDRIVEPB ZERO_N ZERO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends sense_amp

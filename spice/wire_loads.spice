@@ -38,7 +38,7 @@ CSBLB SBLB VSS 0.5f
 .ends wire_loads_column
 
 * decoder, control and sense amplifier rows
-.subckt wire_loads_periphery CLK GO PRE_W WLE_W WR_W RD_W SAE_W BST_W RST PRE_N WLE SAE BOOST WSEL0 WSEL1 RSEL0_N RSEL1_N
+.subckt wire_loads_periphery CLK GO PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W RST PRE_N WLE SAE BOOST WSEL0 WSEL1 RSEL0_N RSEL1_N
 + RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3
 + WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD0_N WD1_N WD2_N WD3_N WD4_N WD5_N WD6_N WD7_N VSS
 * clock and one-shot, about 20 um each
@@ -46,6 +46,7 @@ CCLK CLK VSS 2.5f
 CGO GO VSS 2.5f
 CPREW PRE_W VSS 2.5f
 CWLEW WLE_W VSS 2.5f
+CWLXW WLX_W VSS 2.5f
 CWRW WR_W VSS 2.5f
 CRDW RD_W VSS 2.5f
 CSAEW SAE_W VSS 2.5f
