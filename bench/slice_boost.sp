@@ -1,0 +1,99 @@
+* Ullvar slice boost testbench: one assisted write of 0 over a stored 1 in cell 15 of the drawn column
+
+.param vdd=1.8
+.include spice/column.spice
+.include spice/sense_amp.spice
+
+* bench input buffer: two kit inverters on VDRV
+.subckt bench_buffer IN OUT VDRV VSS
+XP1 MID IN VDRV VDRV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XN1 MID IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XP2 OUT MID VDRV VDRV sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.30 ps=7.30
+XN2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends bench_buffer
+
+VDD vdd 0 {vdd}
+VDRV vdrv 0 {vdd}
+
+* the access: PRE_N rises, WSEL with WD low, WL15, then BOOST; the release closes WL15, BOOST,
+* WSEL and PRE_N in that order, 0.3 ns apart. RSEL_N and WD_N stay high. WL15 falls 0.5 ns
+* after BOOST rises: at ss, 1.40 V, -40 C the plate is then most of the way down, and a longer
+* window would only let the written cell's pull-down lift NEG for longer at 1.98 V.
+VPRE pre_in 0 PWL(0 0 1n 0 1.1n {vdd} 3.8n {vdd} 3.9n 0)
+VWSEL wsel_in 0 PWL(0 0 1.5n 0 1.6n {vdd} 3.5n {vdd} 3.6n 0)
+VWL wl_in 0 PWL(0 0 1.8n 0 1.9n {vdd} 2.9n {vdd} 3n 0)
+VBOOST boost_in 0 PWL(0 0 2.4n 0 2.5n {vdd} 3.2n {vdd} 3.3n 0)
+VRSEL rsel_in 0 {vdd}
+VWD wd_in 0 0
+VWDN wd_n_in 0 {vdd}
+XBUFPRE pre_in pre_n vdrv 0 bench_buffer
+XBUFWSEL wsel_in wsel vdrv 0 bench_buffer
+XBUFWL15 wl_in wl15 vdrv 0 bench_buffer
+XBUFBOOST boost_in boost vdrv 0 bench_buffer
+XBUFRSEL rsel_in rsel_n vdrv 0 bench_buffer
+XBUFWD wd_in wd vdrv 0 bench_buffer
+XBUFWDN wd_n_in wd_n vdrv 0 bench_buffer
+XBUFWL0 0 wl0 vdrv 0 bench_buffer
+XBUFWL1 0 wl1 vdrv 0 bench_buffer
+XBUFWL2 0 wl2 vdrv 0 bench_buffer
+XBUFWL3 0 wl3 vdrv 0 bench_buffer
+XBUFWL4 0 wl4 vdrv 0 bench_buffer
+XBUFWL5 0 wl5 vdrv 0 bench_buffer
+XBUFWL6 0 wl6 vdrv 0 bench_buffer
+XBUFWL7 0 wl7 vdrv 0 bench_buffer
+XBUFWL8 0 wl8 vdrv 0 bench_buffer
+XBUFWL9 0 wl9 vdrv 0 bench_buffer
+XBUFWL10 0 wl10 vdrv 0 bench_buffer
+XBUFWL11 0 wl11 vdrv 0 bench_buffer
+XBUFWL12 0 wl12 vdrv 0 bench_buffer
+XBUFWL13 0 wl13 vdrv 0 bench_buffer
+XBUFWL14 0 wl14 vdrv 0 bench_buffer
+XBUFSAE 0 sae vdrv 0 bench_buffer
+
+XCOLUMN wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n rsel_n wsel wd wd_n boost sbl sblb bl blb neg vdd 0 column
+XSENSE sbl sblb sae pre_n one_n zero_n vdd 0 sense_amp
+
+* every cell holds 1 on the boosted side, the worst for droop
+.ic v(xcolumn.xcell0.q)={vdd} v(xcolumn.xcell0.qb)=0
+.ic v(xcolumn.xcell1.q)={vdd} v(xcolumn.xcell1.qb)=0
+.ic v(xcolumn.xcell2.q)={vdd} v(xcolumn.xcell2.qb)=0
+.ic v(xcolumn.xcell3.q)={vdd} v(xcolumn.xcell3.qb)=0
+.ic v(xcolumn.xcell4.q)={vdd} v(xcolumn.xcell4.qb)=0
+.ic v(xcolumn.xcell5.q)={vdd} v(xcolumn.xcell5.qb)=0
+.ic v(xcolumn.xcell6.q)={vdd} v(xcolumn.xcell6.qb)=0
+.ic v(xcolumn.xcell7.q)={vdd} v(xcolumn.xcell7.qb)=0
+.ic v(xcolumn.xcell8.q)={vdd} v(xcolumn.xcell8.qb)=0
+.ic v(xcolumn.xcell9.q)={vdd} v(xcolumn.xcell9.qb)=0
+.ic v(xcolumn.xcell10.q)={vdd} v(xcolumn.xcell10.qb)=0
+.ic v(xcolumn.xcell11.q)={vdd} v(xcolumn.xcell11.qb)=0
+.ic v(xcolumn.xcell12.q)={vdd} v(xcolumn.xcell12.qb)=0
+.ic v(xcolumn.xcell13.q)={vdd} v(xcolumn.xcell13.qb)=0
+.ic v(xcolumn.xcell14.q)={vdd} v(xcolumn.xcell14.qb)=0
+.ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
+
+.control
+save v(vdd) v(bl) v(neg) v(boost) v(wl15)
+tran 10p 5n
+meas tran supply find v(vdd) at=0.5n
+let half = supply / 2
+
+* lowest over the boost and its release; highest from the end of the kick to the word
+* line's fall. The kick ends where NEG bottoms out while BOOST is high. A kick that ends
+* only after the word line has closed is judged by the bitline at the word line's fall,
+* read with find, because a max over a window shorter than one time step finds nothing.
+meas tran boost_on when v(boost)=$&half rise=1
+meas tran boost_off when v(boost)=$&half fall=1
+meas tran word_off when v(wl15)=$&half fall=1
+meas tran lowest min v(bl) from=$&boost_on to=5n
+meas tran kick_end min_at v(neg) from=$&boost_on to=$&boost_off
+if kick_end lt word_off
+  meas tran highest max v(bl) from=$&kick_end to=$&word_off
+else
+  meas tran highest find v(bl) at=$&word_off
+end
+let level_mv = 1000 * lowest
+print level_mv
+let level_mv = 1000 * highest
+print level_mv
+.endc
+.end
