@@ -31,6 +31,9 @@ KICK_UNITS = 2
 BALLAST_UNITS = 10
 MIM_SIDE = 2.5
 MIM_GAP = 1.5                   # capm to capm: 1.34 to a foreign plate plus its 0.14 enclosure
+MIM_PITCH = MIM_SIDE + MIM_GAP
+assert 1.0 <= MIM_SIDE <= 3.0, "one column of units fits the slice with its plate tabs"
+MIM_BOTTOM = 2.1                # 1.5 above the NEG drop at the bottom edge
 
 ROWS = 16
 
@@ -329,10 +332,15 @@ class Band:
 
 def right_input(pen, y, track, pad, along="x"):
     """Gate contact at x = pad, fed in met1 from a vertical met2 track."""
+    assert pad + 0.185 <= CELL_WIDTH - 0.135, "a gate contact leaves the slice: the PMOS is too wide"
     pen.poly_contact(pad, y)
     pen.mcon(pad, y, along=along)
     pen.via1(track, y)
     pen.box("met1", min(track, pad) - 0.145, y - 0.16, max(track, pad) + 0.145, y + 0.16)
+
+
+def mim_middle(unit):
+    return MIM_BOTTOM + unit * MIM_PITCH + MIM_SIDE / 2
 
 
 def draw_logic(pen):
@@ -371,7 +379,7 @@ def draw_logic(pen):
     kick.to_vdd(1)
 
     # pulse inverter: CLAMP in on the right, KICK out on the left down to the kick inverter
-    pulse = Band(pen, 2.72, PULSE_N[0], PULSE_P[0], [(1, 1), (1, 1)], [(PULSE_N[1], PULSE_P[1])])
+    pulse = Band(pen, kick.top + 0.3, PULSE_N[0], PULSE_P[0], [(1, 1), (1, 1)], [(PULSE_N[1], PULSE_P[1])])
     pad = pulse.p[1] + 0.34
     pulse.gate(0, right=pad + 0.165)
     right_input(pen, pulse.gates[0], TRACK["clamp"], pad)
@@ -381,7 +389,7 @@ def draw_logic(pen):
     pulse.to_vdd(1, via=False)
 
     # NAND: WSEL and BOOST in on the right, CLAMP out on its track
-    nand = Band(pen, 3.87, NAND_N[0], NAND_P[0], [(1, 1), (0, 1), (1, 1)], [(NAND_N[1], NAND_P[1])] * 2)
+    nand = Band(pen, pulse.top + 0.4, NAND_N[0], NAND_P[0], [(1, 1), (0, 1), (1, 1)], [(NAND_N[1], NAND_P[1])] * 2)
     nand.to_vss(0)
     nand.to_vdd(0, via=False)
     between = (pulse.rows[1] + nand.rows[0]) / 2
@@ -406,7 +414,7 @@ def draw_logic(pen):
     nand.to_vdd(2)
 
     # select inverter: WSEL in on the right, WSEL_N out
-    select = Band(pen, 5.72, SELECT_N[0], SELECT_P[0], [(1, 1), (1, 1)], [(SELECT_N[1], SELECT_P[1])])
+    select = Band(pen, boost_y + 0.395, SELECT_N[0], SELECT_P[0], [(1, 1), (1, 1)], [(SELECT_N[1], SELECT_P[1])])
     pad = select.p[1] + 0.5
     select.gate(0, right=pad + 0.165)
     right_input(pen, select.gates[0], TRACK["blb"], pad, along="y")
@@ -418,8 +426,11 @@ def draw_logic(pen):
     select.to_vdd(1)
 
     # NOR gates: WSEL_N and the data in on the right, the driver gate out
+    # the BLGATE via on the BL track must clear the via of the last kick plate
+    middle_row = 0.145 + 0.28 + max(GATE_N[1], GATE_P[1])
+    y0 = max(select.top + 0.35, mim_middle(KICK_UNITS - 1) + 0.485 - middle_row)
     nors = []
-    for y0, data in ((7.25, "WD"), (8.81, "WD_N")):
+    for data in ("WD", "WD_N"):
         nor = Band(pen, y0, GATE_N[0], GATE_P[0], [(1, 1), (1, 0), (1, 1)], [(GATE_N[1], GATE_P[1])] * 2)
         nor.to_vss(0)
         nor.to_vss(2)
@@ -428,6 +439,7 @@ def draw_logic(pen):
         nor.gate(0, right=pad + 0.165)
         right_input(pen, nor.gates[0], TRACK["wsel_n"], pad)
         data_pad = pad + 0.45
+        assert data_pad + 0.185 <= CELL_WIDTH - 0.135, "the data contact leaves the slice: the NOR PMOS is too wide"
         nor.gate(1, right=data_pad + 0.165)
         pen.poly_contact(data_pad, nor.gates[1])
         pen.box("npc", pad - 0.185, nor.gates[0] - 0.185, data_pad + 0.185, nor.gates[1] + 0.185)
@@ -436,6 +448,7 @@ def draw_logic(pen):
         places[data] = nor.gates[1]
         nor.join(1, 2, MIDDLE - 0.4)
         nors.append(nor)
+        y0 = nor.top + 0.35
     bl_nor, blb_nor = nors
     bands = [kick, pulse, nand, select, bl_nor, blb_nor]
     pen.mcon(TRACK["bl"], bl_nor.rows[1], along="y")
@@ -581,7 +594,7 @@ def build(path):
 
     places = draw_logic(pen)
     driver_y = places["top"] + 0.98
-    mux_y = driver_y + 2.3
+    mux_y = driver_y + DRIVER[0] + 0.8
     array_bottom = mux_y + 2.45
     array_top = array_bottom + ROWS * CELL_HEIGHT
     draw_driver(pen, driver_y)
@@ -595,12 +608,14 @@ def build(path):
     pen.place(tap_row, 0.0, array_bottom)
     pen.place(tap_row, 0.0, array_top, mirror=True)
     pre_n_y = draw_precharge(pen, array_top + 1.25)
+    mim_top = MIM_BOTTOM + (KICK_UNITS + BALLAST_UNITS - 1) * MIM_PITCH + MIM_SIDE
+    top = round(max(mim_top + 0.14, pre_n_y + 1.3) + 0.3, 2)
 
     # tracks below the array
     pen.box("met2", 0.705, driver_y + 1.04, 0.965, array_bottom - 1.2)
     pen.box("met2", w - 0.965, driver_y + 1.04, w - 0.705, array_bottom - 1.2)
     pen.box("met2", MIDDLE - 0.07, 0.955, MIDDLE + 0.07, array_bottom - 1.2)
-    pen.box("met2", TRACK["bl"] - 0.07, places["plate"], TRACK["bl"] + 0.07, 2.1 + KICK_UNITS * (MIM_SIDE + MIM_GAP) - MIM_GAP / 2 - 1.25 - 0.6)
+    pen.box("met2", TRACK["bl"] - 0.07, places["plate"], TRACK["bl"] + 0.07, mim_middle(KICK_UNITS - 1))
     pen.box("met2", TRACK["bl"] - 0.07, places["blgate"], TRACK["bl"] + 0.07, driver_y - 0.55)
     pen.box("met2", TRACK["blb"] - 0.07, 0.0, TRACK["blb"] + 0.07, places["wsel"])
     pen.box("met2", TRACK["blb"] - 0.07, places["bbgate"], TRACK["blb"] + 0.07, driver_y - 0.55)
@@ -610,33 +625,30 @@ def build(path):
     pen.box("met2", TRACK["neg"] - 0.07, 0.35, TRACK["neg"] + 0.07, driver_y + 1.285)
     for x1, x2 in ((0.0, 0.34), (w - 0.34, w)):
         pen.box("met2", x1, 0.0, x2, array_bottom - 1.2)
-        pen.box("met2", x1, array_top + 1.2, x2, 49.0)
+        pen.box("met2", x1, array_top + 1.2, x2, top)
 
     # boost capacitors over the array, NEG on met4 down to the bottom edge
     mim_x = MIDDLE - MIM_SIDE / 2
-    pitch = MIM_SIDE + MIM_GAP
     for unit in range(KICK_UNITS + BALLAST_UNITS):
-        y = 2.1 + unit * pitch
-        pen.place(mim_unit, mim_x, y)
-        middle = y + MIM_SIDE / 2
+        middle = mim_middle(unit)
+        pen.place(mim_unit, mim_x, middle - MIM_SIDE / 2)
         if unit < KICK_UNITS:
-            pen.box("met3", 0.635, middle - 0.25, mim_x, middle + 0.25)
-            pen.via2(0.8, middle)
+            pen.box("met3", 0.615, middle - 0.25, mim_x, middle + 0.25)
+            pen.via2(0.78, middle)
         else:
             pen.box("met3", 0.0, middle - 0.25, mim_x, middle + 0.25)
             pen.box("met3", mim_x + MIM_SIDE, middle - 0.25, w, middle + 0.25)
             pen.via2(0.17, middle)
             pen.via2(w - 0.17, middle)
-    mim_top = 2.1 + (KICK_UNITS + BALLAST_UNITS - 1) * pitch + MIM_SIDE
     pen.box("met4", mim_x - 0.015, 0.1, mim_x + MIM_SIDE + 0.015, mim_top - 0.15)
     pen.box("met3", 1.9, 0.1, 2.8, 0.6)
     pen.via2(TRACK["neg"], 0.35)
     pen.via3(2.6, 0.35)
 
     # VSS straps joined at the top
-    pen.box("met1", 0.0, 48.75, w, 49.0)
-    pen.via1(0.17, 48.875, along="x")
-    pen.via1(w - 0.17, 48.875, along="x")
+    pen.box("met1", 0.0, top - 0.26, w, top)
+    pen.via1(0.17, top - 0.13, along="x")
+    pen.via1(w - 0.17, top - 0.13, along="x")
 
     # pins
     for row in range(ROWS):
