@@ -1,13 +1,14 @@
 # Ullvar: testbenches, tests and sign-off
 
 CONFIG := signoff/ullvar.toml
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function read checkerboard checkerboard_noassist boost rsnm standby power write sense
 
 # A macro run holds about 2.4 GB in ngspice, so parallel runs are limited by memory as well as cores.
 JOBS := $(shell python3 -c "import os; mem = os.sysconf('SC_AVPHYS_PAGES') * os.sysconf('SC_PAGE_SIZE'); print(max(1, min(len(os.sched_getaffinity(0)), int(mem // 3e9))))")
 
-.PHONY: all sim test generate check-generated pytest signoff $(BENCHES)
+.PHONY: all sim test generate check-generated pytest signoff gds layout-plot $(BENCHES)
 
 all: test
 
@@ -29,7 +30,14 @@ check-generated: generate
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+# the drawn column slice; klayout.db comes with the Python that PYTHON_EXE names
+gds:
+	$(PYTHON_EXE) layout/column.py build/gds/column.gds
+
+layout-plot: gds
+	klayout -zz -r layout/plot.py
+
+signoff: gds
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
