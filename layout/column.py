@@ -284,7 +284,7 @@ class Band:
             self.rows.append(self.gates[-1] + half + 0.14)
         self.top = self.rows[-1] + 0.145
         self.lengths = lengths
-        pen.box("diff", *self.n[:1], y0, self.n[1], self.top)
+        pen.box("diff", self.n[0], y0, self.n[1], self.top)
         pen.box("diff", self.p[0], y0, self.p[1], self.top)
         self.li = {}
         for index, (n_contact, p_contact) in enumerate(rows):
@@ -347,17 +347,17 @@ def draw_logic(pen):
     """Tap row, kick inverter, pulse inverter, NAND, select inverter and the two NOR gates of the
     write driver. Returns the heights that the rest of the periphery needs."""
     w = CELL_WIDTH
-    places = {}
+    heights = {}
 
     # taps
     y = 0.955
     pen.box("tap", N_LEFT, y - 0.205, N_LEFT + 1.5, y + 0.205)
-    left, right = pen.contact_row(N_LEFT, N_LEFT + 1.5, y)
+    right = pen.contact_row(N_LEFT, N_LEFT + 1.5, y)[1]
     pen.box("li", 0.085, y - 0.085, right, y + 0.085)
     pen.mcon(0.17, y, along="y")
     pen.via1(0.17, y)
     pen.box("tap", P_LEFT, y - 0.205, P_LEFT + 1.5, y + 0.205)
-    left, right = pen.contact_row(P_LEFT, P_LEFT + 1.5, y)
+    right = pen.contact_row(P_LEFT, P_LEFT + 1.5, y)[1]
     pen.box("li", MIDDLE - 0.085, y - 0.085, right, y + 0.085)
     pen.mcon(MIDDLE, y, along="y")
     pen.via1(MIDDLE, y)
@@ -371,7 +371,7 @@ def draw_logic(pen):
     kick.li_row(0, kick.li["n", 0][0], kick.li["p", 0][1])
     pen.mcon(TRACK["bl"], kick.rows[0], along="y")
     pen.via1(TRACK["bl"], kick.rows[0])
-    places["plate"] = kick.rows[0]
+    heights["plate"] = kick.rows[0]
     # VSS through met1, which leaves the li on the left free for the input
     pen.mcon(kick.li["n", 1][0] + 0.25, kick.rows[1])
     pen.box("met1", 0.04, kick.rows[1] - 0.115, kick.li["n", 1][0] + 0.395, kick.rows[1] + 0.115)
@@ -407,7 +407,7 @@ def draw_logic(pen):
     pen.box("li", boost_pad - 0.085, nand.gates[1], boost_pad + 0.085, boost_y + 0.085)
     pen.mcon(boost_pad, boost_y)
     pen.box("met1", 0.0, boost_y - 0.115, w, boost_y + 0.115)
-    places["boost"] = boost_y
+    heights["boost"] = boost_y
     nand.join(2, 1, MIDDLE - 0.4)
     pen.mcon(TRACK["clamp"], nand.rows[2], along="y")
     pen.via1(TRACK["clamp"], nand.rows[2])
@@ -421,7 +421,7 @@ def draw_logic(pen):
     select.li_row(0, select.li["n", 0][0], TRACK["wsel_n"] + 0.085)
     pen.mcon(TRACK["wsel_n"], select.rows[0], along="y")
     pen.via1(TRACK["wsel_n"], select.rows[0])
-    places["wsel"] = select.gates[0]
+    heights["wsel"] = select.gates[0]
     select.to_vss(1)
     select.to_vdd(1)
 
@@ -445,7 +445,7 @@ def draw_logic(pen):
         pen.box("npc", pad - 0.185, nor.gates[0] - 0.185, data_pad + 0.185, nor.gates[1] + 0.185)
         pen.mcon(data_pad, nor.gates[1], along="y")
         pen.box("met1", data_pad - 0.115, nor.gates[1] - 0.145, w, nor.gates[1] + 0.145)
-        places[data] = nor.gates[1]
+        heights[data] = nor.gates[1]
         nor.join(1, 2, MIDDLE - 0.4)
         nors.append(nor)
         y0 = nor.top + 0.35
@@ -453,21 +453,21 @@ def draw_logic(pen):
     bands = [kick, pulse, nand, select, bl_nor, blb_nor]
     pen.mcon(TRACK["bl"], bl_nor.rows[1], along="y")
     pen.via1(TRACK["bl"], bl_nor.rows[1])
-    places["blgate"] = bl_nor.rows[1]
+    heights["blgate"] = bl_nor.rows[1]
     blb_nor.li_row(2, blb_nor.li["p", 2][0], TRACK["blb"] + 0.085)
     pen.mcon(TRACK["blb"], blb_nor.rows[2], along="y")
     pen.via1(TRACK["blb"], blb_nor.rows[2])
-    places["bbgate"] = blb_nor.rows[2]
-    places["wsel_n"] = (bl_nor.gates[0], blb_nor.gates[0])
+    heights["bbgate"] = blb_nor.rows[2]
+    heights["wsel_n"] = (bl_nor.gates[0], blb_nor.gates[0])
 
     top = blb_nor.top
     pen.box("nsdm", N_LEFT - 0.125, kick.y0 - 0.125, N_LEFT + 1.625, top + 0.125)
     for band, above in zip(bands, bands[1:] + [None]):
         pen.box("psdm", P_LEFT - 0.125, band.y0 - 0.125, band.p[1] + 0.125, (above.y0 if above else band.top + 0.25) - 0.125)
     pen.box("nwell", WELL_LEFT, 0.57, w, top + 0.18)
-    places["top"] = top
-    places["pulse"] = pulse.gates[0]
-    return places
+    heights["top"] = top
+    heights["pulse"] = pulse.gates[0]
+    return heights
 
 
 def draw_driver(pen, ys):
@@ -592,8 +592,8 @@ def build(path):
     pen = Pen(layout, top)
     w = CELL_WIDTH
 
-    places = draw_logic(pen)
-    driver_y = places["top"] + 0.98
+    heights = draw_logic(pen)
+    driver_y = heights["top"] + 0.98
     mux_y = driver_y + DRIVER[0] + 0.8
     array_bottom = mux_y + 2.45
     array_top = array_bottom + ROWS * CELL_HEIGHT
@@ -615,12 +615,12 @@ def build(path):
     pen.box("met2", 0.705, driver_y + 1.04, 0.965, array_bottom - 1.2)
     pen.box("met2", w - 0.965, driver_y + 1.04, w - 0.705, array_bottom - 1.2)
     pen.box("met2", MIDDLE - 0.07, 0.955, MIDDLE + 0.07, array_bottom - 1.2)
-    pen.box("met2", TRACK["bl"] - 0.07, places["plate"], TRACK["bl"] + 0.07, mim_middle(KICK_UNITS - 1))
-    pen.box("met2", TRACK["bl"] - 0.07, places["blgate"], TRACK["bl"] + 0.07, driver_y - 0.55)
-    pen.box("met2", TRACK["blb"] - 0.07, 0.0, TRACK["blb"] + 0.07, places["wsel"])
-    pen.box("met2", TRACK["blb"] - 0.07, places["bbgate"], TRACK["blb"] + 0.07, driver_y - 0.55)
-    pen.box("met2", TRACK["wsel_n"] - 0.07, places["wsel"] - 0.23, TRACK["wsel_n"] + 0.07, places["wsel_n"][1])
-    pen.box("met2", TRACK["clamp"] - 0.07, places["pulse"], TRACK["clamp"] + 0.07, driver_y - 0.415)
+    pen.box("met2", TRACK["bl"] - 0.07, heights["plate"], TRACK["bl"] + 0.07, mim_middle(KICK_UNITS - 1))
+    pen.box("met2", TRACK["bl"] - 0.07, heights["blgate"], TRACK["bl"] + 0.07, driver_y - 0.55)
+    pen.box("met2", TRACK["blb"] - 0.07, 0.0, TRACK["blb"] + 0.07, heights["wsel"])
+    pen.box("met2", TRACK["blb"] - 0.07, heights["bbgate"], TRACK["blb"] + 0.07, driver_y - 0.55)
+    pen.box("met2", TRACK["wsel_n"] - 0.07, heights["wsel"] - 0.23, TRACK["wsel_n"] + 0.07, heights["wsel_n"][1])
+    pen.box("met2", TRACK["clamp"] - 0.07, heights["pulse"], TRACK["clamp"] + 0.07, driver_y - 0.415)
     pen.box("met2", TRACK["rsel_n"] - 0.07, 0.0, TRACK["rsel_n"] + 0.07, mux_y - 0.45)
     pen.box("met2", TRACK["neg"] - 0.07, 0.35, TRACK["neg"] + 0.07, driver_y + 1.285)
     for x1, x2 in ((0.0, 0.34), (w - 0.34, w)):
@@ -632,6 +632,8 @@ def build(path):
     for unit in range(KICK_UNITS + BALLAST_UNITS):
         middle = mim_middle(unit)
         pen.place(mim_unit, mim_x, middle - MIM_SIDE / 2)
+        # A kick plate keeps 0.6 from the edge, so that it stays 1.2 from the mirrored column's.
+        # The ballast plates reach both edges for their VSS vias and merge with the neighbours'.
         if unit < KICK_UNITS:
             pen.box("met3", 0.615, middle - 0.25, mim_x, middle + 0.25)
             pen.via2(0.78, middle)
@@ -654,9 +656,9 @@ def build(path):
     for row in range(ROWS):
         pen.label("met1", 0.1, array_bottom + row * CELL_HEIGHT + CELL_HEIGHT / 2, f"WL{row}")
     pen.label("met1", 0.1, pre_n_y, "PRE_N")
-    pen.label("met1", 0.1, places["boost"], "BOOST")
-    pen.label("met1", w - 0.1, places["WD"], "WD")
-    pen.label("met1", w - 0.1, places["WD_N"], "WD_N")
+    pen.label("met1", 0.1, heights["boost"], "BOOST")
+    pen.label("met1", w - 0.1, heights["WD"], "WD")
+    pen.label("met1", w - 0.1, heights["WD_N"], "WD_N")
     pen.label("met2", TRACK["rsel_n"], 0.1, "RSEL_N")
     pen.label("met2", TRACK["blb"], 0.1, "WSEL")
     pen.label("met2", TRACK["sbl"], 0.1, "SBL")
