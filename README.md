@@ -7,8 +7,10 @@ written gets a negative bitline: a cap_mim_m3_1 capacitor kicks the low bitline 
 pin (NBL_EN) turns the assist off for the production tester, which then writes at 1.62 V.
 
 The macro is a set of SPICE subcircuits on nfet_01v8 and pfet_01v8, one block a file in
-`spice/`, simulated in ngspice with the kit's models. This first cut is schematic only, with
-estimated wire loads; the column slice has not been drawn yet.
+`spice/`, simulated in ngspice with the kit's models. The macro is still simulated from its
+schematics with estimated wire loads. The column slice is drawn by `layout/column.py` and signed
+off on its own in `signoff/column.toml`; its extraction does not replace the column schematic in
+the macro yet.
 
 ```
  CLK ─► clock buffer ─► CEN register (GO) ─► delay line ─┬─ PRE_N ──────────► precharge
@@ -67,6 +69,20 @@ by corner.
 | Sequencer hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer routed with no DRC or routing violation | at most 0 |  | markers |  |  |  | not measured |
 
+## Column layout
+
+![column slice](doc/column_layout.png)
+
+The slice above lies on its side, with the bottom edge on the right. It is 5.07 x 49.04 um
+(249 um2). The 16 cells sit in the middle as point-symmetric thin cells, rows mirrored in pairs
+so that BL, VDD and VSS contacts are shared, with a tap row at each end of the array. The
+precharge and equalizer sit above the array; the read mux, the write drivers with the clamp, and
+the write and boost logic sit below it. The twelve MIM units (two kick, ten ballast) stand in one
+column at one pitch over the array and the logic, with NEG on met4 over all of them. Word lines,
+PRE_N and BOOST cross the slice in met1; WSEL, RSEL_N, SBL and SBLB leave through the bottom edge
+in met2, and WD and WD_N leave through the right edge, where the other column of the bit is
+mirrored.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges
@@ -78,4 +94,6 @@ GNU make, and Python 3 with numpy and pytest (`.ci/run` installs the last two fr
 ## Commands
 
     make sim     # the function testbench at the typical corner
+    make gds     # the column slice, build/gds/column.gds
+    make layout-plot   # redraws doc/column_layout.png
     make test    # what CI runs: generated files, pytest, signoff run on every configuration, the open items
