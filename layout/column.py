@@ -107,6 +107,11 @@ class Pen:
             else:
                 self.box(layer, x - wide, y - narrow, x + wide, y + narrow)
 
+    def to_met2(self, x, y):
+        """li up to met2 at one spot: mcon and via1 stacked."""
+        self.mcon(x, y, along="y")
+        self.via1(x, y)
+
     def via2(self, x, y):
         self.square("via2", x, y, 0.1)
         self.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
@@ -237,8 +242,7 @@ def draw_tap_row(pen):
         pen.box("tap", x1, y - 0.205, x2, y + 0.205)
         left, right = pen.contact_row(x1, x2, y)
         pen.box("li", min(left, strap - 0.085), y - 0.085, max(right, strap + 0.085), y + 0.085)
-        pen.mcon(strap, y, along="y")
-        pen.via1(strap, y)
+        pen.to_met2(strap, y)
     pen.box("tap", 1.785, y - 0.205, w - 1.785, y + 0.205)
     pen.contact_row(1.785, w - 1.785, y)
     pen.mcon(MIDDLE, y)
@@ -311,16 +315,14 @@ class Band:
         """NMOS contact row to the left VSS strap."""
         y = self.rows[index]
         self.li_row(index, 0.085, self.li["n", index][0] + 0.1)
-        self.pen.mcon(0.17, y, along="y")
-        self.pen.via1(0.17, y)
+        self.pen.to_met2(0.17, y)
 
     def to_vdd(self, index, via=True):
         """PMOS contact row to the VDD track in the middle."""
         y = self.rows[index]
         self.li_row(index, MIDDLE - 0.085, self.li["p", index][1])
         if via:
-            self.pen.mcon(MIDDLE, y, along="y")
-            self.pen.via1(MIDDLE, y)
+            self.pen.to_met2(MIDDLE, y)
 
     def join(self, n_index, p_index, x):
         """li from an NMOS contact row to a PMOS contact row, turning at x in the gap."""
@@ -354,13 +356,11 @@ def draw_logic(pen):
     pen.box("tap", N_LEFT, y - 0.205, N_LEFT + 1.5, y + 0.205)
     right = pen.contact_row(N_LEFT, N_LEFT + 1.5, y)[1]
     pen.box("li", 0.085, y - 0.085, right, y + 0.085)
-    pen.mcon(0.17, y, along="y")
-    pen.via1(0.17, y)
+    pen.to_met2(0.17, y)
     pen.box("tap", P_LEFT, y - 0.205, P_LEFT + 1.5, y + 0.205)
     right = pen.contact_row(P_LEFT, P_LEFT + 1.5, y)[1]
     pen.box("li", MIDDLE - 0.085, y - 0.085, right, y + 0.085)
-    pen.mcon(MIDDLE, y, along="y")
-    pen.via1(MIDDLE, y)
+    pen.to_met2(MIDDLE, y)
     pen.box("psdm", N_LEFT - 0.125, 0.625, N_LEFT + 1.625, 1.285)
     pen.box("nsdm", P_LEFT - 0.125, 0.625, P_LEFT + 1.625, 1.285)
 
@@ -369,8 +369,7 @@ def draw_logic(pen):
     kick.gate(0, left=0.175)
     pen.poly_contact(0.34, kick.gates[0])
     kick.li_row(0, kick.li["n", 0][0], kick.li["p", 0][1])
-    pen.mcon(TRACK["bl"], kick.rows[0], along="y")
-    pen.via1(TRACK["bl"], kick.rows[0])
+    pen.to_met2(TRACK["bl"], kick.rows[0])
     heights["plate"] = kick.rows[0]
     # VSS through met1, which leaves the li on the left free for the input
     pen.mcon(kick.li["n", 1][0] + 0.25, kick.rows[1])
@@ -394,8 +393,7 @@ def draw_logic(pen):
     nand.to_vdd(0, via=False)
     between = (pulse.rows[1] + nand.rows[0]) / 2
     pen.box("li", MIDDLE - 0.085, pulse.rows[1], MIDDLE + 0.085, nand.rows[0])
-    pen.mcon(MIDDLE, between, along="y")
-    pen.via1(MIDDLE, between)
+    pen.to_met2(MIDDLE, between)
     pad = nand.p[1] + 0.34
     nand.gate(0, right=pad + 0.165)
     right_input(pen, nand.gates[0], TRACK["blb"], pad)
@@ -409,8 +407,7 @@ def draw_logic(pen):
     pen.box("met1", 0.0, boost_y - 0.115, w, boost_y + 0.115)
     heights["boost"] = boost_y
     nand.join(2, 1, MIDDLE - 0.4)
-    pen.mcon(TRACK["clamp"], nand.rows[2], along="y")
-    pen.via1(TRACK["clamp"], nand.rows[2])
+    pen.to_met2(TRACK["clamp"], nand.rows[2])
     nand.to_vdd(2)
 
     # select inverter: WSEL in on the right, WSEL_N out
@@ -419,8 +416,7 @@ def draw_logic(pen):
     select.gate(0, right=pad + 0.165)
     right_input(pen, select.gates[0], TRACK["blb"], pad, along="y")
     select.li_row(0, select.li["n", 0][0], TRACK["wsel_n"] + 0.085)
-    pen.mcon(TRACK["wsel_n"], select.rows[0], along="y")
-    pen.via1(TRACK["wsel_n"], select.rows[0])
+    pen.to_met2(TRACK["wsel_n"], select.rows[0])
     heights["wsel"] = select.gates[0]
     select.to_vss(1)
     select.to_vdd(1)
@@ -451,14 +447,12 @@ def draw_logic(pen):
         y0 = nor.top + 0.35
     bl_nor, blb_nor = nors
     bands = [kick, pulse, nand, select, bl_nor, blb_nor]
-    pen.mcon(TRACK["bl"], bl_nor.rows[1], along="y")
-    pen.via1(TRACK["bl"], bl_nor.rows[1])
+    pen.to_met2(TRACK["bl"], bl_nor.rows[1])
     heights["blgate"] = bl_nor.rows[1]
     blb_nor.li_row(2, blb_nor.li["p", 2][0], TRACK["blb"] + 0.085)
-    pen.mcon(TRACK["blb"], blb_nor.rows[2], along="y")
-    pen.via1(TRACK["blb"], blb_nor.rows[2])
+    pen.to_met2(TRACK["blb"], blb_nor.rows[2])
     heights["bbgate"] = blb_nor.rows[2]
-    heights["wsel_n"] = (bl_nor.gates[0], blb_nor.gates[0])
+    heights["wsel_n"] = blb_nor.gates[0]
 
     top = blb_nor.top
     pen.box("nsdm", N_LEFT - 0.125, kick.y0 - 0.125, N_LEFT + 1.625, top + 0.125)
@@ -499,8 +493,7 @@ def draw_driver(pen, ys):
         pen.box("met1", min(x, track) - 0.145, y - 0.16, max(x, track) + 0.145, y + 0.16)
     y = ys - 0.415
     pen.poly_contact(TRACK["clamp"], y)
-    pen.mcon(TRACK["clamp"], y, along="y")
-    pen.via1(TRACK["clamp"], y)
+    pen.to_met2(TRACK["clamp"], y)
 
     # NEG: both driver sources joined above the clamp, down to its track
     y = ys + 1.285
@@ -510,8 +503,7 @@ def draw_driver(pen, ys):
 
     # BL and BLB from their tracks, VSS to the edge straps
     for x in (bl, w - bl):
-        pen.mcon(x, ys + 1.2, along="y")
-        pen.via1(x, ys + 1.2)
+        pen.to_met2(x, ys + 1.2)
     y = ys + 0.3
     for x, strap in ((vss, 0.17), (w - vss, w - 0.17)):
         pen.mcon(x, y)
@@ -529,12 +521,10 @@ def draw_mux(pen, yr, top):
     pen.box("poly", 0.975, yr - 0.28, w - 0.975, yr - 0.13)
     y = yr - 0.415
     pen.poly_contact(TRACK["rsel_n"], y)
-    pen.mcon(TRACK["rsel_n"], y, along="y")
-    pen.via1(TRACK["rsel_n"], y)
+    pen.to_met2(TRACK["rsel_n"], y)
     for x in (0.835, 1.265, w - 1.265, w - 0.835):
         pen.contact_column(x, yr, yr + READ_MUX[0])
-        pen.mcon(x, yr + READ_MUX[0] / 2, along="y")
-        pen.via1(x, yr + READ_MUX[0] / 2)
+        pen.to_met2(x, yr + READ_MUX[0] / 2)
     for x, track in ((1.265, TRACK["sbl"]), (w - 1.265, TRACK["sblb"])):
         pen.box("met2", track - 0.07, 0.0, track + 0.07, yr + READ_MUX[0] / 2)
     pen.box("psdm", 0.565, yr - 0.125, w - 0.565, yr + READ_MUX[0] + 0.125)
@@ -571,8 +561,7 @@ def draw_precharge(pen, y0):
         pen.box("met1", min(track, low), y - 0.115, max(track, low), y + 0.115)
         pen.box("met2", track - 0.13, y0 - 1.25, track + 0.13, y + 0.16)
     pen.contact_column(MIDDLE, y1, y1 + PRECHARGE[0])
-    pen.mcon(MIDDLE, y1 + PRECHARGE[0] / 2, along="y")
-    pen.via1(MIDDLE, y1 + PRECHARGE[0] / 2)
+    pen.to_met2(MIDDLE, y1 + PRECHARGE[0] / 2)
     pen.box("met2", MIDDLE - 0.13, y0 - 1.25, MIDDLE + 0.13, y1 + PRECHARGE[0] / 2 + 0.16)
     pen.box("psdm", MIDDLE - 0.7, y0 - 0.125, MIDDLE + 0.7, y1 + PRECHARGE[0] + 0.125)
     pen.box("nwell", 1.605, y0 - 1.25, w - 1.605, y1 + PRECHARGE[0] + 0.18)
@@ -619,7 +608,7 @@ def build(path):
     pen.box("met2", TRACK["bl"] - 0.07, heights["blgate"], TRACK["bl"] + 0.07, driver_y - 0.55)
     pen.box("met2", TRACK["blb"] - 0.07, 0.0, TRACK["blb"] + 0.07, heights["wsel"])
     pen.box("met2", TRACK["blb"] - 0.07, heights["bbgate"], TRACK["blb"] + 0.07, driver_y - 0.55)
-    pen.box("met2", TRACK["wsel_n"] - 0.07, heights["wsel"] - 0.23, TRACK["wsel_n"] + 0.07, heights["wsel_n"][1])
+    pen.box("met2", TRACK["wsel_n"] - 0.07, heights["wsel"] - 0.23, TRACK["wsel_n"] + 0.07, heights["wsel_n"])
     pen.box("met2", TRACK["clamp"] - 0.07, heights["pulse"], TRACK["clamp"] + 0.07, driver_y - 0.415)
     pen.box("met2", TRACK["rsel_n"] - 0.07, 0.0, TRACK["rsel_n"] + 0.07, mux_y - 0.45)
     pen.box("met2", TRACK["neg"] - 0.07, 0.35, TRACK["neg"] + 0.07, driver_y + 1.285)
