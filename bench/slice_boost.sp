@@ -15,8 +15,8 @@ XN2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3
 VDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}
 
-* the access: PRE_N rises, WSEL with WD low, WL15, then BOOST; the release closes WL15, BOOST,
-* WSEL and PRE_N in that order, 0.3 ns apart. RSEL_N and WD_N stay high. WL15 falls 0.5 ns
+* the access: PRE_N rises, WSEL with WD low, WL15, then BOOST; the release brings WL15, BOOST,
+* WSEL and PRE_N down in that order, 0.3 ns apart. RSEL_N and WD_N stay high. WL15 falls 0.5 ns
 * after BOOST rises: at ss, 1.40 V, -40 C the plate is then most of the way down, and a longer
 * window would only let the written cell's pull-down lift NEG for longer at 1.98 V.
 VPRE pre_in 0 PWL(0 0 1n 0 1.1n {vdd} 3.8n {vdd} 3.9n 0)
