@@ -29,6 +29,7 @@ BOOST_MV = {
 OVERDRIVE = 0.5
 DEEPEST_BL = -0.3
 STEP = 0.001
+SWEEPS = ("wl_ground.txt", "wl_boost.txt", "bl_trip.txt")
 
 DECK = """\
 * Ullvar bitcell: write margin and static write trip
@@ -133,6 +134,8 @@ def simulate(folder, header, netlist, corner, vdd):
     deck = DECK.format(header=header, netlist=netlist, boost=boost_level(corner, vdd), vdd=vdd,
                        wl_top=round(vdd + OVERDRIVE, 6), bl_bottom=DEEPEST_BL, step=STEP)
     (folder / "write_margin.sp").write_text(deck)
+    for name in SWEEPS:
+        (folder / name).unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", "write_margin.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "write_margin.log").write_text(log)

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -143,3 +144,17 @@ def test_command_fails_on_a_garbled_sweep(tmp_path):
     result = run_cli(tmp_path)
     assert result.returncode != 0
     assert "bl_trip_mv" not in result.stdout
+
+
+def test_command_fails_when_ngspice_fails(tmp_path):
+    # old sweeps in the folder must not be read once the simulation has failed
+    write_all(tmp_path)
+    (tmp_path / "header.spice").write_text("* no models\n")
+    (tmp_path / "cells.spice").write_text("* no bitcell\n")
+    environment = {"SIGNOFF_DIR": str(tmp_path), "PATH": os.environ["PATH"], "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.4",
+                   "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    result = subprocess.run([sys.executable, str(Path(write_margin.__file__))], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "margin_mv" not in result.stdout
+    assert "ngspice failed" in result.stderr
