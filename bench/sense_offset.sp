@@ -41,6 +41,7 @@ XMUX sbl rsel_n bl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 XMUXB sblb rsel_n blb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMUXOTHER sbl rsel_other_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMUXOTHERB sblb rsel_other_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* sense-line wire across both columns
 CSBL sbl 0 1f
 CSBLB sblb 0 1f
 
