@@ -26,21 +26,28 @@ XKICKN PLATE KICK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 * 1 um PMOS, L = 0.18: the plate only rises after the clamp has closed
 XKICKP PLATE KICK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* MIMs, all one 2.5 x 2.5 um unit (14 fF), so the kick ratio is a ratio of like capacitors
-* and moves with the cap corner only through the 20 fF of bitline and junctions.
-* kick: two units, top plate on NEG
-XCKICK1 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCKICK2 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-* ballast: ten units to VSS, for k = 0.15; the 190 fF also slows the droop after the cell flips
-XCBAL1 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCBAL2 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCBAL3 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCBAL4 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCBAL5 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCBAL6 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCBAL7 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCBAL8 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCBAL9 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCBAL10 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* MIMs, all one 3 x 3 um unit (20 fF), so the kick ratio is a ratio of like capacitors
+* and moves with the cap corner only through the 20 fF of bitline and junctions. The
+* 360 fF on NEG also sets how fast the written cell, once flipped, drains the boost.
+* kick: three units, top plate on NEG
+XCKICK1 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCKICK2 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCKICK3 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* ballast: fifteen units to VSS, for k = 0.16
+XCBAL1 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBAL2 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBAL3 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBAL4 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBAL5 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBAL6 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBAL7 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBAL8 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBAL9 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBAL10 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBAL11 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBAL12 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBAL13 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBAL14 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBAL15 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .ends boost
