@@ -69,28 +69,50 @@ CQ0 q0 0 15f
 .ic v(xslice.xcolumn1.xcell15.q)=0 v(xslice.xcolumn1.xcell15.qb)={vdd}
 
 .control
-save v(vdd) v(xslice.bl0) v(xslice.neg0) v(xslice.boost) v(xslice.wl15)
-tran 50p 25n
+save v(vdd) v(xslice.bl0) v(xslice.neg0) v(xslice.boost) v(xslice.wl15) v(xslice.xcolumn0.xboost.plate) v(xslice.xcolumn0.xboost.clamp) v(xslice.xdelay.t2) v(xslice.xdelay.t6)
+tran 20p 25n
 wrdata boost_wave.txt v(xslice.bl0) v(xslice.neg0) v(xslice.boost) v(xslice.wl15)
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
+let tenth = supply / 10
+let ninetenths = 0.9 * supply
 
 * lowest over the boost and its release; highest from the end of the kick to the word
 * line's fall. The kick ends where NEG bottoms out while BOOST is high. A kick that ends
-* only after the word line has closed is judged by the bitline at the word line's fall.
+* only after the word line has closed is judged by the bitline at the word line's fall,
+* read with find, because a max over a window shorter than one time step finds nothing.
 meas tran boost_on when v(xslice.boost)=$&half rise=1
 meas tran boost_off when v(xslice.boost)=$&half fall=1
+meas tran word_on when v(xslice.wl15)=$&half rise=1
 meas tran word_off when v(xslice.wl15)=$&half fall=1
 meas tran lowest min v(xslice.bl0) from=$&boost_on to=25n
 meas tran kick_end min_at v(xslice.neg0) from=$&boost_on to=$&boost_off
-let start = kick_end
-if start ge word_off
-  let start = word_off - 1e-12
+if kick_end lt word_off
+  meas tran highest max v(xslice.bl0) from=$&kick_end to=$&word_off
+else
+  meas tran highest find v(xslice.bl0) at=$&word_off
 end
-meas tran highest max v(xslice.bl0) from=$&start to=$&word_off
 let level_mv = 1000 * lowest
 print level_mv
 let level_mv = 1000 * highest
 print level_mv
+
+* The assist lasts from the plate being down (10% of VDD) to the word line starting to fall
+* (90%), counted also in stages of the delay line (T2 to T6 over four). The release margin
+* runs from the word line being low (10%) to the clamp gate passing VDD/2.
+meas tran plate_down when v(xslice.xcolumn0.xboost.plate)=$&tenth fall=1
+meas tran word_falling when v(xslice.wl15)=$&ninetenths fall=1 td=$&word_on
+meas tran word_low when v(xslice.wl15)=$&tenth fall=1 td=$&word_on
+meas tran clamp_closed when v(xslice.xcolumn0.xboost.clamp)=$&half rise=1 td=$&boost_on
+meas tran tap_two when v(xslice.xdelay.t2)=$&half rise=1
+meas tran tap_six when v(xslice.xdelay.t6)=$&half rise=1
+let assist_ps = 1e12 * (word_falling - plate_down)
+let stage_ps = 1e12 * (tap_six - tap_two) / 4
+let assist_stages = assist_ps / stage_ps
+let release_ps = 1e12 * (clamp_closed - word_low)
+print assist_ps
+print stage_ps
+print assist_stages
+print release_ps
 .endc
 .end

@@ -48,19 +48,19 @@ XS15 T14 T15_N RST VDD VSS delay_line_stage
 * rises, so the reset wave cannot open a window. One stage is about 110 ps at tt.
 *   PRE_W        T0 to T14_N
 *   WR_W, RD_W   T1 to T13_N
-*   WLE_W        T4 to T6_N, the word line of every access
+*   WLE_W        T3 to T6_N, the word line of every access
 *   WLX_W        T5 to T8_N, which holds it open on a write
 *   BST_W        T6 to T11_N
 *   SAE_W        T7 to T13_N
 *   RST          T15
-* A read closes the word line after a stage and a half, because every bitline of the open
+* A read closes the word line after two and a half stages, because every bitline of the open
 * row keeps discharging while it is open, and SAE reads the split that the floating
 * bitlines hold. The kick comes five stages after the write driver starts, so that the low
 * bitline is at ground, and the write's word line falls two stages later.
 XPRE GO T14_N PRE_W VDD VSS delay_line_window
 XWR T1 T13_N WR_W VDD VSS delay_line_window
 XRD T1 T13_N RD_W VDD VSS delay_line_window
-XWLE T4 T6_N WLE_W VDD VSS delay_line_window
+XWLE T3 T6_N WLE_W VDD VSS delay_line_window
 XWLX T5 T8_N WLX_W VDD VSS delay_line_window
 XBST T6 T11_N BST_W VDD VSS delay_line_window
 XSAE T7 T13_N SAE_W VDD VSS delay_line_window
