@@ -21,15 +21,15 @@ DRIVER = (1.5, 0.15)
 NAND_P = (0.84, 0.15)
 NAND_N = (0.84, 0.15)
 CLAMP_HALF = (1.0, 0.15)        # two in parallel make the 2.0 um clamp
-PULSE_P = (0.84, 0.18)
+PULSE_P = (1.26, 0.18)
 PULSE_N = (0.42, 0.15)
-KICK_P = (1.5, 0.15)
-KICK_N = (1.5, 0.15)
+KICK_P = (1.0, 0.18)            # drawn as two fingers, as is KICK_N
+KICK_N = (3.0, 0.15)
 
 # Boost capacitors: identical MIM units, kick units first, at one pitch
-KICK_UNITS = 2
-BALLAST_UNITS = 10
-MIM_SIDE = 2.5
+KICK_UNITS = 3
+BALLAST_UNITS = 15
+MIM_SIDE = 3.0
 MIM_GAP = 1.5                   # capm to capm: 1.34 to a foreign plate plus its 0.14 enclosure
 MIM_PITCH = MIM_SIDE + MIM_GAP
 assert 1.0 <= MIM_SIDE <= 3.0, "one column of units fits the slice with its plate tabs"
@@ -364,18 +364,23 @@ def draw_logic(pen):
     pen.box("psdm", N_LEFT - 0.125, 0.625, N_LEFT + 1.625, 1.285)
     pen.box("nsdm", P_LEFT - 0.125, 0.625, P_LEFT + 1.625, 1.285)
 
-    # kick inverter: KICK in on the left, PLATE out to the kick MIMs on the BL track
-    kick = Band(pen, 1.7, KICK_N[0], KICK_P[0], [(1, 1), (1, 1)], [(KICK_N[1], KICK_P[1])])
+    # kick inverter: KICK in on the left, PLATE out in the middle row to the kick MIMs on the BL track
+    # Both devices are split in two fingers, because the NMOS in one would run into the well.
+    kick = Band(pen, 1.7, KICK_N[0] / 2, KICK_P[0] / 2, [(1, 1)] * 3, [(KICK_N[1], KICK_P[1])] * 2)
     kick.gate(0, left=0.175)
-    pen.poly_contact(0.34, kick.gates[0])
-    kick.li_row(0, kick.li["n", 0][0], kick.li["p", 0][1])
-    pen.to_met2(TRACK["bl"], kick.rows[0])
-    heights["plate"] = kick.rows[0]
-    # VSS through met1, which leaves the li on the left free for the input
-    pen.mcon(kick.li["n", 1][0] + 0.25, kick.rows[1])
-    pen.box("met1", 0.04, kick.rows[1] - 0.115, kick.li["n", 1][0] + 0.395, kick.rows[1] + 0.115)
-    pen.via1(0.17, kick.rows[1])
-    kick.to_vdd(1)
+    kick.gate(1, left=0.175)
+    pen.box("poly", 0.175, kick.gates[0], 0.505, kick.gates[1])
+    pen.poly_contact(0.34, kick.gates[1])
+    kick.li_row(1, kick.li["n", 1][0], kick.li["p", 1][1])
+    pen.to_met2(TRACK["bl"], kick.rows[1])
+    heights["plate"] = kick.rows[1]
+    kick.to_vss(0)
+    kick.to_vdd(0)
+    # VSS of the top row through met1, which leaves the li on the left free for the input
+    pen.mcon(kick.li["n", 2][0] + 0.25, kick.rows[2])
+    pen.box("met1", 0.04, kick.rows[2] - 0.115, kick.li["n", 2][0] + 0.395, kick.rows[2] + 0.115)
+    pen.via1(0.17, kick.rows[2])
+    kick.to_vdd(2)
 
     # pulse inverter: CLAMP in on the right, KICK out on the left down to the kick inverter
     pulse = Band(pen, kick.top + 0.3, PULSE_N[0], PULSE_P[0], [(1, 1), (1, 1)], [(PULSE_N[1], PULSE_P[1])])
@@ -383,7 +388,7 @@ def draw_logic(pen):
     pulse.gate(0, right=pad + 0.165)
     right_input(pen, pulse.gates[0], TRACK["clamp"], pad)
     pulse.li_row(0, 0.255, pulse.li["p", 0][1])
-    pen.box("li", 0.255, kick.gates[0], 0.425, pulse.rows[0])
+    pen.box("li", 0.255, kick.gates[1], 0.425, pulse.rows[0])
     pulse.to_vss(1)
     pulse.to_vdd(1, via=False)
 
