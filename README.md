@@ -73,15 +73,16 @@ by corner.
 
 ![column slice](doc/column_layout.png)
 
-The slice above lies on its side, with the bottom edge on the right. It is 5.07 x 49.04 um
-(249 um2). The 16 cells sit in the middle as point-symmetric thin cells, rows mirrored in pairs
-so that BL, VDD and VSS contacts are shared, with a tap row at each end of the array. The
-precharge and equalizer sit above the array; the read mux, the write drivers with the clamp, and
-the write and boost logic sit below it. The twelve MIM units (two kick, ten ballast) stand in one
-column at one pitch over the array and the logic, with NEG on met4 over all of them. Word lines,
-PRE_N and BOOST cross the slice in met1; WSEL, RSEL_N, SBL and SBLB leave through the bottom edge
-in met2, and WD and WD_N leave through the right edge, where the other column of the bit is
-mirrored.
+The slice above lies on its side, with the bottom edge on the right. It is 5.07 x 82.04 um
+(416 um2). The 16 cells are point-symmetric thin cells, rows mirrored in pairs so that BL, VDD
+and VSS contacts are shared, with a tap row at each end of the array. The precharge and
+equalizer sit above the array; the read mux, the write drivers with the clamp, and the write and
+boost logic sit below it. The kick inverter is drawn as two fingers, because its 3 um NMOS would
+not fit beside the well in one. The eighteen MIM units (three kick, fifteen ballast) stand in one
+column at one pitch over the logic and the array, with NEG on met4 over all of them. The column
+runs on well past the precharge, so it sets the slice's height. Word lines, PRE_N and BOOST
+cross the slice in met1; WSEL, RSEL_N, SBL and SBLB leave through the bottom edge in met2, and
+WD and WD_N leave through the right edge, where the other column of the bit is mirrored.
 
 ## Tools
 
