@@ -35,41 +35,41 @@ CQ0 q0 0 15f
 * every cell of column 0 holds 1 on the boosted side, the worst for droop, and the
 * one-shot starts idle (its set flop cleared)
 .ic v(xslice.xcontrol.xreg_go.s)=0
-.ic v(xslice.xcolumn0.xcell0.q)={vdd} v(xslice.xcolumn0.xcell0.qb)=0
-.ic v(xslice.xcolumn0.xcell1.q)={vdd} v(xslice.xcolumn0.xcell1.qb)=0
-.ic v(xslice.xcolumn0.xcell2.q)={vdd} v(xslice.xcolumn0.xcell2.qb)=0
-.ic v(xslice.xcolumn0.xcell3.q)={vdd} v(xslice.xcolumn0.xcell3.qb)=0
-.ic v(xslice.xcolumn0.xcell4.q)={vdd} v(xslice.xcolumn0.xcell4.qb)=0
-.ic v(xslice.xcolumn0.xcell5.q)={vdd} v(xslice.xcolumn0.xcell5.qb)=0
-.ic v(xslice.xcolumn0.xcell6.q)={vdd} v(xslice.xcolumn0.xcell6.qb)=0
-.ic v(xslice.xcolumn0.xcell7.q)={vdd} v(xslice.xcolumn0.xcell7.qb)=0
-.ic v(xslice.xcolumn0.xcell8.q)={vdd} v(xslice.xcolumn0.xcell8.qb)=0
-.ic v(xslice.xcolumn0.xcell9.q)={vdd} v(xslice.xcolumn0.xcell9.qb)=0
-.ic v(xslice.xcolumn0.xcell10.q)={vdd} v(xslice.xcolumn0.xcell10.qb)=0
-.ic v(xslice.xcolumn0.xcell11.q)={vdd} v(xslice.xcolumn0.xcell11.qb)=0
-.ic v(xslice.xcolumn0.xcell12.q)={vdd} v(xslice.xcolumn0.xcell12.qb)=0
-.ic v(xslice.xcolumn0.xcell13.q)={vdd} v(xslice.xcolumn0.xcell13.qb)=0
-.ic v(xslice.xcolumn0.xcell14.q)={vdd} v(xslice.xcolumn0.xcell14.qb)=0
-.ic v(xslice.xcolumn0.xcell15.q)={vdd} v(xslice.xcolumn0.xcell15.qb)=0
-.ic v(xslice.xcolumn1.xcell0.q)=0 v(xslice.xcolumn1.xcell0.qb)={vdd}
-.ic v(xslice.xcolumn1.xcell1.q)=0 v(xslice.xcolumn1.xcell1.qb)={vdd}
-.ic v(xslice.xcolumn1.xcell2.q)=0 v(xslice.xcolumn1.xcell2.qb)={vdd}
-.ic v(xslice.xcolumn1.xcell3.q)=0 v(xslice.xcolumn1.xcell3.qb)={vdd}
-.ic v(xslice.xcolumn1.xcell4.q)=0 v(xslice.xcolumn1.xcell4.qb)={vdd}
-.ic v(xslice.xcolumn1.xcell5.q)=0 v(xslice.xcolumn1.xcell5.qb)={vdd}
-.ic v(xslice.xcolumn1.xcell6.q)=0 v(xslice.xcolumn1.xcell6.qb)={vdd}
-.ic v(xslice.xcolumn1.xcell7.q)=0 v(xslice.xcolumn1.xcell7.qb)={vdd}
-.ic v(xslice.xcolumn1.xcell8.q)=0 v(xslice.xcolumn1.xcell8.qb)={vdd}
-.ic v(xslice.xcolumn1.xcell9.q)=0 v(xslice.xcolumn1.xcell9.qb)={vdd}
-.ic v(xslice.xcolumn1.xcell10.q)=0 v(xslice.xcolumn1.xcell10.qb)={vdd}
-.ic v(xslice.xcolumn1.xcell11.q)=0 v(xslice.xcolumn1.xcell11.qb)={vdd}
-.ic v(xslice.xcolumn1.xcell12.q)=0 v(xslice.xcolumn1.xcell12.qb)={vdd}
-.ic v(xslice.xcolumn1.xcell13.q)=0 v(xslice.xcolumn1.xcell13.qb)={vdd}
-.ic v(xslice.xcolumn1.xcell14.q)=0 v(xslice.xcolumn1.xcell14.qb)={vdd}
-.ic v(xslice.xcolumn1.xcell15.q)=0 v(xslice.xcolumn1.xcell15.qb)={vdd}
+.ic v(xslice.xcolumn0.xcell0_q)={vdd} v(xslice.xcolumn0.xcell0_qb)=0
+.ic v(xslice.xcolumn0.xcell1_q)={vdd} v(xslice.xcolumn0.xcell1_qb)=0
+.ic v(xslice.xcolumn0.xcell2_q)={vdd} v(xslice.xcolumn0.xcell2_qb)=0
+.ic v(xslice.xcolumn0.xcell3_q)={vdd} v(xslice.xcolumn0.xcell3_qb)=0
+.ic v(xslice.xcolumn0.xcell4_q)={vdd} v(xslice.xcolumn0.xcell4_qb)=0
+.ic v(xslice.xcolumn0.xcell5_q)={vdd} v(xslice.xcolumn0.xcell5_qb)=0
+.ic v(xslice.xcolumn0.xcell6_q)={vdd} v(xslice.xcolumn0.xcell6_qb)=0
+.ic v(xslice.xcolumn0.xcell7_q)={vdd} v(xslice.xcolumn0.xcell7_qb)=0
+.ic v(xslice.xcolumn0.xcell8_q)={vdd} v(xslice.xcolumn0.xcell8_qb)=0
+.ic v(xslice.xcolumn0.xcell9_q)={vdd} v(xslice.xcolumn0.xcell9_qb)=0
+.ic v(xslice.xcolumn0.xcell10_q)={vdd} v(xslice.xcolumn0.xcell10_qb)=0
+.ic v(xslice.xcolumn0.xcell11_q)={vdd} v(xslice.xcolumn0.xcell11_qb)=0
+.ic v(xslice.xcolumn0.xcell12_q)={vdd} v(xslice.xcolumn0.xcell12_qb)=0
+.ic v(xslice.xcolumn0.xcell13_q)={vdd} v(xslice.xcolumn0.xcell13_qb)=0
+.ic v(xslice.xcolumn0.xcell14_q)={vdd} v(xslice.xcolumn0.xcell14_qb)=0
+.ic v(xslice.xcolumn0.xcell15_q)={vdd} v(xslice.xcolumn0.xcell15_qb)=0
+.ic v(xslice.xcolumn1.xcell0_q)=0 v(xslice.xcolumn1.xcell0_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell1_q)=0 v(xslice.xcolumn1.xcell1_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell2_q)=0 v(xslice.xcolumn1.xcell2_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell3_q)=0 v(xslice.xcolumn1.xcell3_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell4_q)=0 v(xslice.xcolumn1.xcell4_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell5_q)=0 v(xslice.xcolumn1.xcell5_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell6_q)=0 v(xslice.xcolumn1.xcell6_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell7_q)=0 v(xslice.xcolumn1.xcell7_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell8_q)=0 v(xslice.xcolumn1.xcell8_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell9_q)=0 v(xslice.xcolumn1.xcell9_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell10_q)=0 v(xslice.xcolumn1.xcell10_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell11_q)=0 v(xslice.xcolumn1.xcell11_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell12_q)=0 v(xslice.xcolumn1.xcell12_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell13_q)=0 v(xslice.xcolumn1.xcell13_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell14_q)=0 v(xslice.xcolumn1.xcell14_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell15_q)=0 v(xslice.xcolumn1.xcell15_qb)={vdd}
 
 .control
-save v(vdd) v(xslice.bl0) v(xslice.neg0) v(xslice.boost) v(xslice.wl15) v(xslice.xcolumn0.xboost.plate) v(xslice.xcolumn0.xboost.clamp) v(xslice.xdelay.t2) v(xslice.xdelay.t6)
+save v(vdd) v(xslice.bl0) v(xslice.neg0) v(xslice.boost) v(xslice.wl15) v(xslice.xcolumn0.xboost_plate) v(xslice.xcolumn0.xboost_clamp) v(xslice.xdelay.t2) v(xslice.xdelay.t6)
 tran 20p 25n
 wrdata boost_wave.txt v(xslice.bl0) v(xslice.neg0) v(xslice.boost) v(xslice.wl15)
 meas tran supply find v(vdd) at=1n
@@ -100,10 +100,10 @@ print level_mv
 * The assist lasts from the plate being down (10% of VDD) to the word line starting to fall
 * (90%), counted also in stages of the delay line (T2 to T6 over four). The release margin
 * runs from the word line being low (10%) to the clamp gate passing VDD/2.
-meas tran plate_down when v(xslice.xcolumn0.xboost.plate)=$&tenth fall=1
+meas tran plate_down when v(xslice.xcolumn0.xboost_plate)=$&tenth fall=1
 meas tran word_falling when v(xslice.wl15)=$&ninetenths fall=1 td=$&word_on
 meas tran word_low when v(xslice.wl15)=$&tenth fall=1 td=$&word_on
-meas tran clamp_closed when v(xslice.xcolumn0.xboost.clamp)=$&half rise=1 td=$&boost_on
+meas tran clamp_closed when v(xslice.xcolumn0.xboost_clamp)=$&half rise=1 td=$&boost_on
 meas tran tap_two when v(xslice.xdelay.t2)=$&half rise=1
 meas tran tap_six when v(xslice.xdelay.t6)=$&half rise=1
 let assist_ps = 1e12 * (word_falling - plate_down)

@@ -99,7 +99,7 @@ def checkerboard_counts(expect, time, samples, vdd):
     flips = 0
     for cell in expect["cells"]:
         key = (cell["row"], cell["column"])
-        name = f"v(xmacro.xcolumn{cell['column']}.xcell{cell['row']}.q)"
+        name = f"v(xmacro.xcolumn{cell['column']}.xcell{cell['row']}_q)"
         states = [bit(value, vdd) for value in samples[name][: len(cycles) + 1]]
         target = cell["target"]
         if states[0] != 1 - target:

@@ -47,7 +47,7 @@ def cell_of(word, bit):
 
 
 def cell_node(row, column, node="q"):
-    return f"xmacro.xcolumn{column}.xcell{row}.{node}"
+    return f"xmacro.xcolumn{column}.xcell{row}_{node}"
 
 
 def checkerboard_value(word):

@@ -1,6 +1,7 @@
 * Ullvar bitcell: half-selected read SNM (WL, BL and BLB at VDD)
 
 .param vdd=1.8
+.include spice/bitcell.spice
 
 VDD vdd 0 {vdd}
 VWL wl 0 {vdd}

@@ -3,6 +3,8 @@
 * amplifier and its output.  The other 14 columns and 7 bits are lumped loads, and word
 * line 15, which the block testbenches use, carries the 14 cells of the other columns.
 
+.include spice/bitcell.spice
+
 .subckt slice CLK CEN WEN A0 A1 A2 A3 A4 D0 NBL_EN Q0 VDD VSS
 
 XCONTROL CLK CEN WEN A0 A1 A2 A3 A4 D0 VSS VSS VSS VSS VSS VSS VSS NBL_EN RST PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W GO PRE_N WLE SAE BOOST WSEL0 WSEL1 RSEL0_N RSEL1_N RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD0_N WD1_N WD2_N WD3_N WD4_N WD5_N WD6_N WD7_N VDD VSS control
@@ -15,8 +17,6 @@ XCOLUMN1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 P
 XSENSE0 SBL0 SBLB0 SAE PRE_N ONE_N0 ZERO_N0 VDD VSS sense_amp
 XOUTPUT0 ONE_N0 ZERO_N0 Q0 VDD VSS output
 
-XWIRECOLUMN0 BL0 BLB0 NEG0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N RSEL0_N WSEL0 WD0 WD0_N BOOST SBL0 SBLB0 VSS wire_loads_column
-XWIRECOLUMN1 BL1 BLB1 NEG1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N RSEL1_N WSEL1 WD0 WD0_N BOOST SBL0 SBLB0 VSS wire_loads_column
 XWIREPERIPHERY CLK GO PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W RST PRE_N WLE SAE BOOST WSEL0 WSEL1 RSEL0_N RSEL1_N RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD0_N WD1_N WD2_N WD3_N WD4_N WD5_N WD6_N WD7_N VSS wire_loads_periphery
 
 * the other 14 columns on word line 15, bitlines held at VDD

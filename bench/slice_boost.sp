@@ -15,14 +15,15 @@ XN2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3
 VDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}
 
-* the access: PRE_N rises, WSEL with WD low, WL15, then BOOST; the release brings WL15, BOOST,
-* WSEL and PRE_N down in that order, 0.3 ns apart. RSEL_N and WD_N stay high. WL15 falls 0.5 ns
-* after BOOST rises: at ss, 1.40 V, -40 C the plate is then most of the way down, and a longer
-* window would only let the written cell's pull-down lift NEG for longer at 1.98 V.
-VPRE pre_in 0 PWL(0 0 1n 0 1.1n {vdd} 3.8n {vdd} 3.9n 0)
-VWSEL wsel_in 0 PWL(0 0 1.5n 0 1.6n {vdd} 3.5n {vdd} 3.6n 0)
-VWL wl_in 0 PWL(0 0 1.8n 0 1.9n {vdd} 2.9n {vdd} 3n 0)
-VBOOST boost_in 0 PWL(0 0 2.4n 0 2.5n {vdd} 3.2n {vdd} 3.3n 0)
+* the access, in the macro's order and at about its spacing at typical: PRE_N rises, WSEL with
+* WD low, WL15 0.3 ns later, BOOST 0.3 ns after that, while the written cell may still be
+* settling; the release brings WL15, BOOST, WSEL and PRE_N down in that order, 0.3 ns apart.
+* RSEL_N and WD_N stay high. WL15 falls 0.5 ns after BOOST rises, so that at ss, 1.40 V, -40 C
+* the plate is down before the word line falls.
+VPRE pre_in 0 PWL(0 0 1n 0 1.1n {vdd} 3.5n {vdd} 3.6n 0)
+VWSEL wsel_in 0 PWL(0 0 1.5n 0 1.6n {vdd} 3.2n {vdd} 3.3n 0)
+VWL wl_in 0 PWL(0 0 1.8n 0 1.9n {vdd} 2.6n {vdd} 2.7n 0)
+VBOOST boost_in 0 PWL(0 0 2.1n 0 2.2n {vdd} 2.9n {vdd} 3n 0)
 VRSEL rsel_in 0 {vdd}
 VWD wd_in 0 0
 VWDN wd_n_in 0 {vdd}

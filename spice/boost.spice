@@ -33,7 +33,7 @@ XKICKP PLATE KICK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=
 XCKICK1 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCKICK2 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCKICK3 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* ballast: fifteen units to VSS, for k = 0.16
+* ballast: fifteen units to VSS, for k = 0.15
 XCBAL1 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCBAL2 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCBAL3 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3

@@ -50,7 +50,7 @@ XS15 T14 T15_N RST VDD VSS delay_line_stage
 *   WR_W, RD_W   T1 to T13_N
 *   WLE_W        T3 to T6_N, the word line of every access
 *   WLX_W        T5 to T8_N, which holds it open on a write
-*   BST_W        T6 to T11_N
+*   BST_W        T5 to T11_N
 *   SAE_W        T7 to T13_N
 *   RST          T15
 * A read closes the word line after two and a half stages, because every bitline of the open
@@ -62,7 +62,7 @@ XWR T1 T13_N WR_W VDD VSS delay_line_window
 XRD T1 T13_N RD_W VDD VSS delay_line_window
 XWLE T3 T6_N WLE_W VDD VSS delay_line_window
 XWLX T5 T8_N WLX_W VDD VSS delay_line_window
-XBST T6 T11_N BST_W VDD VSS delay_line_window
+XBST T5 T11_N BST_W VDD VSS delay_line_window
 XSAE T7 T13_N SAE_W VDD VSS delay_line_window
 
 .ends delay_line

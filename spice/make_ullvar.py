@@ -63,13 +63,7 @@ def netlist(split=False):
     for bit in range(BITS):
         lines.append(f"XSENSE{bit} SBL{bit} SBLB{bit} SAE PRE_N ONE_N{bit} ZERO_N{bit} {vdd('read')} VSS sense_amp")
         lines.append(f"XOUTPUT{bit} ONE_N{bit} ZERO_N{bit} Q{bit} {vdd('read')} VSS output")
-    lines += ["", "* estimated wiring of the blocks not drawn yet"]
-    for column in range(COLUMNS):
-        bit, parity = divmod(column, 2)
-        lines.append(
-            f"XWIRECOLUMN{column} BL{column} BLB{column} NEG{column} {word_lines} PRE_N RSEL{parity}_N"
-            f" WSEL{parity} WD{bit} WD{bit}_N BOOST SBL{bit} SBLB{bit} VSS wire_loads_column"
-        )
+    lines += ["", "* estimated wiring of the periphery, which is not drawn yet"]
     lines.append(
         f"XWIREPERIPHERY CLK GO PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W RST PRE_N WLE SAE BOOST WSEL0 WSEL1"
         f" RSEL0_N RSEL1_N {registered} {predecode} {data} VSS wire_loads_periphery"

@@ -1,41 +1,7 @@
 * Ullvar estimated wire loads
 * Plain capacitors to VSS, estimated from the planned floorplan: a column pitch of about
 * 4 um, a row pitch of about 2.7 um and 0.12 fF per um of minimum metal.
-* Each drawn block drops its own part when its extraction comes in.
-
-* one column slice: 16 rows of bitlines plus its share of every line that crosses it
-.subckt wire_loads_column BL BLB NEG WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N RSEL_N WSEL WD WD_N BOOST SBL SBLB VSS
-* bitlines, 16 rows and the periphery stack (about 53 um)
-CBL BL VSS 6f
-CBLB BLB VSS 6f
-CNEG NEG VSS 1f
-* word line segments, one column pitch each
-CWL0 WL0 VSS 0.5f
-CWL1 WL1 VSS 0.5f
-CWL2 WL2 VSS 0.5f
-CWL3 WL3 VSS 0.5f
-CWL4 WL4 VSS 0.5f
-CWL5 WL5 VSS 0.5f
-CWL6 WL6 VSS 0.5f
-CWL7 WL7 VSS 0.5f
-CWL8 WL8 VSS 0.5f
-CWL9 WL9 VSS 0.5f
-CWL10 WL10 VSS 0.5f
-CWL11 WL11 VSS 0.5f
-CWL12 WL12 VSS 0.5f
-CWL13 WL13 VSS 0.5f
-CWL14 WL14 VSS 0.5f
-CWL15 WL15 VSS 0.5f
-* control lines across the slice
-CPRE PRE_N VSS 0.5f
-CRSEL RSEL_N VSS 0.5f
-CWSEL WSEL VSS 0.5f
-CWD WD VSS 0.5f
-CWDN WD_N VSS 0.5f
-CBOOST BOOST VSS 0.5f
-CSBL SBL VSS 0.5f
-CSBLB SBLB VSS 0.5f
-.ends wire_loads_column
+* The column is drawn, and its extraction carries its own wiring.
 
 * decoder, control and sense amplifier rows
 .subckt wire_loads_periphery CLK GO PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W RST PRE_N WLE SAE BOOST WSEL0 WSEL1 RSEL0_N RSEL1_N

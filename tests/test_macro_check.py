@@ -47,7 +47,7 @@ def ideal_checkerboard(expect, alias=None, disturb=None, stuck=None):
         samples[f"v(q{bit})"] = np.array([VDD * out[bit] for out in outputs])
     for cell in expect["cells"]:
         key = (cell["row"], cell["column"])
-        name = f"v(xmacro.xcolumn{key[1]}.xcell{key[0]}.q)"
+        name = f"v(xmacro.xcolumn{key[1]}.xcell{key[0]}_q)"
         samples[name] = np.array([VDD * h[key] for h in history])
     return time, samples
 
@@ -94,7 +94,7 @@ def test_unwritable_cell_is_an_error_not_a_flip():
 def test_a_start_that_already_holds_the_pattern_is_refused():
     expect = expectations("checkerboard")
     time, samples = ideal_checkerboard(expect)
-    name = "v(xmacro.xcolumn5.xcell2.q)"
+    name = "v(xmacro.xcolumn5.xcell2_q)"
     samples[name] = samples[name].copy()
     samples[name][0] = VDD - samples[name][0]
     with pytest.raises(macro_check.BenchError):
