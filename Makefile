@@ -8,7 +8,7 @@ BENCHES := function read checkerboard checkerboard_noassist boost rsnm standby p
 # A macro run holds about 2.4 GB in ngspice, so parallel runs are limited by memory as well as cores.
 JOBS := $(shell python3 -c "import os; mem = os.sysconf('SC_AVPHYS_PAGES') * os.sysconf('SC_PAGE_SIZE'); print(max(1, min(len(os.sched_getaffinity(0)), int(mem // 3e9))))")
 
-.PHONY: all sim test generate check-generated pytest signoff gds layout-plot $(BENCHES)
+.PHONY: all sim test generate check-generated pytest signoff gds layout-plot supply-sweep crossings $(BENCHES)
 
 all: test
 
@@ -17,6 +17,18 @@ sim: function
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner tt
+
+# Outside CI. The write testbench at fs, -40 C, down from 1.40 V with the assist on and off;
+# prints the lowest supply at which the cell still takes the new value.
+SWEEP_SUPPLIES := 1.4,1.35,1.3,1.25,1.2,1.15,1.1,1.05,1.0,0.95,0.9,0.85,0.8,0.75,0.7
+supply-sweep: gds
+	signoff sim -j $(JOBS) $(CONFIG) write --corner fs_hot --samples 0 --at temp=-40 --at vdd=$(SWEEP_SUPPLIES) --at nbl=0,1 --out build/supply_sweep
+	python3 bench/supply_sweep.py build/supply_sweep/spec/values.csv
+
+# Outside CI. Each block's shortest testbenches once at the crossings of bench/crossings.toml.
+CROSSINGS := ss_cold_caphigh,ff_hot_caplow,ff_hot_low,fs_cold,sf_hot
+crossings: gds
+	signoff sim -j $(JOBS) bench/crossings.toml boost write sense --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 generate:
 	python3 spice/make_ullvar.py

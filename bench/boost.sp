@@ -17,7 +17,7 @@ VDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}
 
 * clock: one rising edge at 5 ns; static pins: CEN 0, WEN 0, A 30, D0 0, NBL_EN 1
-VCLKIN clk_in 0 PWL(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0)
+VCLKIN clk_in 0 PWL(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0)
 XBUFCLK clk_in clk vdrv 0 bench_buffer
 XBUFCEN 0 cen vdrv 0 bench_buffer
 XBUFWEN 0 wen vdrv 0 bench_buffer
@@ -70,7 +70,7 @@ CQ0 q0 0 15f
 
 .control
 save v(vdd) v(xslice.bl0) v(xslice.neg0) v(xslice.boost) v(xslice.wl15) v(xslice.xcolumn0.xboost_plate) v(xslice.xcolumn0.xboost_clamp) v(xslice.xdelay.t2) v(xslice.xdelay.t6)
-tran 20p 25n
+tran 20p 15n
 wrdata boost_wave.txt v(xslice.bl0) v(xslice.neg0) v(xslice.boost) v(xslice.wl15)
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
@@ -85,7 +85,7 @@ meas tran boost_on when v(xslice.boost)=$&half rise=1
 meas tran boost_off when v(xslice.boost)=$&half fall=1
 meas tran word_on when v(xslice.wl15)=$&half rise=1
 meas tran word_off when v(xslice.wl15)=$&half fall=1
-meas tran lowest min v(xslice.bl0) from=$&boost_on to=25n
+meas tran lowest min v(xslice.bl0) from=$&boost_on to=15n
 meas tran kick_end min_at v(xslice.neg0) from=$&boost_on to=$&boost_off
 if kick_end lt word_off
   meas tran highest max v(xslice.bl0) from=$&kick_end to=$&word_off

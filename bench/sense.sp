@@ -16,12 +16,12 @@ XN2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3
 VDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}
 
-* clock: rising edges at 5 and 25 ns; CEN 0, WEN 1, A 30 then 31, NBL_EN 1
-VCLKIN clk_in 0 PWL(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)
+* clock: rising edges at 5 and 15 ns; CEN 0, WEN 1, A 30 then 31, NBL_EN 1
+VCLKIN clk_in 0 PWL(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0 15n 0 15.1n {vdd} 20n {vdd} 20.1n 0)
 XBUFCLK clk_in clk vdrv 0 bench_buffer
 XBUFCEN 0 cen vdrv 0 bench_buffer
 XBUFWEN vdrv wen vdrv 0 bench_buffer
-VA0IN a0_in 0 PWL(0 0 15n 0 15.1n {vdd})
+VA0IN a0_in 0 PWL(0 0 10n 0 10.1n {vdd})
 XBUFA0 a0_in a0 vdrv 0 bench_buffer
 XBUFA1 vdrv a1 vdrv 0 bench_buffer
 XBUFA2 vdrv a2 vdrv 0 bench_buffer
@@ -71,11 +71,11 @@ CQ0 q0 0 15f
 
 .control
 save v(q0) v(xslice.sae) v(xslice.sbl0) v(xslice.sblb0) v(vdd)
-tran 50p 45n
+tran 50p 25n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
-meas tran first find v(q0) at=24n
-meas tran second find v(q0) at=44n
+meas tran first find v(q0) at=14n
+meas tran second find v(q0) at=24n
 let errors = (first lt half) + (second gt half)
 print errors
 

@@ -1,6 +1,8 @@
 * Ullvar write testbench: one assisted write of 0 over a stored 1 (word 30, bit 0)
 
 .param vdd=1.8
+* nbl = 0 turns the assist off, as the tester does
+.param nbl=1
 .include spice/column.spice
 .include spice/wire_loads.spice
 .include bench/slice.spice
@@ -16,7 +18,7 @@ XN2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3
 VDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}
 
-* clock: one rising edge at 5 ns; static pins: CEN 0, WEN 0, A 30, D0 0, NBL_EN 1
+* clock: one rising edge at 5 ns; static pins: CEN 0, WEN 0, A 30, D0 0, NBL_EN nbl
 VCLKIN clk_in 0 PWL(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0)
 XBUFCLK clk_in clk vdrv 0 bench_buffer
 XBUFCEN 0 cen vdrv 0 bench_buffer
@@ -27,7 +29,8 @@ XBUFA2 vdrv a2 vdrv 0 bench_buffer
 XBUFA3 vdrv a3 vdrv 0 bench_buffer
 XBUFA4 vdrv a4 vdrv 0 bench_buffer
 XBUFD0 0 d0 vdrv 0 bench_buffer
-XBUFNBL vdrv nbl_en vdrv 0 bench_buffer
+VNBLIN nbl_in 0 {vdd * nbl}
+XBUFNBL nbl_in nbl_en vdrv 0 bench_buffer
 
 XSLICE clk cen wen a0 a1 a2 a3 a4 d0 nbl_en q0 vdd 0 slice
 CQ0 q0 0 15f

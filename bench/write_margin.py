@@ -10,18 +10,19 @@ from pathlib import Path
 import numpy as np
 
 # Shallower of the two levels (mV) that the boost testbench prints, by corner and supply.
-# From `signoff sim signoff/ullvar.toml boost`, run on 2026-12-24 at commit 4ded9d6.
+# From `signoff sim signoff/ullvar.toml sense boost`, run on 2026-12-24 on the extracted column
+# with the kick in its own delay-line slot (three kick and fifteen ballast units of 3 um).
 BOOST_MV = {
-    ("tt", 1.40): -164.07,
-    ("ss_cold", 1.40): -144.86,
-    ("ff_hot", 1.40): -150.06,
-    ("sf_cold", 1.40): -152.32,
-    ("fs_hot", 1.40): -166.86,
-    ("tt", 1.98): -228.25,
-    ("ss_cold", 1.98): -210.01,
-    ("ff_hot", 1.98): -238.91,
-    ("sf_cold", 1.98): -229.34,
-    ("fs_hot", 1.98): -224.72,
+    ("tt", 1.40): -150.42,
+    ("ss_cold", 1.40): -138.87,
+    ("ff_hot", 1.40): -154.61,
+    ("sf_cold", 1.40): -149.60,
+    ("fs_hot", 1.40): -140.03,
+    ("tt", 1.98): -214.53,
+    ("ss_cold", 1.98): -204.99,
+    ("ff_hot", 1.98): -220.01,
+    ("sf_cold", 1.98): -221.75,
+    ("fs_hot", 1.98): -200.69,
 }
 
 # The word line is swept past VDD and the bitline below ground, so that a cell that needs
@@ -31,10 +32,14 @@ DEEPEST_BL = -0.3
 STEP = 0.001
 SWEEPS = ("wl_ground.txt", "wl_boost.txt", "bl_trip.txt")
 
+# The column is drawn and listed in its place, so the cell comes from its own file.
+BITCELL = Path(__file__).resolve().parents[1] / "spice" / "bitcell.spice"
+
 DECK = """\
 * Ullvar bitcell: write margin and static write trip
 .include "{header}"
 .include "{netlist}"
+.include "{bitcell}"
 
 VDD vdd 0 {{vdd}}
 VWL wl 0 0
@@ -131,7 +136,7 @@ def boost_level(corner, vdd):
 
 
 def simulate(folder, header, netlist, corner, vdd):
-    deck = DECK.format(header=header, netlist=netlist, boost=boost_level(corner, vdd), vdd=vdd,
+    deck = DECK.format(header=header, netlist=netlist, bitcell=BITCELL, boost=boost_level(corner, vdd), vdd=vdd,
                        wl_top=round(vdd + OVERDRIVE, 6), bl_bottom=DEEPEST_BL, step=STEP)
     (folder / "write_margin.sp").write_text(deck)
     for name in SWEEPS:

@@ -4,12 +4,14 @@ Ullvar design notes
 Ullvar is a 256-bit synchronous SRAM (32 words of 8 bits) built from nfet_01v8 and pfet_01v8 on
 SKY130 and supplied from one rail of 1.40 to 1.98 V. Its write path carries a negative-bitline
 assist: in the column being written, a cap_mim_m3_1 capacitor kicks the low bitline about
-150 to 250 mV below ground just before the word line closes, so that a weak cell still flips
-at 1.40 V. A static pin (NBL_EN) turns the assist off for the production tester.
+140 to 245 mV below ground while the word line is open, so that a weak cell still flips at
+1.40 V. A static pin (NBL_EN) turns the assist off for the production tester.
 
-Every block is a SPICE subcircuit in ``spice/``, one block a file. The figures quoted below
-name the run they come from. "CI run" means the sign-off run recorded in the README; "sim"
-means a single ``signoff sim`` of one bench at one corner on 2026-12-24.
+Every block is a SPICE subcircuit in ``spice/``, one block a file. The column slice is also
+drawn (``layout/column.py``), and every macro testbench simulates its capacitance extraction in
+place of the column schematic. The figures quoted below name the run they come from. "CI run"
+means the sign-off run recorded in the README; "sim" means a single ``signoff sim`` of one bench
+on 2026-12-24, with the corners named.
 
 Array and column
 ----------------
@@ -28,60 +30,114 @@ precharge      two 0.84 um PMOS to VDD and a 0.42 um equalizer, gate PRE_N
 write_driver   1.5 um NMOS from BL and BLB to the column's NEG node, gated by
                WSEL and the data through two NOR2 gates
 boost          NAND2 of BOOST and WSEL (the clamp gate), pulse inverter, kick
-               inverter, 2 um clamp NMOS, 2 kick and 10 ballast MIM units of
-               2.5 x 2.5 um
+               inverter (3 um NMOS), 2 um clamp NMOS, 3 kick and 15 ballast MIM
+               units of 3 x 3 um
 read mux       0.84 um PMOS pair to the bit's sense lines, gate RSEL_N
 =============  ======================================================================
 
 The pull-ups are 0.2 um long. A 0.15 um pfet_01v8 leaks about 200 nA/um at ff, 1.98 V,
-125 C, which alone would put the array over the standby limit. The longer pull-up costs about
-15 mV of read SNM and makes the cell easier to write.
+125 C, which alone would put the array over the standby limit.
+
+Access timing
+-------------
+
+Every access is timed from CLK's rising edge. The CEN register in ``control`` is the one-shot's
+set flop: it sets GO on a rising edge with CEN low, and the delay line's last tap (RST) clears
+it. The delay line (``delay_line``) is 15 stages of two minimum inverters, about 110 ps a stage
+at tt, 1.8 V and 230 ps at ss, 1.40 V, -40 C (boost bench, which prints the stage it measures).
+Each control is a window between two taps, opening on the rise of Ti and closing on the fall of
+Tj_N, half a stage before Tj:
+
+=======  ==============  ======================================================
+Window   Taps            Becomes
+=======  ==============  ======================================================
+PRE_W    GO to T14_N     PRE_N (precharge off)
+WR_W     T1 to T13_N     WSEL0 and WSEL1 (writes, by A0)
+RD_W     T1 to T13_N     RSEL0_N and RSEL1_N (reads, by A0)
+WLE_W    T3 to T6_N      WLE to the predecoder, every access
+WLX_W    T5 to T8_N      holds WLE on a write
+BST_W    T5 to T11_N     BOOST (writes with NBL_EN high)
+SAE_W    T7 to T13_N     SAE (reads)
+RST      T15             clears the set flop
+=======  ==============  ======================================================
+
+A read opens the word line for two and a half stages and fires SAE a stage after the window
+closes. The split is held on the floating bitlines, so the late SAE costs access time but no
+split, and the word line does not keep discharging every bitline of the open row while the
+sense amplifiers resolve. A narrower window, one and a half stages, was tried for energy and
+lost 4 of 30 reads at sf, 1.40 V, -40 C, because the decoder filtered it (design failures).
+
+A write opens the same word line and holds it to T8_N. WSEL rises at T1, so the driver has four
+stages to bring the low bitline to ground before the clamp opens at T5. The release runs in the
+order that the plan asks for: the word line falls, the clamp closes three stages later (BST_W),
+the plate rises one local gate after the clamp, WSEL falls two stages after that, and PRE_N
+falls last.
 
 Write and the negative bitline
 ------------------------------
 
-On a write, WSEL of the addressed column rises before the word line opens, and the driver pulls
-the low bitline to NEG, which the clamp holds at VSS. The cell usually flips as soon as the word
-line rises (about 0.1 ns at tt, 1.4 V, from the write bench). One delay-line stage before the
-word line closes, BOOST rises. In the written column alone the NAND output falls and opens the
-clamp, and two local inverters later the kick inverter pulls the bottom plate of the kick MIM to
-VSS. NEG and the low bitline go negative by roughly VDD times 2/(2 + 10 + 1.4), the last term
-being the bitline and junctions in units of the MIM.
+In the written column alone the NAND of BOOST and WSEL falls and opens the clamp, and one
+local gate later the kick inverter pulls the plate of the three kick units to VSS. NEG and the
+low bitline go negative by roughly VDD times 3/(3 + 15 + 1.7), the last term being the
+bitline, junctions and wiring in units of the MIM.
 
-Two effects set the timing. Once the cell has flipped, its pull-down and pass gate conduct from
-VSS into the negative bitline (about 40 uA at tt), so the boost decays with a time constant of
-about 1 ns. The kick therefore comes late, one stage before the word line's fall, and NEG
-carries about 190 fF. A kick placed two stages early decayed to -103 mV at ss_cold, 1.40 V;
-one stage early it holds -145 mV there. On release the word line falls first, then BOOST (the
-clamp closes and the plate rises), then WSEL, then SAE, and PRE_N last, so the driver never
-turns off while the bitline floats below ground.
+The kick has a slot of its own. The boost bench measures it in every run: ``assist_ps`` runs
+from the plate at 10% of VDD to the word line starting to fall (90%), ``assist_stages`` is the
+same in stages of that run's delay line, and ``release_ps`` runs from the word line at 10% to
+the clamp gate passing VDD/2. The project's rows hold the assist to at least one stage and 60 ps
+and the release to at least 25 ps (a third of the shortest stage).
+
+Once the written cell has flipped, its pull-down and pass gate conduct from VSS into the
+negative bitline, about 30 uA at -150 mV and -40 C, so the boost droops for as long as the word
+line stays open after the kick. A stage-long assist at ss, 1.40 V, -40 C is 230 ps, and with the
+190 fF of the first cut the highest level rose to -109 mV. NEG now carries about 360 fF of MIM
+(3 x 3 um units), which holds the droop to 20 to 30 mV at the slow corners.
 
 The boost bench prints the lowest bitline level over the boost and its release, and the highest
-level from the end of the kick (where NEG bottoms out) to the word line's fall. In the CI run
-both stay between -145 and -246 mV at every corner and at 1.40 and 1.98 V.
+level from the end of the kick (where NEG bottoms out) to the word line's fall. Figures per
+corner are in the datasheet.
 
-The kick's path (control NAND3 and driver, column NAND, two inverters) is close in delay to the
-word line's falling path. At ff_hot, 1.40 V and at fs, 1.40 V, -40 C (a crossing outside CI) the
-kick completes only 0 to 60 ps before the word line falls, so the assist acts on the cell for a
-very short time there. Those cells write without the assist, but the margin is thin, and the
-next round of corner work has to give the kick a stage of its own.
+What the assist buys
+--------------------
+
+The cell writes without the assist at every corner at 1.40 V. The static write trip (the
+bitline voltage at which the cell flips with the word line at VDD) is 327 mV at fs, 1.40 V,
+-40 C and 403 mV at ss (write-margin bench, without mismatch). So the assist is headroom, and
+the write-margin bench shows how much.
+
+That bench (``bench/write_margin.py``, a command bench on the bitcell) raises the word line
+with the low bitline held at a fixed level and BLB at VDD, and takes the margin as VDD less the
+word-line voltage at which the cell flips. It does this with the bitline at 0 V and at the
+shallower of the two levels that the boost bench gives at that corner and 1.40 V, over 50
+mismatch samples. The levels are a table in the command, taken from a boost run that it names.
+
+WRITE_MARGIN_TABLE
+
+The supply sweep (``make supply-sweep``) runs the write bench at fs, -40 C from 1.40 V down in
+50 mV steps with the assist on and off, and prints the lowest supply at which the cell still
+takes the new value.
+
+SUPPLY_SWEEP
+
+The sweep cannot tell the two apart, because the written cell flips before the kick at every
+supply that still opens the word line. The margin is where the assist shows.
 
 Read path
 ---------
 
-The read mux of the addressed column is on from the start of the access. The word line
-discharges one bitline, and SAE fires at delay-line tap T5. The sense amplifier (``sense_amp``)
-is a StrongARM latch: input pair 4/0.25 um and cross-coupled NMOS 5/0.2 um, 1 um2 each, which
-gave an offset sigma of 9 to 11 mV over 40 seeded samples in a standalone offset bench during
-design (not part of the repository). It also precharges and equalizes its own sense lines, so a
-stale split from the last read never reaches the next one. The output stage (``output``) is a
-NAND set/clear latch whose Q driver repeats the set gate, so a 1 reaches Q in one gate and a
-0 in two. Q holds through writes and deselected cycles.
+The read mux of the addressed column is on from T1. The word line discharges one bitline, and
+SAE fires at T7. The sense amplifier (``sense_amp``) is a StrongARM latch: input pair 2/0.5 um
+and cross-coupled NMOS 2/0.5 um, 1 um2 each, in a narrower shape than the first cut's to halve
+its drain capacitance. It also precharges and equalizes its own sense lines, so a stale split
+from the last read never reaches the next one. The output stage (``output``) is a NAND
+set/clear latch whose Q driver repeats the set gate, so a 1 reaches Q in one gate and a 0 in
+two. Q holds through writes and deselected cycles.
 
-SAE at T5 leaves a split of 385 to 437 mV over the 30 mismatch samples at sf_cold (CI run) and
-477 mV at fs, 1.40 V, -40 C (sim), well above the 150 mV the plan aims at, so SAE can move
-earlier once the model is in place. The read access at ss_cold, 1.40 V is 3.49 ns in the CI run
-against the 6 ns limit.
+The offset bench (``bench/sense_offset.sp``) feeds the amplifier as in the macro, through the
+read-mux PMOS from 20 fF bitlines, and finds each mismatch sample's offset by a bisection of
+the split. OFFSET_FIGURES
+
+SPLIT_FIGURES
 
 Decoder
 -------
@@ -91,88 +147,52 @@ with a NAND3 that also takes WLE (PB), so every word line is low between accesse
 decoder (``row_decoder``) is a NAND2 and a word-line driver per row. Both files are typed out by
 ``spice/make_decoder.py`` from its size table.
 
-One-shot and control
---------------------
-
-Every access is timed from CLK's rising edge. The CEN register in ``control`` is the one-shot's
-set flop: it sets GO on a rising edge with CEN low, and the delay line's last tap (RST) clears
-it. The delay line (``delay_line``) is one fast stage and 18 skewed stages (about 130 ps each at
-tt), whose reset wave runs about twice as fast as the timing wave. Each control is a window
-between two taps:
-
-=======  ==============  ======================================================
-Window   Taps            Becomes
-=======  ==============  ======================================================
-PRE_W    GO to T18       PRE_N (precharge off)
-WR_W     T1 to T16       WSEL0 and WSEL1 (writes, by A0)
-RD_W     T1 to T16       RSEL0_N and RSEL1_N (reads, by A0)
-WLE_W    T2 to T14       WLE to the predecoder
-BST_W    T13 to T15      BOOST (writes with NBL_EN high)
-SAE_W    T5 to T17       SAE (reads)
-RST      T19             clears the set flop
-=======  ==============  ======================================================
+Control and pin timing
+----------------------
 
 The registers for WEN, A and D capture on every rising edge. A deselected cycle (CEN high)
-leaves GO low, so no window opens, no word line rises and Q holds. In the register bench used
-during design (not part of the repository, and run before the PMOS were lengthened), setup and
-hold against the CLK pin stayed within 150 ps and 46 ps at every corner. The datasheet gives
-0.5 ns for both, and the function bench holds every input valid only from 0.5 ns before to
+leaves GO low, so no window opens, no word line rises and Q holds. The word-line enable is an
+AOI gate, WLE = WLE_W or (WRITE and WLX_W), so reads and writes share the opening edge and the
+same falling path. Every gate of the control block is near minimum where timing allows,
+because it switches on every cycle.
+
+The register bench (``bench/register_timing.sp``) finds setup and hold against the CLK pin by
+bisection for D0 and for CEN (through GO), both directions. REGISTER_FIGURES The datasheet
+gives 0.5 ns for both, and the function bench holds every input valid only from 0.5 ns before to
 0.5 ns after each rising edge, with the opposite value outside, at every corner.
 
-Every PMOS in the control and delay line is 0.18 um long. With them at 0.15 um the macro leaked
-25.7 uA at ff_hot (standby sim), against 1.7 uA now.
+Column layout
+-------------
 
-Corners
--------
+``layout/column.py`` draws the slice in one klayout.db script: the cells as point-symmetric thin
+cells with rows mirrored in pairs, the precharge above the array, the read mux, write drivers,
+clamp and logic below it, and the eighteen MIM units in one column at one pitch over the array
+and the logic. BL and BLB are mirror-image tracks with the same neighbours (8.1 fF of wiring
+each in the extraction). The slice is 5.07 x 82.04 um. ``signoff/column.toml`` checks it alone:
+DRC in KLayout's deck and Magic's full rules, LVS, and the slice bench, which drives the
+column's pins from bench buffers in the macro's order and loads the sense lines with an
+amplifier's input.
+
+Corners and crossings
+---------------------
 
 In this kit the corner called sf has the faster NMOS and the slower PMOS (nfet Idsat +8%, pfet
--13% against tt at 1.8 V, 25 C), and fs the reverse. The locked corners are used as they are. The
-slowest cell against the delay line is therefore fs at 1.40 V and -40 C, which is not a locked
-corner. The sense, write and boost benches were run there once as a crossing (sims): the split
-at SAE was 477 mV, the write took 0.12 ns and the boost stayed between -165 and -164 mV.
+-13% against tt at 1.8 V, 25 C), and fs the reverse, so fs is the hard write and the weak read
+current. The write and sense mismatch rows run at both skewed corners at 1.40 V, -40 C.
 
-Testbenches
------------
+Each block's shortest benches (boost, write, sense) were also run once at the crossings that
+the ranges allow, with ``make crossings`` (corners in ``bench/crossings.toml``): ss with the
+MIMs high, ff with the MIMs low, ff at 1.40 V and 125 C, fs at 1.40 V, -40 C, and sf at 1.98 V,
+125 C.
 
-Macro benches (function, read, checkerboard, checkerboard_noassist, power, standby) instantiate
-``ullvar`` and are typed out by ``bench/make_benches.py``. Pins are driven from PWL sources with
-100 ps edges through two bench inverters on their own supply, and each Q carries 15 fF. Every
-cell starts from a set state, and the one-shot's set flop starts cleared.
+CROSSINGS
 
-The checkerboard starts every cell at the complement of its target and refuses a run whose first
-sample shows otherwise. After the write pass, all 256 cell nodes are compared with the physical
-address map, so an address that reaches the wrong row shows up as errors even when every read
-looks right. Flips count cells that changed while another cell was accessed.
+Energy
+------
 
-The block benches for the boost, the write and the sense path (``bench/slice.spice``) run the
-real clock buffer, control, one-shot and decoder on both columns of bit 0, with the sense
-amplifier and output, and lumped loads for the other columns. Only the clock and static pins
-come from the bench.
+ENERGY
 
 CPU time
 --------
 
-A macro run holds about 2.4 GB in ngspice and takes about 25 s to read in, so the Makefile
-limits parallel runs by free memory as well as by cores. The configuration selects KLU, because
-ngspice's default sparse solver took several times longer on the macro (about 130 ms a time
-point with KLU at tt).
-
-The CI run of 2026-12-24 took 29 minutes on 8 cores and 206 CPU-minutes in all, against the
-plan's 200. One checkerboard at ss_cold, 1.40 V took 9.7 minutes (580 s), inside the plan's 10;
-the slowest, sf_cold at 1.98 V, took 18.7 minutes. The time goes to the checkerboards:
-
-=========================================  ======  ============
-Bench                                      Runs    CPU-minutes
-=========================================  ======  ============
-checkerboard (5 corners, 1.40 and 1.98 V)  10      101
-checkerboard_noassist (5 corners)          5       49
-function (5 corners)                       5       23
-write (30 + 30 samples and 1.30 V)         61      12
-sense (30 samples)                         30      9
-read, power, standby                       3       9
-boost (and the planted fault)              20      2
-rsnm (5 corners, 50 samples)               250     2
-=========================================  ======  ============
-
-The figures are wall times of single-threaded runs taken from the run folders, so they include
-some contention between the parallel runs.
+CPU_TIME

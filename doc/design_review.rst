@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 The plan was reviewed before any circuit was drawn, and a second reading of the plan and the
-specification added four cases (S1 to S4). Working through the first circuits added three
-more (D1 to D3). This table keeps each finding with its fix and the check that covers it.
-Figures quoted here come from the runs named in the last column.
+specification added four cases (S1 to S4). Working through the first circuits added four more
+(D1 to D4), and a review of the first cut, with its CI run and benches run on a copy with extra
+probes, added L1 and W1 to W5. This table keeps each finding with its fix and the check that
+covers it. Figures quoted here come from the runs named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +143,49 @@ Figures quoted here come from the runs named in the last column.
        1.40 V and at fs, 1.40 V, -40 C the kick ends only 0 to 60 ps before the word line falls.
        The cells there write unassisted, but the assist barely acts on them.
      - minor
-     - Open. The kick needs a delay-line slot of its own, which is left to the corner work
-       that follows the layout.
-     - boost_level; the crossings entry of the open items
+     - Closed by W2.
+     - boost_assist, boost_release
+   * - L1
+     - The lock named the wrong skewed corner for the hard write and the weak read: in this
+       kit's library sf has the faster NMOS and slower PMOS, fs the reverse. The mismatch rows
+       ran only at sf.
+     - serious
+     - write_mismatch and sense_mismatch run at sf_cold and fs_hot, both at 1.40 V, -40 C
+       (locked).
+     - write_mismatch, sense_mismatch
+   * - W1
+     - Supply power 274 uW against 150 uW. The read word line stayed open nine stages after
+       SAE, so one bitline of every column swung fully; kick plates and an oversized control
+       block added the rest.
+     - serious
+     - Open. The one-shot was rebuilt with a short read window, the control, sense amplifier
+       and output were sized for energy, and an energy bench splits the supply by block. Three
+       rounds are recorded in the design failures; the row stays listed with its figure.
+     - supply_power (open), energy rows
+   * - W2
+     - The kick's window was about 40 ps: the plate was down only 41 to 43 ps before the word
+       line started to fall, and the clamp closed 14 to 37 ps before the word line was low.
+     - serious
+     - The kick has its own window (BST_W from T5), a write holds the word line to T8_N, and
+       the clamp closes three stages after it. NEG carries about 360 fF so that the written
+       cell's drain over the longer assist stays inside the limit.
+     - boost_assist (at least one stage), boost_assist_ps, boost_release, boost_level
+   * - W3
+     - No simulated write needs the assist: the cell writes unassisted at every corner at
+       1.40 V, and at fs, -40 C down to about 1.0 V.
+     - minor
+     - A write-margin bench under mismatch with the bitline at 0 V and at each corner's boost
+       level, and a supply sweep with the assist on and off. Both are in the design notes.
+     - write_margin rows; make supply-sweep
+   * - W4
+     - Figures quoted from benches that were not committed (sense offset, register setup and
+       hold).
+     - minor
+     - Both benches are committed and run in CI; the notes quote their runs.
+     - sense_offset_sigma, register_setup, register_hold
+   * - W5
+     - CI took 33.5 minutes before the slice, the fs mismatch rows and the column
+       configuration were added.
+     - minor
+     - CPU time per bench is recorded in the design notes with each CI run.
+     - CI's own run time

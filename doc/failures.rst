@@ -57,16 +57,133 @@ Fix: the Q driver repeats the set gate, so a 1 reaches Q in one stage and a 0 in
 
 Supply power over the limit
 ---------------------------
-The power bench (alternating write and read at 50 MHz, tt, 1.8 V) measured 274 uW against
-150 uW, 5.5 pJ a cycle against 3.0.
+The power bench (alternating write and read at 50 MHz, tt, 1.8 V) measured 274 uW on the first
+cut, 5.5 pJ a cycle against 3.0. Three rounds of rework have not brought it under the limit. Each
+was measured with the block groups of the energy testbench (``bench/energy.sp``, one supply source
+a group), run in ngspice at tt outside CI on 2026-12-24; the figures are pJ a cycle.
 
-Cause: a split-supply copy of the bench put 1.8 pJ of each cycle in the control block (clock
-buffer, 15 registers and the large output drivers), 0.9 pJ in the one-shot, 1.5 pJ in the
-columns, 1.0 pJ in the sense amplifiers and outputs and 0.3 pJ in the decoder. With 130 uA of
-cell current on 20 fF, every bitline of the open row swings nearly fully within any word-line
-pulse the delay line can make, and the periphery was sized for speed, not energy.
+=========  =======  =====  =======  =======  =====  =====
+Round      control  delay  decoder  columns  read   total
+=========  =======  =====  =======  =======  =====  =====
+First cut  1.79     0.92   0.32     1.50     0.95   5.49
+1          1.78     0.63   0.33     1.58     0.89   5.21
+2          1.32     0.56   0.33     1.76     0.59   4.56
+3          1.35     0.70   0.32     1.88     0.59   4.85
+=========  =======  =====  =======  =======  =====  =====
 
-Fix: none yet. The row stands in the open items with this figure.
+- First cut: 19 skewed delay stages, SAE at T5, the word line open from T2 to T14.
+- Round 1: 9 skewed stages, SAE at T4, and the read's word line closed as SAE fires.
+- Round 2: 13 short stages, and the control block, sense amplifier and output stage sized for
+  energy (a third of the control's energy went to oversized drivers and register outputs).
+- Round 3: the kick's own slot and twice the MIM charge on NEG (3.5 um units), needed to hold
+  the boost level with a stage-long assist. The columns grew by the plate energy.
+
+Cause: two effects set most of it, and neither yields to sizing. The cell reads with about
+100 uA at tt, 1.8 V. With a read window of one and a half delay-line stages the word line was
+open for 270 ps at tt, and the bitline (about 21 fF) lost 1.65 V in that time (sense bench at
+tt with the bitlines probed). The window now has to be two and a half stages wide, because the
+narrower one was filtered out by the decoder at sf, 1.40 V, -40 C (below). Every bitline of the
+open row therefore swings nearly fully on every access, reads included. The kick plates take
+the rest. Once the kick has its own delay-line slot, the written cell drains NEG for more than a
+stage, and the boost only stays above -120 mV at ss, 1.40 V, -40 C with about 360 fF on NEG.
+The kick MIM of each written column then swings 60 fF by VDD on every write, about 0.7 pJ a
+cycle.
+
+Fix: none within the plan. The row stands in the open items with the CI run's figure. A word
+line timed by a replica bitline instead of the delay line would bring the read swing at tt
+down to the swing at the slow corner, which is the main remaining lever.
+
+The kick's window was 40 ps
+---------------------------
+On the first cut, at ff, 1.40 V, 125 C and at fs, 1.40 V, -40 C, the plate reached 10% of VDD
+only 41 to 43 ps before the word line started to fall, and the clamp closed 14 to 37 ps before
+the word line was low.
+
+Cause: the kick started one delay-line stage before the word line's window closed, and the
+kick's path (control gate, BOOST driver, column NAND, two local inverters and the plate) is
+about as long as the word line's falling path through the decoder.
+
+Fix: the kick has its own window (BST_W, T5 to T11_N), a write holds the word line open to T8_N
+through a second window (WLX_W), and the clamp closes three stages after the word line. The
+boost bench prints both margins, and the rows boost_assist (at least one stage), boost_assist_ps
+and boost_release hold them.
+
+Boost drained by the written cell
+---------------------------------
+With the kick a stage and a half ahead of the word line's fall, the boost bench at ss, 1.40 V,
+-40 C gave a lowest level of -193 mV but a highest of -109 mV, outside the -120 mV limit.
+
+Cause: once flipped, the written cell conducts from VSS through its pull-down and pass gate into
+the negative bitline, about 30 uA at -150 mV. Over a stage of 230 ps that takes 40 to 60 mV off
+the 190 fF of the first cut.
+
+Fix: MIM units of 3 x 3 um (about 20 fF), three kick and fifteen ballast, about 360 fF on NEG.
+The extracted slice now holds -139 to -244 mV in the macro's boost bench.
+
+Kick before the bitline was low
+-------------------------------
+With the kick two stages after WSEL, the boost bench at fs, 1.98 V, 125 C at 1.40 V gave only
+-89 mV.
+
+Cause: at hot and slow NMOS the write driver and the clamp had not yet brought the bitline
+down, and the cell was still fighting, so the clamp opened on a bitline at about 50 mV and the
+kick started from there.
+
+Fix: WSEL opens at T1 and the kick comes four stages later.
+
+A narrow word-line window lost in the decoder
+---------------------------------------------
+A read window of one and a half stages (T4 to T6_N) left 4 of 30 mismatch samples at sf, 1.40 V,
+-40 C without any split (sense bench), and a write window of the same width at ff, 1.40 V, 125 C
+never opened the word line.
+
+Cause: the window's rising edge goes through three PMOS pull-ups on its way to the word line, so
+a positive pulse shrinks at every stage where the PMOS is slow, and a pulse of about 150 ps did
+not survive.
+
+Fix: every word-line window is at least two and a half stages wide (T3 to T6_N for every access).
+
+Clamp closed after WSEL fell
+----------------------------
+After the BOOST driver was widened, WSEL fell before the clamp closed at the cold corners (by up
+to 155 ps at sf, 1.40 V, -40 C), which releases the write driver on a bitline still below ground.
+
+Cause: the control's three-input NANDs had minimum PMOS, and the wider driver behind them made
+BOOST's falling edge slow.
+
+Fix: 0.84 um PMOS in the NANDs, a 4.2 um BOOST driver, and WR_W closing two stages after BST_W.
+
+Extraction slowed the kick
+--------------------------
+On the extracted slice the plate fell later than on the schematic, and the boost bench gave an
+assist of 0.41 stages at ff, 1.40 V, 125 C, where the schematic had 1.3.
+
+Cause: the plate's track to the three kick units and the kick inverter, drawn as two fingers,
+add capacitance on PLATE and KICK that the schematic did not carry.
+
+Fix: the kick window opens one stage earlier (T5).
+
+Layout of the column slice
+--------------------------
+These were met while the slice was drawn and are kept because each took a DRC or LVS run to
+find.
+
+- The array's n+ implant met the tap row's through a 0.13 um neck, and two p+ implant corners
+  were 0.36 um apart (0.38 needed). The implant columns now overlap by 0.38 um and the substrate
+  taps are narrower.
+- VDD via pads drawn across 0.34 um tracks came within 0.11 um of the neighbouring tracks. They
+  are drawn along the track, and vias on neighbouring tracks are staggered.
+- The poly stepped from NMOS to PMOS gate length only 0.1 um before the PMOS diffusion (poly.8
+  wants 0.13). The step is now in the middle of the gap.
+- The clamp gate's end ran 0.02 um from the taller driver diffusion (poly.4), and the NEG
+  contacts were under-enclosed. The clamp gate moved right, with the step between the gates.
+- Gate contact pads hung 0.035 um below their poly bar. They are attached to the bar.
+- Input contacts between the NMOS and PMOS blocked the output li of the next row. Inputs now
+  enter at the right end of each row, and VSS leaves by li to the left strap.
+- Two gate contacts stacked 0.46 um apart broke poly and npc spacing. The second is offset by
+  0.45 um and the npc is merged.
+- A 3 um kick NMOS in one finger ran into the well. The kick inverter is drawn as two fingers
+  sharing three contact rows.
 
 Testbench issues
 ----------------
@@ -79,3 +196,8 @@ or faked results.
   registers hold. Every deck clears the set flop's slave node with .ic.
 - A tran step of 5 ps is also ngspice's largest step, which forced 5,000 points per 25 ns. The
   decks use 50 ps (or an explicit 1 ns limit) and let the error control choose.
+- On the drawn column, inner nets named as in the schematic (xcolumn0.xcell0.q) are not found,
+  in .ic lines or in probes. The decks use the extraction's flat names (xcolumn0.xcell0_q).
+- The boost bench's fallback for a kick that ends after the word line falls took a maximum over
+  a 1 ps window, which ngspice returns as 0. Both boost benches now read the bitline at the word
+  line's fall with find.

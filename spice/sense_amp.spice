@@ -13,15 +13,16 @@ XEQUALIZE SBL PRE_N SBLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * input pair
-* 2/0.5 um: 1 um2 gives 4.5 mV sigma a device, with half the drain of a wider shape
-XINPUT DRAIN SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XINPUTB DRAINB SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4/0.25 um: 1 um2 gives 4.5 mV sigma a device. A 2/0.5 um pair of the same area gave
+* 11.8 mV of offset sigma against 7 mV with this shape, so the wider shape stays.
+XINPUT DRAIN SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XINPUTB DRAINB SBLB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * latch
-* 2/0.5 um: with the sense lines near VDD the inputs fall into triode early, and these devices
+* 5/0.2 um: with the sense lines near VDD the inputs fall into triode early, and these devices
 * then carry the decision almost one to one, so they get the same 1 um2 as the inputs
-XLATCHN OUT OUTB DRAIN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLATCHNB OUTB OUT DRAINB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLATCHN OUT OUTB DRAIN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLATCHNB OUTB OUT DRAINB VSS sky130_fd_pr__nfet_01v8 w=5 l=0.2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 0.64/0.3 um: they only restore the high side after the decision, so their offset share is tiny
 XLATCHP OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.3 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XLATCHPB OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.3 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
