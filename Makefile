@@ -19,11 +19,13 @@ $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner tt
 
 # Outside CI. The write testbench at fs, -40 C, down from 1.40 V with the assist on and off;
-# prints the lowest supply at which the cell still takes the new value.
+# prints the lowest supply at which the cell still takes the new value. Below the supply at which
+# the periphery stops opening the word line the runs print nothing, and signoff says so, so its
+# exit status is passed on only after the summary.
 SWEEP_SUPPLIES := 1.4,1.35,1.3,1.25,1.2,1.15,1.1,1.05,1.0,0.95,0.9,0.85,0.8,0.75,0.7
 supply-sweep: gds
-	signoff sim -j $(JOBS) $(CONFIG) write --corner fs_hot --samples 0 --at temp=-40 --at vdd=$(SWEEP_SUPPLIES) --at nbl=0,1 --out build/supply_sweep
-	python3 bench/supply_sweep.py build/supply_sweep/spec/values.csv
+	@status=0; signoff sim -j $(JOBS) $(CONFIG) write --corner fs_hot --samples 0 --at temp=-40 --at vdd=$(SWEEP_SUPPLIES) --at nbl=0,1 --out build/supply_sweep || status=$$?; \
+	python3 bench/supply_sweep.py build/supply_sweep/spec/write && exit $$status
 
 # Outside CI. Each block's shortest testbenches once at the crossings of bench/crossings.toml.
 CROSSINGS := ss_cold_caphigh,ff_hot_caplow,ff_hot_low,fs_cold,sf_hot

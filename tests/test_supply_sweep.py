@@ -1,8 +1,15 @@
-import textwrap
-
 import pytest
 
 import supply_sweep
+
+
+def make_run(root, nbl, vdd, written):
+    folder = root / f"fs_hot_nbl_{nbl:.1f}_temp_-40.0_vdd_{vdd}"
+    folder.mkdir()
+    text = "Circuit: bench\n"
+    if written is not None:
+        text += f"written = {written}\ntime_ns = 0.2\n"
+    (folder / "run.log").write_text(text)
 
 
 def test_lowest_writing_stops_at_first_failure():
@@ -25,29 +32,25 @@ def test_lowest_writing_needs_runs():
         supply_sweep.lowest_writing([])
 
 
-def test_read_runs_splits_assist(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text(textwrap.dedent("""\
-        row,where,value,unit,netlist
-        write_1v30,fs_hot nbl=0.0 temp=-40.0 vdd=1.4,1.0,bit,extracted
-        write_1v30,fs_hot nbl=1.0 temp=-40.0 vdd=1.4,1.0,bit,extracted
-        write_1v30,fs_hot nbl=0.0 temp=-40.0 vdd=0.8,0.0,bit,extracted
-        write_time_ss_mean,ss_cold vdd=1.4,0.1,ns,extracted
-        """))
-    runs = supply_sweep.read_runs(path)
+def test_read_runs_splits_assist_and_counts_void(tmp_path):
+    make_run(tmp_path, 0, 1.4, 1)
+    make_run(tmp_path, 0, 0.8, 0)
+    make_run(tmp_path, 1, 1.4, 1)
+    make_run(tmp_path, 1, 0.95, None)
+    make_run(tmp_path, 1, 0.9, 1)
+    runs = supply_sweep.read_runs(tmp_path)
     assert sorted(runs[0]) == [(0.8, False), (1.4, True)]
-    assert runs[1] == [(1.4, True)]
-
-
-def test_read_runs_refuses_garbled(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nwrite_1v30,fs_hot vdd=1.4,1.0,bit,x\n")
-    with pytest.raises(ValueError):
-        supply_sweep.read_runs(path)
+    assert (0.95, None) in runs[1]
+    assert supply_sweep.lowest_writing(runs[1]) == 1.4
 
 
 def test_read_runs_refuses_empty(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\n")
+    (tmp_path / "unrelated").mkdir()
     with pytest.raises(ValueError):
-        supply_sweep.read_runs(path)
+        supply_sweep.read_runs(tmp_path)
+
+
+def test_read_runs_fails_on_missing_log(tmp_path):
+    (tmp_path / "fs_hot_nbl_1.0_temp_-40.0_vdd_1.4").mkdir()
+    with pytest.raises(OSError):
+        supply_sweep.read_runs(tmp_path)
