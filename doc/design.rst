@@ -78,8 +78,8 @@ Write and the negative bitline
 
 In the written column alone the NAND of BOOST and WSEL falls and opens the clamp, and one
 local gate later the kick inverter pulls the plate of the three kick units to VSS. NEG and the
-low bitline go negative by roughly VDD times 3/(3 + 15 + 1.7), the last term being the
-bitline, junctions and wiring in units of the MIM.
+low bitline go negative by roughly VDD times 3/(3 + 15 + 2.5), the last term being the
+bitline, junctions and wiring of the drawn slice (about 50 fF) in units of the MIM.
 
 The kick has a slot of its own. The boost bench measures it in every run: ``assist_ps`` runs
 from the plate at 10% of VDD to the word line starting to fall (90%), ``assist_stages`` is the

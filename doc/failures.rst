@@ -122,8 +122,7 @@ The extracted slice now holds -139 to -244 mV in the macro's boost bench.
 
 Kick before the bitline was low
 -------------------------------
-With the kick two stages after WSEL, the boost bench at fs, 1.98 V, 125 C at 1.40 V gave only
--89 mV.
+With the kick two stages after WSEL, the boost bench at fs, 125 C and 1.40 V gave only -89 mV.
 
 Cause: at hot and slow NMOS the write driver and the clamp had not yet brought the bitline
 down, and the cell was still fighting, so the clamp opened on a bitline at about 50 mV and the
@@ -158,10 +157,22 @@ Extraction slowed the kick
 On the extracted slice the plate fell later than on the schematic, and the boost bench gave an
 assist of 0.41 stages at ff, 1.40 V, 125 C, where the schematic had 1.3.
 
-Cause: the plate's track to the three kick units and the kick inverter, drawn as two fingers,
-add capacitance on PLATE and KICK that the schematic did not carry.
+Cause: the extraction adds the wiring of PLATE along the three kick units and of the kick
+inverter's input, drawn as two fingers, which the schematic did not carry.
 
 Fix: the kick window opens one stage earlier (T5).
+
+Narrower sense amplifier
+------------------------
+For energy the input pair and the cross-coupled NMOS were reshaped from 4/0.25 and 5/0.2 um
+to 2/0.5 um, the same 1 um2 each. The offset bench then gave 11.3 to 11.8 mV of sigma over 30
+samples at tt, sf and fs, 1.40 V, -40 C, against 12 mV allowed (signoff run of commit daa05ca).
+
+Cause: not traced. The same gate area gave a larger offset, so in this latch the offset is not
+set by the device area alone.
+
+Fix: the wider shapes are back (7.1 mV at tt, 30 samples, sim); the buffers and the tail keep
+their smaller sizes.
 
 Layout of the column slice
 --------------------------

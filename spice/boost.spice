@@ -20,14 +20,15 @@ XPULSEP KICK CLAMP VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.365 as=0.3
 XPULSEN KICK CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * kick inverter
-* 3 um NMOS: the plate is down within about 60 ps at ss, 1.40 V, -40 C, so the slot
-* before the word line falls is spent with NEG low
+* 3 um NMOS: the 60 fF plate falls in a fraction of a delay-line stage, so the slot before
+* the word line falls is spent with NEG low
 XKICKN PLATE KICK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 1 um PMOS, L = 0.18: the plate only rises after the clamp has closed
 XKICKP PLATE KICK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MIMs, all one 3 x 3 um unit (20 fF), so the kick ratio is a ratio of like capacitors
-* and moves with the cap corner only through the 20 fF of bitline and junctions. The
+* and moves with the cap corner only through the bitline, junctions and wiring (about 50 fF
+* on the drawn slice). The
 * 360 fF on NEG also sets how fast the written cell, once flipped, drains the boost.
 * kick: three units, top plate on NEG
 XCKICK1 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=3 l=3

@@ -55,8 +55,8 @@ XS15 T14 T15_N RST VDD VSS delay_line_stage
 *   RST          T15
 * A read closes the word line after two and a half stages, because every bitline of the open
 * row keeps discharging while it is open, and SAE reads the split that the floating
-* bitlines hold. The kick comes five stages after the write driver starts, so that the low
-* bitline is at ground, and the write's word line falls two stages later.
+* bitlines hold. The kick comes four stages after the write driver starts, so that the low
+* bitline is at ground, and the write's word line closes two and a half stages later.
 XPRE GO T14_N PRE_W VDD VSS delay_line_window
 XWR T1 T13_N WR_W VDD VSS delay_line_window
 XRD T1 T13_N RD_W VDD VSS delay_line_window
