@@ -3,8 +3,8 @@ Ullvar datasheet
 
 Ullvar is a 256-bit (32 x 8) synchronous single-port SRAM macro on SKY130 with a
 negative-bitline write assist. It runs from one supply of 1.40 to 1.98 V (nominal 1.8 V) over
--40 to 125 C. Every figure here is from the transistor-level schematic with estimated wire loads;
-no layout has been drawn yet.
+-40 to 125 C. Every figure here is from ngspice on the transistor-level netlist: the drawn column
+slice as extracted (capacitance only), and the periphery as schematics with estimated wire loads.
 
 Pins
 ----
@@ -37,55 +37,97 @@ Setup of CEN, WEN, A, D         0.5 ns     before CLK rises, every corner
 Hold of CEN, WEN, A, D          0.5 ns     after CLK rises, every corner
 Clock period                    20 ns      the only period tested; the one-shot
                                            re-arms inside it at every corner
-Read access, CLK to Q           3.49 ns    ss, 1.40 V, -40 C, Q loaded with 15 fF
+Read access, CLK to Q           3.94 ns    ss, 1.40 V, -40 C, Q loaded with 15 fF
 ==============================  =========  =======================================
+
+The register bench finds at most 232 ps of setup (ss, 1.40 V, -40 C, CEN) and 15 ps of hold
+(ff, 1.98 V, 125 C), so the 0.5 ns of the table leave margin at every corner.
 
 Results
 -------
 
-All figures are from the CI run of 2026-12-24 on commit d443b62 (schematic with estimated
-wire loads). The corners are tt (1.8 V, 25 C), ss_cold (1.40 V, -40 C, cap low), ff_hot
-(1.98 V, 125 C, cap high), sf_cold (1.40 V, -40 C, cap high) and fs_hot (1.98 V, 125 C, cap
-low); a supply given with a row overrides the corner's own.
+All figures are from the CI run of commit 42c236f on 2026-12-24. The corners are tt (1.8 V,
+25 C), ss_cold (1.40 V, -40 C, cap low), ff_hot (1.98 V, 125 C, cap high), sf_cold (1.40 V,
+-40 C, cap high) and fs_hot (1.98 V, 125 C, cap low); a supply or temperature given with a row
+overrides the corner's own.
 
 ===========================================  ==============  ===================================
 Figure                                       Limit           Result
 ===========================================  ==============  ===================================
 Write then read back, 30% duty cycle,        0 errors        0 at every corner
 setup and hold windows of 0.5 ns
-Read access, CLK to Q, ss, 1.40 V, -40 C     6 ns max        3.49 ns
+Read access, CLK to Q, ss, 1.40 V, -40 C     6 ns max        3.94 ns
 Checkerboard, 32 writes and 32 reads,        0 errors        0 errors, 0 flips at every corner,
 assist on, 1.40 and 1.98 V                                   both supplies
 Checkerboard with the assist off, 1.62 V     0 errors        0 at every corner
-Boost level on the low bitline, 1.40 V       -120 to -280    -145 to -179 mV
-Boost level on the low bitline, 1.98 V       -120 to -280    -210 to -246 mV
+Boost level on the low bitline, 1.40 V       -120 to -280    -139 to -174 mV
+Boost level on the low bitline, 1.98 V       -120 to -280    -201 to -244 mV
+Boost level, column slice alone, 1.40 and    -120 to -280    -152 to -266 mV
+1.98 V
 Half-selected read SNM, 1.98 V, 125 C,       60 mV min       116 (sf) to 260 (fs) mV
 mean - 4 sigma of 50 samples
-Assisted write, sf, 1.40 V, -40 C,           every sample    30 of 30, in 0.066 to 0.110 ns
-30 samples
-Sense path reads, sf, 1.40 V, -40 C,         0 errors        0, split at SAE 385 to 437 mV
-30 samples
-Standby leakage, ff, 1.98 V, 125 C           12 uA max       1.74 uA
-Supply power, 50 MHz, alternating write      150 uW max      274 uW (missed)
+Assisted write, sf and fs, 1.40 V, -40 C,    every sample    60 of 60, in 0.097 to 0.290 ns
+30 samples each
+Sense path reads, sf and fs, 1.40 V, -40 C,  0 errors        0, split at SAE 236 to 425 mV
+30 samples each
+Standby leakage, ff, 1.98 V, 125 C           12 uA max       1.91 uA
+Supply power, 50 MHz, alternating write      150 uW max      288 uW (missed)
 and read, tt, 1.8 V
-Assisted write at 1.30 V, tt (stretch)       written         written
-Write time, ss, 1.40 V, mean + 4 sigma of    under 1.5 ns    0.134 + 4 x 0.012 = 0.18 ns
+Assisted write at 1.30 V, tt (stretch)       written         written, in 0.154 ns
+Write time, ss, 1.40 V, mean + 4 sigma of    under 1.5 ns    0.185 + 4 x 0.032 = 0.31 ns
 30 samples (stretch)
 ===========================================  ==============  ===================================
 
 The read SNM means are 306 (tt), 349 (ss), 261 (ff), 230 (sf) and 375 (fs) mV, each with a
 sigma of about 28.7 mV. The write time runs from the word line's rise to the cell's crossing;
-the bitline is already low when the word line opens, so most cells flip within 0.15 ns.
+the bitline is already low when the word line opens, so most cells flip within 0.2 ns.
 
-The supply power misses its limit by 83%. An access spends about 1.8 pJ in the control block,
-0.9 pJ in the one-shot, 1.5 pJ in the columns (every bitline of the open row swings nearly
-fully), 1.0 pJ in the sense amplifiers and outputs and 0.3 pJ in the decoder (split-supply copy
-of the power bench at tt, 2026-12-24). The first cut is not sized for power.
+The boost level at each corner, lowest over the boost and its release and highest from the end
+of the kick to the word line's fall, in mV, with the kick's margins:
+
+=======  ==============  ==============  ==================  ==================
+Corner   1.40 V          1.98 V          assist (stages)     release (ps)
+=======  ==============  ==============  ==================  ==================
+tt       -167 / -150     -237 / -215     1.75 / 2.09         227 / 123
+ss_cold  -171 / -139     -233 / -205     2.06 / 2.40         382 / 169
+ff_hot   -174 / -155     -244 / -220     1.37 / 1.76         122 / 80
+sf_cold  -173 / -150     -244 / -222     1.80 / 2.13         314 / 140
+fs_hot   -156 / -140     -222 / -201     1.75 / 2.14         200 / 111
+=======  ==============  ==============  ==================  ==================
+
+The assist runs from the plate being down to the word line starting to fall, the release from
+the word line being low to the clamp closing (values at 1.40 / 1.98 V).
+
+Write margin
+------------
+
+The margin is VDD less the word-line voltage at which the cell flips, with the low bitline held
+at 0 V or at the corner's boost level, over 50 mismatch samples at 1.40 V (mean, sigma in mV):
+
+=======  ====================  ====================
+Corner   bitline at 0 V        bitline at the boost
+=======  ====================  ====================
+tt       488, 53               654, 54
+ss_cold  432, 53               590, 55
+ff_hot   531, 52               701, 55
+sf_cold  643, 53               814, 55
+fs_hot   346, 53               497, 56
+=======  ====================  ====================
+
+Energy
+------
+
+The supply power misses its limit by 92%. The energy bench gives a cycle of the power bench's
+sequence as 1.54 pJ in the clock buffer, registers and control drivers, 0.70 pJ in the one-shot,
+0.38 pJ in the decoder and word lines, 2.37 pJ in the columns and 0.81 pJ in the sense amplifiers
+and outputs (5.79 pJ, 289 uW). The columns' share is set by nearly full bitline swings on the
+open row and by the kick plates of the written columns.
 
 Plots
 -----
 
-The plots are drawn by doc/make_plots.py from the same CI run.
+The plots are drawn by doc/make_plots.py from the same CI run; the layout picture by
+``make layout-plot``.
 
 .. image:: butterfly.png
 
@@ -103,3 +145,7 @@ window.
 
 The read of the read bench at ss, 1.40 V, -40 C. Q held 0x55 from the previous read, so every
 bit toggles.
+
+.. image:: column_layout.png
+
+The drawn column slice, 5.07 x 82.04 um, lying on its side with the bottom edge on the right.

@@ -44,7 +44,7 @@ Access timing
 Every access is timed from CLK's rising edge. The CEN register in ``control`` is the one-shot's
 set flop: it sets GO on a rising edge with CEN low, and the delay line's last tap (RST) clears
 it. The delay line (``delay_line``) is 15 stages of two minimum inverters, about 110 ps a stage
-at tt, 1.8 V and 230 ps at ss, 1.40 V, -40 C (boost bench, which prints the stage it measures).
+at tt, 1.8 V and 240 ps at ss, 1.40 V, -40 C (boost bench, which prints the stage it measures).
 Each control is a window between two taps, opening on the rise of Ti and closing on the fall of
 Tj_N, half a stage before Tj:
 
@@ -61,8 +61,8 @@ SAE_W    T7 to T13_N     SAE (reads)
 RST      T15             clears the set flop
 =======  ==============  ======================================================
 
-A read opens the word line for two and a half stages and fires SAE a stage after the window
-closes. The split is held on the floating bitlines, so the late SAE costs access time but no
+A read opens the word line for two and a half stages and fires SAE a stage and a half after
+the window closes. The split is held on the floating bitlines, so the late SAE costs access time but no
 split, and the word line does not keep discharging every bitline of the open row while the
 sense amplifiers resolve. A narrower window, one and a half stages, was tried for energy and
 lost 4 of 30 reads at sf, 1.40 V, -40 C, because the decoder filtered it (design failures).
@@ -91,7 +91,8 @@ Once the written cell has flipped, its pull-down and pass gate conduct from VSS 
 negative bitline, about 30 uA at -150 mV and -40 C, so the boost droops for as long as the word
 line stays open after the kick. A stage-long assist at ss, 1.40 V, -40 C is 230 ps, and with the
 190 fF of the first cut the highest level rose to -109 mV. NEG now carries about 360 fF of MIM
-(3 x 3 um units), which holds the droop to 20 to 30 mV at the slow corners.
+(3 x 3 um units), which holds the droop between the kick and the word line's fall to 15 to
+35 mV (CI run of commit 42c236f).
 
 The boost bench prints the lowest bitline level over the boost and its release, and the highest
 level from the end of the kick (where NEG bottoms out) to the word line's fall. Figures per
@@ -111,13 +112,31 @@ word-line voltage at which the cell flips. It does this with the bitline at 0 V 
 shallower of the two levels that the boost bench gives at that corner and 1.40 V, over 50
 mismatch samples. The levels are a table in the command, taken from a boost run that it names.
 
-WRITE_MARGIN_TABLE
+Over 50 samples at 1.40 V and each corner's temperature (CI run of commit 42c236f), in mV:
+
+=======  ========================  ============================  ========================
+Corner   margin, bitline at 0 V    margin, bitline at the boost  boost level used
+         (mean, sigma)             (mean, sigma)
+=======  ========================  ============================  ========================
+tt       488, 53                   654, 54                       -150
+ss_cold  432, 53                   590, 55                       -139
+ff_hot   531, 52                   701, 55                       -155
+sf_cold  643, 53                   814, 55                       -150
+fs_hot   346, 53                   497, 56                       -140
+=======  ========================  ============================  ========================
+
+The boost adds 150 to 170 mV of margin at every corner. At fs, 1.40 V (125 C here) the unassisted
+margin is 346 - 4 x 53 = 134 mV at mean minus 4 sigma, and 275 mV with the boost. The sigmas are
+nearly equal because every corner draws the same seeds.
 
 The supply sweep (``make supply-sweep``) runs the write bench at fs, -40 C from 1.40 V down in
 50 mV steps with the assist on and off, and prints the lowest supply at which the cell still
 takes the new value.
 
-SUPPLY_SWEEP
+With the circuit of commit 4eaf911 (``make supply-sweep`` on 2026-12-24) the cell writes down to
+1.00 V with the assist on and off alike, in 2.07 and 2.11 ns from the word line's rise there
+against 0.157 and 0.154 ns at 1.40 V. Below 1.00 V the one-shot and decoder no longer open the
+word line, so the periphery sets the lowest supply, not the cell.
 
 The sweep cannot tell the two apart, because the written cell flips before the kick at every
 supply that still opens the word line. The margin is where the assist shows.
@@ -135,9 +154,12 @@ two. Q holds through writes and deselected cycles.
 
 The offset bench (``bench/sense_offset.sp``) feeds the amplifier as in the macro, through the
 read-mux PMOS from 20 fF bitlines, and finds each mismatch sample's offset by a bisection of
-the split. OFFSET_FIGURES
+the split. Over 30 samples at 1.40 V, -40 C the offset sigma is 7.1 mV at tt, 7.3 mV at sf
+and 7.2 mV at fs, with means under 1.1 mV (CI run of commit 42c236f), against the plan's 12 mV.
 
-SPLIT_FIGURES
+The split at SAE over the 30 mismatch samples of the sense bench at 1.40 V, -40 C is 236 to
+333 mV at sf and 238 to 425 mV at fs (CI run of commit 42c236f), about 30 times the offset sigma at
+its smallest. The read access at ss, 1.40 V, -40 C is 3.94 ns in the same run, against 6 ns.
 
 Decoder
 -------
@@ -157,7 +179,9 @@ same falling path. Every gate of the control block is near minimum where timing 
 because it switches on every cycle.
 
 The register bench (``bench/register_timing.sp``) finds setup and hold against the CLK pin by
-bisection for D0 and for CEN (through GO), both directions. REGISTER_FIGURES The datasheet
+bisection for D0 and for CEN (through GO), both directions. Setup runs from 41 ps (ff_hot) to
+232 ps (ss_cold, from CEN falling), and hold from -73 ps (ss_cold) to 15 ps (ff_hot), in the
+CI run of commit 42c236f. The datasheet
 gives 0.5 ns for both, and the function bench holds every input valid only from 0.5 ns before to
 0.5 ns after each rising edge, with the opposite value outside, at every corner.
 
@@ -185,14 +209,67 @@ the ranges allow, with ``make crossings`` (corners in ``bench/crossings.toml``):
 MIMs high, ff with the MIMs low, ff at 1.40 V and 125 C, fs at 1.40 V, -40 C, and sf at 1.98 V,
 125 C.
 
-CROSSINGS
+Every crossing held (``make crossings``, circuit of commit 4eaf911, 2026-12-24):
+
+=================  ===============  ===============  ======  ===========  =======
+Crossing           boost at 1.40 V  boost at 1.98 V  assist  split (mV)   write
+                   (mV)             (mV)             (st.)
+=================  ===============  ===============  ======  ===========  =======
+ss, cap high       -175 to -153     -243 to -222     1.9     313          yes
+ff, cap low        -160 to -143     -224 to -204     1.7     427          yes
+ff, 1.40 V, 125 C  -174 to -155     -244 to -220     1.4     260          yes
+fs, -40 C          -163 to -142     -225 to -203     1.9     350          yes
+sf, 125 C          -175 to -156     -247 to -222     1.5     464          yes
+=================  ===============  ===============  ======  ===========  =======
+
+The split and write columns are at the crossing's own supply and temperature; the boost runs at
+both supplies. The write at 1.30 V (the stretch row) also took at every crossing. No block
+stopped working, so no crossing became a row of its own.
 
 Energy
 ------
 
-ENERGY
+The power bench measures 288 uW at tt, 1.8 V, 50 MHz (CI run of commit 42c236f), against 150 uW, and
+the row stands in the open items. The energy bench splits the same sequence by block group, in
+pJ a cycle:
+
+=========================================  =====
+Block group                                pJ
+=========================================  =====
+Clock buffer, registers, control drivers   1.54
+One-shot delay line and windows            0.70
+Predecoder, row decoder, word lines        0.38
+16 columns (extracted)                     2.37
+8 sense amplifiers and output stages       0.81
+Total                                      5.79
+=========================================  =====
+
+The columns take the most. Every bitline of the open row swings nearly fully on every access,
+because the cell's 100 uA at tt empties a 21 fF bitline within the shortest word-line window
+that the decoder passes at the slow corners, and every write swings the 60 fF kick plate of the
+eight written columns. The rounds of rework are in the design failures.
 
 CPU time
 --------
 
-CPU_TIME
+The CI run of commit 42c236f took 35.5 minutes on 8 cores and 271 CPU-minutes in all. signoff
+runs as many benches at once as memory allows (a macro run holds about 2.4 GB). The time by
+bench, as wall time of single-threaded runs from their run folders (so with some contention):
+
+=========================================  ======  ============
+Bench                                      Runs    CPU-minutes
+=========================================  ======  ============
+checkerboard (5 corners, 1.40 and 1.98 V)  10      109
+checkerboard_noassist (5 corners)          5       52
+function (5 corners)                       5       31
+write (90 samples, 1.30 V)                 91      23
+sense (60 samples)                         60      17
+write_margin (5 corners, 50 samples)       250     6
+power, energy                              2       12
+register_timing, sense_offset              95      10
+read, standby                              2       7
+boost, rsnm                                260     5
+=========================================  ======  ============
+
+The column's own configuration (DRC, LVS, extraction, the slice bench and its fault) takes under
+a minute. The supply sweep and the crossings are make targets outside CI.

@@ -78,6 +78,9 @@ First cut  1.79     0.92   0.32     1.50     0.95   5.49
 - Round 3: the kick's own slot and twice the MIM charge on NEG (3.5 um units), needed to hold
   the boost level with a stage-long assist. The columns grew by the plate energy.
 
+The design as built, with the drawn column's extraction and a wider read window, measured
+288 uW in the CI run of commit 42c236f (1.54, 0.70, 0.38, 2.37 and 0.81 pJ, 5.79 pJ a cycle).
+
 Cause: two effects set most of it, and neither yields to sizing. The cell reads with about
 100 uA at tt, 1.8 V. With a read window of one and a half delay-line stages the word line was
 open for 270 ps at tt, and the bitline (about 21 fF) lost 1.65 V in that time (sense bench at

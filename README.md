@@ -2,15 +2,15 @@
 
 Ullvar is a 256-bit (32 words x 8 bits) 6T SRAM hard macro on SKY130 for an automotive
 microcontroller. It runs from one supply of 1.40 to 1.98 V over -40 to 125 C. The column being
-written gets a negative bitline: a cap_mim_m3_1 capacitor kicks the low bitline about 150 to
-250 mV below ground before the word line closes, so that the cell writes at 1.40 V. A static
+written gets a negative bitline: a cap_mim_m3_1 capacitor kicks the low bitline about 140 to
+245 mV below ground while the word line is open, so that the cell writes at 1.40 V. A static
 pin (NBL_EN) turns the assist off for the production tester, which then writes at 1.62 V.
 
 The macro is a set of SPICE subcircuits on nfet_01v8 and pfet_01v8, one block a file in
-`spice/`, simulated in ngspice with the kit's models. The macro is still simulated from its
-schematics with estimated wire loads. The column slice is drawn by `layout/column.py` and signed
-off on its own in `signoff/column.toml`; its extraction does not replace the column schematic in
-the macro yet.
+`spice/`, simulated in ngspice with the kit's models. The column slice is drawn by
+`layout/column.py`, signed off on its own in `signoff/column.toml`, and its capacitance
+extraction stands in for the column schematic in every macro testbench. The periphery is still
+simulated from its schematics with estimated wire loads.
 
 ```
  CLK ─► clock buffer ─► CEN register (GO) ─► delay line ─┬─ PRE_N ──────────► precharge
@@ -27,39 +27,40 @@ the macro yet.
 
 ## Results
 
-The table below is `spec/table.md` of the CI run of 2026-12-24 (`bash .ci/run` in a clean
-clone of commit d443b62, 29 minutes on 8 cores, 206 CPU-minutes), whose verdict was
-SIGNOFF OPEN. Every figure is from the schematic with estimated wire loads. The power row is
-missed, and the model, March sequencer and flow rows are not built; all of them stand in
-`signoff/pending` with their reasons. The datasheet (doc/datasheet.rst) gives the figures corner
-by corner.
+The tables below are `spec/table.md` of the CI run of 2026-12-24 (`bash .ci/run` in a clean
+clone of commit 42c236f, 35.5 minutes on 8 cores, 271 CPU-minutes), whose verdicts were
+SIGNOFF PASS for the column slice and SIGNOFF OPEN for the macro. Every macro figure comes from
+the extracted column slice with the periphery's schematics and estimated wire loads, which
+signoff's status column calls "on the schematic". The power row is missed, and the model, March
+sequencer and flow rows are not built; all of them stand in `signoff/pending` with their
+reasons. The datasheet gives the figures corner by corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Write then read back, typical (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Write then read back, every corner at its own supply (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Read access, clock to data out, slow, 1.40 V, -40 C (extracted slice) | at most 6 | 3.4932 | ns | ss_cold | 3.4932 | 3.4932 | met on the schematic |
+| Read access, clock to data out, slow, 1.40 V, -40 C (extracted slice) | at most 6 | 3.9439 | ns | ss_cold | 3.9439 | 3.9439 | met on the schematic |
 | Checkerboard write then read of all 32 words, assist on, 1.40 and 1.98 V | at most 0 | 0 | bits | tt vdd=1.4 | 0 | 0 | met on the schematic |
 | Cells that flipped during the checkerboard writes, assist on, 1.40 and 1.98 V | at most 0 | 0 | cells | tt vdd=1.4 | 0 | 0 | met on the schematic |
-| Boost level on the low bitline, 1.40 and 1.98 V (extracted slice) | at least -280, at most -120 | -144.86 | mV | ss_cold vdd=1.4 | -246.23 | -144.86 | met on the schematic |
-| Assisted write at 1.40 V, sf, -40 C, every one of 30 mismatch samples | at least 1 | 1 | bit | sf_cold vdd=1.4 sample 1 | 1 | 1 | met on the schematic |
-| Reads of both data values through the sense amplifier, sf, 1.40 V, -40 C, every one of 30 mismatch samples | at most 0 | 0 | bits | sf_cold sample 1 | 0 | 0 | met on the schematic |
+| Boost level on the low bitline, 1.40 and 1.98 V (extracted slice) | at least -280, at most -120 | -138.87 | mV | ss_cold vdd=1.4 | -243.78 | -138.87 | met on the schematic |
+| Assisted write at 1.40 V, -40 C, sf and fs, every one of 30 mismatch samples | at least 1 | 1 | bit | sf_cold temp=-40 vdd=1.4 sample 1 | 1 | 1 | met on the schematic |
+| Reads of both data values through the sense amplifier, 1.40 V, -40 C, sf and fs, every one of 30 mismatch samples | at most 0 | 0 | bits | sf_cold temp=-40 vdd=1.4 sample 1 | 0 | 0 | met on the schematic |
 | Checkerboard with the assist off, 1.62 V (tester guard band) | at most 0 | 0 | bits | tt vdd=1.62 | 0 | 0 | met on the schematic |
-| Standby leakage, clock stopped, fast, 1.98 V, 125 C | at most 12 | 1.7357 | uA | ff_hot | 1.7357 | 1.7357 | met on the schematic |
-| Average supply power, 50 MHz, alternating write and read, typical, 1.8 V | at most 150 | 273.86 | uW | tt | 273.86 | 273.86 | missed on the schematic |
-| Half-selected read SNM, mean, tt process, 1.98 V, 125 C | at least 60 | 306.43 | mV | tt temp=125 vdd=1.98, mean of 50 samples | 306.43 | 306.43 | met on the schematic |
-| Half-selected read SNM, sigma, tt process (term of the goal rsnm_tt_m4s) | no limit | 28.867 | mV | tt temp=125 vdd=1.98, sigma of 50 samples | 28.867 | 28.867 | measured on the schematic (stretch) |
-| Half-selected read SNM, mean, ss process, 1.98 V, 125 C | at least 60 | 349.02 | mV | ss_cold temp=125 vdd=1.98, mean of 50 samples | 349.02 | 349.02 | met on the schematic |
-| Half-selected read SNM, sigma, ss process (term of the goal rsnm_ss_m4s) | no limit | 28.587 | mV | ss_cold temp=125 vdd=1.98, sigma of 50 samples | 28.587 | 28.587 | measured on the schematic (stretch) |
-| Half-selected read SNM, mean, ff process, 1.98 V, 125 C | at least 60 | 261.47 | mV | ff_hot temp=125 vdd=1.98, mean of 50 samples | 261.47 | 261.47 | met on the schematic |
-| Half-selected read SNM, sigma, ff process (term of the goal rsnm_ff_m4s) | no limit | 28.639 | mV | ff_hot temp=125 vdd=1.98, sigma of 50 samples | 28.639 | 28.639 | measured on the schematic (stretch) |
-| Half-selected read SNM, mean, sf process, 1.98 V, 125 C | at least 60 | 230.34 | mV | sf_cold temp=125 vdd=1.98, mean of 50 samples | 230.34 | 230.34 | met on the schematic |
-| Half-selected read SNM, sigma, sf process (term of the goal rsnm_sf_m4s) | no limit | 28.664 | mV | sf_cold temp=125 vdd=1.98, sigma of 50 samples | 28.664 | 28.664 | measured on the schematic (stretch) |
-| Half-selected read SNM, mean, fs process, 1.98 V, 125 C | at least 60 | 374.87 | mV | fs_hot temp=125 vdd=1.98, mean of 50 samples | 374.87 | 374.87 | met on the schematic |
-| Half-selected read SNM, sigma, fs process (term of the goal rsnm_fs_m4s) | no limit | 28.712 | mV | fs_hot temp=125 vdd=1.98, sigma of 50 samples | 28.712 | 28.712 | measured on the schematic (stretch) |
+| Standby leakage, clock stopped, fast, 1.98 V, 125 C | at most 12 | 1.9106 | uA | ff_hot | 1.9106 | 1.9106 | met on the schematic |
+| Average supply power, 50 MHz, alternating write and read, typical, 1.8 V | at most 150 | 288.41 | uW | tt | 288.41 | 288.41 | missed on the schematic |
+| Half-selected read SNM, mean, tt process, 1.98 V, 125 C | at least 60 | 306.43 | mV | tt temp=125 vdd=1.98, mean of 50 samples | 306.43 | 306.43 | met |
+| Half-selected read SNM, sigma, tt process (term of the goal rsnm_tt_m4s) | no limit | 28.867 | mV | tt temp=125 vdd=1.98, sigma of 50 samples | 28.867 | 28.867 | measured (stretch) |
+| Half-selected read SNM, mean, ss process, 1.98 V, 125 C | at least 60 | 349.02 | mV | ss_cold temp=125 vdd=1.98, mean of 50 samples | 349.02 | 349.02 | met |
+| Half-selected read SNM, sigma, ss process (term of the goal rsnm_ss_m4s) | no limit | 28.587 | mV | ss_cold temp=125 vdd=1.98, sigma of 50 samples | 28.587 | 28.587 | measured (stretch) |
+| Half-selected read SNM, mean, ff process, 1.98 V, 125 C | at least 60 | 261.47 | mV | ff_hot temp=125 vdd=1.98, mean of 50 samples | 261.47 | 261.47 | met |
+| Half-selected read SNM, sigma, ff process (term of the goal rsnm_ff_m4s) | no limit | 28.639 | mV | ff_hot temp=125 vdd=1.98, sigma of 50 samples | 28.639 | 28.639 | measured (stretch) |
+| Half-selected read SNM, mean, sf process, 1.98 V, 125 C | at least 60 | 230.34 | mV | sf_cold temp=125 vdd=1.98, mean of 50 samples | 230.34 | 230.34 | met |
+| Half-selected read SNM, sigma, sf process (term of the goal rsnm_sf_m4s) | no limit | 28.664 | mV | sf_cold temp=125 vdd=1.98, sigma of 50 samples | 28.664 | 28.664 | measured (stretch) |
+| Half-selected read SNM, mean, fs process, 1.98 V, 125 C | at least 60 | 374.87 | mV | fs_hot temp=125 vdd=1.98, mean of 50 samples | 374.87 | 374.87 | met |
+| Half-selected read SNM, sigma, fs process (term of the goal rsnm_fs_m4s) | no limit | 28.712 | mV | fs_hot temp=125 vdd=1.98, sigma of 50 samples | 28.712 | 28.712 | measured (stretch) |
 | Assisted write at 1.30 V, typical (1 when the cell took the new value) | at least 1 | 1 | bit | tt vdd=1.3 | 1 | 1 | met on the schematic (stretch) |
-| Write time, ss, 1.40 V, mean of 30 mismatch samples (stretch: mean + 4 sigma under 1.5 ns) | no limit | 0.13413 | ns | ss_cold vdd=1.4, mean of 30 samples | 0.13413 | 0.13413 | measured on the schematic (stretch) |
-| Write time, ss, 1.40 V, sigma of 30 mismatch samples | no limit | 0.011648 | ns | ss_cold vdd=1.4, sigma of 30 samples | 0.011648 | 0.011648 | measured on the schematic (stretch) |
+| Write time, ss, 1.40 V, mean of 30 mismatch samples (stretch: mean + 4 sigma under 1.5 ns) | no limit | 0.18491 | ns | ss_cold vdd=1.4, mean of 30 samples | 0.18491 | 0.18491 | measured on the schematic (stretch) |
+| Write time, ss, 1.40 V, sigma of 30 mismatch samples | no limit | 0.031605 | ns | ss_cold vdd=1.4, sigma of 30 samples | 0.031605 | 0.031605 | measured on the schematic (stretch) |
 | Model read access time against the transistors, absolute error | at most 10 |  | % |  |  |  | not measured |
 | March C- bench around the macro model: failed checks | at most 0 |  | checks |  |  |  | not measured |
 | Unknown output bits after reset, Icarus | at most 0 |  | bits |  |  |  | not measured |
@@ -68,6 +69,28 @@ by corner.
 | Sequencer setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer routed with no DRC or routing violation | at most 0 |  | markers |  |  |  | not measured |
+| Plate down (10%) to the word line starting to fall (90%), in delay-line stages of the same run, 1.40 and 1.98 V | at least 1 | 1.3647 | stages | ff_hot vdd=1.4 | 1.3647 | 2.3998 | met on the schematic |
+| Plate down (10%) to the word line starting to fall (90%), 1.40 and 1.98 V (60 ps is under one delay-line stage at every corner) | at least 60 | 118.13 | ps | ff_hot vdd=1.98 | 118.13 | 494.42 | met on the schematic |
+| Word line low (10%) to the clamp gate passing VDD/2, 1.40 and 1.98 V (25 ps, a third of the shortest delay-line stage, keeps the order with margin) | at least 25 | 79.571 | ps | ff_hot vdd=1.98 | 79.571 | 381.67 | met on the schematic |
+| Energy a cycle, clock buffer, registers and control drivers, tt, 1.8 V, 50 MHz | no limit | 1.5414 | pJ | tt | 1.5414 | 1.5414 | measured on the schematic (stretch) |
+| Energy a cycle, one-shot delay line and windows, tt, 1.8 V, 50 MHz | no limit | 0.69586 | pJ | tt | 0.69586 | 0.69586 | measured on the schematic (stretch) |
+| Energy a cycle, predecoder, row decoder and word lines, tt, 1.8 V, 50 MHz | no limit | 0.37596 | pJ | tt | 0.37596 | 0.37596 | measured on the schematic (stretch) |
+| Energy a cycle, 16 columns: bitlines, precharge, write drivers and boost, tt, 1.8 V, 50 MHz | no limit | 2.3667 | pJ | tt | 2.3667 | 2.3667 | measured on the schematic (stretch) |
+| Energy a cycle, 8 sense amplifiers and output stages, tt, 1.8 V, 50 MHz | no limit | 0.80808 | pJ | tt | 0.80808 | 0.80808 | measured on the schematic (stretch) |
+| Write margin (VDD less the flipping word-line voltage), low bitline at 0 V, 1.40 V, mean of 50 mismatch samples | no limit | 487.46 | mV | tt vdd=1.4, mean of 50 samples | 345.7 | 642.78 | measured (stretch) |
+| Write margin, low bitline at 0 V, 1.40 V, sigma of 50 mismatch samples | no limit | 52.55 | mV | tt vdd=1.4, sigma of 50 samples | 52.317 | 53.153 | measured (stretch) |
+| Write margin, low bitline at the corner's shallower boost level, 1.40 V, mean of 50 mismatch samples | no limit | 653.8 | mV | tt vdd=1.4, mean of 50 samples | 496.97 | 813.74 | measured (stretch) |
+| Write margin, low bitline at the corner's shallower boost level, 1.40 V, sigma of 50 mismatch samples | no limit | 54.268 | mV | tt vdd=1.4, sigma of 50 samples | 54.268 | 55.584 | measured (stretch) |
+| Sense-amplifier input-referred offset, sigma of 30 mismatch samples, 1.40 V, -40 C (untrimmed offset budget) | at most 12 | 7.2792 | mV | sf_cold temp=-40 vdd=1.4, sigma of 30 samples | 7.1484 | 7.2792 | met on the schematic |
+| Sense-amplifier input-referred offset, mean of 30 mismatch samples, 1.40 V, -40 C | no limit | 0.42873 | mV | tt temp=-40 vdd=1.4, mean of 30 samples | 0.3421 | 1.0237 | measured on the schematic (stretch) |
+| Setup of the D0 and CEN registers before CLK rises, worst of both registers and data edges | at most 500 | 231.88 | ps | ss_cold | 41.463 | 231.88 | met on the schematic |
+| Hold of the D0 and CEN registers after CLK rises, worst of both registers and data edges | at most 500 | 15.394 | ps | ff_hot | -73.015 | 15.394 | met on the schematic |
+
+The column slice alone (`signoff/column.toml`):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Boost level on the low bitline of the drawn column slice alone, 1.40 and 1.98 V (extracted slice) | at least -280, at most -120 | -266.09 | mV | ff_hot vdd=1.98 | -266.09 | -151.88 | met |
 
 ## Column layout
 
@@ -89,12 +112,16 @@ WD and WD_N leave through the right edge, where the other column of the bit is m
 The project needs `signoff`, the sign-off command installed on the machine, which judges
 every figure against the specification's locked limits. Only a run whose last line reads
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of
-open items in `signoff/pending`. It also needs ngspice 45, the SKY130 kit under `$PDK_ROOT`,
-GNU make, and Python 3 with numpy and pytest (`.ci/run` installs the last two from PyPI).
+open items in `signoff/pending`. It also needs ngspice 45, KLayout with its Python module
+(`klayout.db`, in the Python that `PYTHON_EXE` names), Magic and Netgen, the SKY130 kit under
+`$PDK_ROOT`, GNU make, and Python 3 with numpy and pytest (`.ci/run` installs the last two from
+PyPI). The plots need matplotlib.
 
 ## Commands
 
     make sim     # the function testbench at the typical corner
     make gds     # the column slice, build/gds/column.gds
     make layout-plot   # redraws doc/column_layout.png
+    make supply-sweep  # the write bench at fs, -40 C down from 1.40 V, assist on and off
+    make crossings     # boost, write and sense benches at the crossings of bench/crossings.toml
     make test    # what CI runs: generated files, pytest, signoff run on every configuration, the open items
