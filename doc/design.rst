@@ -96,7 +96,12 @@ line stays open after the kick. A stage-long assist at ss, 1.40 V, -40 C is 230 
 
 The boost bench prints the lowest bitline level over the boost and its release, and the highest
 level from the end of the kick (where NEG bottoms out) to the word line's fall. Figures per
-corner are in the datasheet.
+corner are in the datasheet. The levels stay inside the specification's -120 to -280 mV at every
+corner and both supplies, but not 25 mV inside both ends, which was the aim for the extracted
+slice: the shallowest level is -139 mV (ss, 1.40 V, -40 C, macro boost bench) and the deepest
+-266 mV (ff, 1.98 V, 125 C, the slice bench alone), 19 and 14 mV inside. The spread comes from
+the supply itself (the kick scales with VDD, a factor of 1.41 between 1.40 and 1.98 V) and from
+the droop at the cold corners, which grows with the stage-long assist.
 
 What the assist buys
 --------------------
