@@ -3,12 +3,12 @@
 CONFIG := signoff/ullvar.toml
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function read checkerboard checkerboard_noassist boost rsnm standby power write sense write_margin sense_offset register_timing
+BENCHES := function read checkerboard checkerboard_noassist boost rsnm standby power write sense write_margin sense_offset register_timing model
 
 # A macro run holds about 2.4 GB in ngspice, so parallel runs are limited by memory as well as cores.
 JOBS := $(shell python3 -c "import os; mem = os.sysconf('SC_AVPHYS_PAGES') * os.sysconf('SC_PAGE_SIZE'); print(max(1, min(len(os.sched_getaffinity(0)), int(mem // 3e9))))")
 
-.PHONY: all sim test generate check-generated pytest signoff gds layout-plot supply-sweep crossings $(BENCHES)
+.PHONY: all sim test generate check-generated pytest signoff gds layout-plot supply-sweep crossings model-sweep $(BENCHES)
 
 all: test
 
@@ -31,6 +31,13 @@ supply-sweep: gds
 CROSSINGS := ss_cold_caphigh,ff_hot_caplow,ff_hot_low,fs_cold,sf_hot
 crossings: gds
 	signoff sim -j $(JOBS) bench/crossings.toml boost write sense --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# Outside CI. The model alone at every corner from 1.30 to 1.98 V (no transistor read), and its
+# tables of access and write time, margins in sigmas and the 256 cells' failure probability.
+MODEL_SUPPLIES := 1.3,1.4,1.5,1.62,1.8,1.98
+model-sweep: gds
+	@status=0; signoff sim -j $(JOBS) model/sweep.toml model_sweep --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 --at vdd=$(MODEL_SUPPLIES) --out build/model_sweep || status=$$?; \
+	python3 model/sweep_table.py build/model_sweep/spec/model_sweep && exit $$status
 
 generate:
 	python3 spice/make_ullvar.py

@@ -1,0 +1,614 @@
+#!/usr/bin/env python3
+"""Ullvar model testbench: block testbenches, the model, and the transistor read at one corner.
+
+signoff runs it once a corner with the extracted column in $SIGNOFF_NETLIST; the periphery is
+schematic, as in the macro testbenches. Figures go to stdout as "name = value".
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import snm  # noqa: E402
+import write_margin  # noqa: E402
+import ullvar_model as model  # noqa: E402
+
+PERIPHERY = ["control", "delay_line", "predecoder", "row_decoder", "sense_amp", "output", "wire_loads"]
+
+# threshold shift of the sensitivity runs; 20 mV stands well above the offset bisection's
+# 0.5 mV bracket and is still a small signal for the latch
+SHIFT = 0.02
+
+# sense-amplifier devices whose mismatch sets the offset, one of each pair; the precharge,
+# reset and buffer devices are off or act after the decision
+SENSE_DEVICES = ["XINPUT", "XLATCHN", "XLATCHP"]
+CELL_DEVICES = ["XPDL", "XPDR", "XPGL", "XPGR", "XPUL", "XPUR"]
+
+# splits for the regeneration fit (V at the source; the sense lines see about 95%)
+REGENERATION_SPLITS = [0.03, 0.06, 0.12, 0.25, 0.5]
+
+# copies of each device shape in the mismatch array
+COPIES = 100
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Netlist text
+
+def subckt_text(path, name):
+    text = Path(path).read_text()
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", text, re.S | re.M | re.I)
+    if not match:
+        raise BenchError(f"{path}: no subcircuit {name}")
+    return match.group(0)
+
+
+def device_lines(text):
+    """(name, drain, gate, source, bulk, model) of every kit MOSFET in a subcircuit."""
+    devices = {}
+    for line in text.splitlines():
+        tokens = line.split()
+        if len(tokens) >= 6 and tokens[0].upper().startswith("X") and "fet_01v8" in tokens[5]:
+            devices[tokens[0].upper()] = tokens
+    return devices
+
+
+def shifted(text, name, new_name, shifts, ports=()):
+    """Copy of a subcircuit renamed, with extra ports, and with the threshold of each named
+    device raised by the given volts through a source in series with its gate."""
+    devices = device_lines(text)
+    lines = text.splitlines()
+    header = lines[0].split()
+    if header[1].lower() != name.lower():
+        raise BenchError(f"expected subcircuit {name}, found {header[1]}")
+    lines[0] = " ".join([header[0], new_name] + header[2:] + list(ports))
+    extra = []
+    for device, volts in shifts.items():
+        if device not in devices:
+            raise BenchError(f"{name} has no device {device}")
+        tokens = devices[device]
+        gate = tokens[2]
+        inner = f"{gate}_{device}"
+        # an NMOS's threshold rises as its gate falls, a PMOS's as its gate rises
+        sign = -1.0 if "nfet" in tokens[5] else 1.0
+        extra.append(f"VSHIFT_{device} {inner} {gate} {sign * volts:.6g}")
+        index = next(i for i, line in enumerate(lines) if line.split() and line.split()[0].upper() == device)
+        tokens = lines[index].split()
+        tokens[2] = inner
+        lines[index] = " ".join(tokens)
+    return "\n".join(lines[:-1] + extra + lines[-1:])
+
+
+# Running ngspice
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no convergence", re.I)
+
+
+def run(folder, name, deck):
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if FAILURE.search(line)]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): {errors[:2]}")
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def need(figures, *names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"missing from the testbench output: {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def table(folder, name, columns):
+    try:
+        data = np.loadtxt(folder / name, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise BenchError(f"{name}: {exc}") from exc
+    if data.shape[1] != 2 * columns or data.shape[0] < 3:
+        raise BenchError(f"{name}: expected {2 * columns} columns, got {data.shape}")
+    return data
+
+
+class Corner:
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+
+    def preamble(self, title, periphery=True, mismatch=False):
+        header = self.header
+        if mismatch:
+            text = Path(self.header).read_text()
+            if "MC_MM_SWITCH" not in text:
+                raise BenchError("the corner's header has no mismatch switch")
+            header = self.folder / "header_mismatch.spice"
+            header.write_text(re.sub(r"MC_MM_SWITCH\s*=\s*0", "MC_MM_SWITCH=1", text))
+        lines = [f"* {title}", f'.include "{header}"', f'.include "{self.netlist}"']
+        if periphery:
+            lines += [f'.include "{ROOT / "spice" / (block + ".spice")}"' for block in PERIPHERY]
+        return "\n".join(lines) + "\n"
+
+
+BUFFER = subckt_text(ROOT / "bench" / "read.sp", "bench_buffer")
+# the bit-0 slice, whose own include of the bitcell is relative to the project
+SLICE = (ROOT / "bench" / "slice.spice").read_text().replace(".include spice/bitcell.spice", "")
+
+
+# Delay line and word line: the bit-0 slice reading word 31
+
+def taps(corner):
+    deck = corner.preamble("Ullvar model: clock to word line and SAE") + f"""
+.include "{ROOT / 'spice' / 'bitcell.spice'}"
+{SLICE}
+{BUFFER}
+VDD vdd 0 {{vdd}}
+VDRV vdrv 0 {{vdd}}
+VCLKIN clk_in 0 PWL(0 0 5n 0 5.1n {{vdd}} 10n {{vdd}} 10.1n 0)
+XBUFCLK clk_in clk vdrv 0 bench_buffer
+XBUFCEN 0 cen vdrv 0 bench_buffer
+XBUFWEN vdrv wen vdrv 0 bench_buffer
+XBUFA0 vdrv a0 vdrv 0 bench_buffer
+XBUFA1 vdrv a1 vdrv 0 bench_buffer
+XBUFA2 vdrv a2 vdrv 0 bench_buffer
+XBUFA3 vdrv a3 vdrv 0 bench_buffer
+XBUFA4 vdrv a4 vdrv 0 bench_buffer
+XBUFD0 0 d0 vdrv 0 bench_buffer
+XBUFNBL vdrv nbl_en vdrv 0 bench_buffer
+XSLICE clk cen wen a0 a1 a2 a3 a4 d0 nbl_en q0 vdd 0 slice
+CQ0 q0 0 15f
+.ic v(xslice.xcontrol.xreg_go.s)=0
+
+.control
+save v(clk) v(xslice.wl15) v(xslice.sae) v(vdd)
+tran 20p 15n
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
+meas tran clock when v(clk)=$&half rise=1
+let low = supply / 10
+let high = 0.9 * supply
+meas tran up_low when v(xslice.wl15)=$&low rise=1
+meas tran up_high when v(xslice.wl15)=$&high rise=1
+meas tran down_high when v(xslice.wl15)=$&high fall=1
+meas tran down_low when v(xslice.wl15)=$&low fall=1
+meas tran strobe when v(xslice.sae)=$&half rise=1
+let rise_10 = up_low - clock
+let rise_90 = up_high - clock
+let fall_90 = down_high - clock
+let fall_10 = down_low - clock
+let sae = strobe - clock
+print rise_10 rise_90 fall_90 fall_10 sae
+.endc
+.end
+"""
+    rise_10, rise_90, fall_90, fall_10, sae = need(run(corner.folder, "taps", deck),
+                                                   "rise_10", "rise_90", "fall_90", "fall_10", "sae")
+    return {"rise": (rise_10, rise_90), "fall": (fall_90, fall_10), "sae": sae}
+
+
+# Bitline capacitance and the kick ratio, on the extracted column
+
+def column(corner):
+    probe = shifted(subckt_text(corner.netlist, "column"), "column", "column_probe", {}, ports=("xboost_plate",))
+    if not re.search(r"\bxboost_plate\b", probe.split("\n", 1)[1]):
+        raise BenchError("the column netlist has no net xboost_plate (the kick ratio needs the extraction)")
+    word_lines = " ".join(f"wl{i}" for i in range(16))
+    word_lines_read = " ".join("0" for _ in range(16))
+    deck = corner.preamble("Ullvar model: bitline capacitance and kick ratio") + probe + f"""
+
+VDD vdd 0 {{vdd}}
+
+* read path of one bitline: the read column's mux on, the other column's off, and the sense
+* amplifier's input; precharge off and every word line low
+VBL bl0 0 dc {{vdd}} ac 1
+VBLB blb0 0 {{vdd}}
+VBL1 bl1 0 {{vdd}}
+VBLB1 blb1 0 {{vdd}}
+XREAD {word_lines_read} vdd 0 0 0 0 0 sbl sblb bl0 blb0 neg0 vdd 0 column
+XOTHER {word_lines_read} vdd vdd 0 0 0 0 sbl sblb bl1 blb1 neg1 vdd 0 column
+XSENSE sbl sblb 0 vdd one_n zero_n vdd 0 sense_amp
+
+* write of a 0 into cell 15 with the kick's clamp open; the plate carries the signal
+VWL wl15 0 {{vdd}}
+{''.join(f'VWL{i} wl{i} 0 0' + chr(10) for i in range(15))}VPLATE plate 0 dc 0 ac 1
+VSBLK sblk 0 {{vdd}}
+VSBLBK sblbk 0 {{vdd}}
+XKICK {word_lines} vdd vdd vdd 0 vdd vdd sblk sblbk blk blbk negk vdd 0 plate column_probe
+.nodeset v(xkick.xcell15_q)=0 v(xkick.xcell15_qb)={{vdd}}
+
+* the lowest level that the read mux passes to the sense line: the bitline is pulled to
+* ground in 0.2 ns, and the sense line read 1 ns later
+VBLF blf 0 PWL(0 {{vdd}} 0.2n {{vdd}} 0.4n 0)
+VBLBF blbf 0 {{vdd}}
+XFLOOR {word_lines_read} vdd 0 0 0 0 0 sblf sblbf blf blbf negf vdd 0 column
+XSENSEF sblf sblbf 0 vdd onef zerof vdd 0 sense_amp
+
+* the mux's time constant: a 100 mV step on the bitline, and the sense line at 63% of it
+VBLT blt 0 PWL(0 {{vdd}} 0.2n {{vdd}} 0.21n {{vdd - 0.1}})
+VBLBT blbt 0 {{vdd}}
+XTAU {word_lines_read} vdd 0 0 0 0 0 sblt sblbt blt blbt negt vdd 0 column
+XSENSET sblt sblbt 0 vdd onet zerot vdd 0 sense_amp
+
+.control
+ac lin 1 100meg 100meg
+let c_bl = abs(imag(i(vbl))) / (2 * pi * 100e6)
+let kick_ratio = real(v(negk))
+print c_bl kick_ratio
+tran 10p 1.4n
+meas tran floor find v(sblf) at=1.4n
+let settled = {corner.vdd} - 0.0632
+meas tran lagged when v(sblt)=$&settled fall=1
+let tau = lagged - 0.205e-9
+print tau
+.endc
+.end
+"""
+    figures = run(corner.folder, "column", deck)
+    c_bl, kick_ratio, floor, tau = need(figures, "c_bl", "kick_ratio", "floor", "tau")
+    if not (0 < kick_ratio < 1):
+        raise BenchError(f"the kick ratio {kick_ratio:g} is not between 0 and 1")
+    return c_bl, kick_ratio, floor, tau
+
+
+# Bitcell: read current, leakage, trip point, write current and node capacitance
+
+def open_cell(shifts=None):
+    return shifted(subckt_text(ROOT / "spice" / "bitcell.spice", "bitcell"), "bitcell", "bitcell_open",
+                   shifts or {}, ports=("Q", "QB"))
+
+
+def cell(corner, boost):
+    vdd = corner.vdd
+    deck = corner.preamble("Ullvar model: bitcell currents", periphery=False) + open_cell() + f"""
+
+VDD vdd 0 {{vdd}}
+VWL wl 0 {{vdd}}
+VBL bl 0 {{vdd}}
+VBLB blb 0 {{vdd}}
+VQ force 0 dc {vdd} ac 1
+VQB forceb 0 0
+RQ force q 1T
+RQB forceb qb 1T
+XCELL bl blb wl vdd 0 q qb bitcell_open
+.nodeset v(q)=0 v(qb)={{vdd}}
+
+.control
+* read current into the cell holding 0 on BL, bitline from VDD down
+dc vbl {vdd} 0.05 -0.005
+wrdata read_current.txt i(vbl)
+
+* the same against the word line, bitline at VDD
+alter vbl dc = {vdd}
+dc vwl 0 {vdd} 0.005
+wrdata gate_current.txt i(vbl)
+alter vwl dc = {vdd}
+
+* leakage of an unselected cell holding 0 on BL
+alter vwl dc = 0
+alter vbl dc = {vdd}
+op
+let leakage = -i(vbl)
+print leakage
+
+* the cell's trip: Q forced, QB answers
+alter rq 1m
+dc vq 0 {vdd} 0.002
+wrdata inverter.txt v(qb)
+
+* write: QB held low, the pass gate pulls Q against the pull-up
+alter vwl dc = {vdd}
+alter vbl dc = 0
+alter rqb 1m
+dc vq {vdd} 0 -0.005
+wrdata write_current.txt i(vq)
+alter vbl dc = {boost:.5f}
+dc vq {vdd} 0 -0.005
+wrdata write_current_boost.txt i(vq)
+
+* node capacitance in the write, from the admittance at 100 MHz
+alter vbl dc = 0
+alter vq dc = {0.75 * vdd:.4f}
+ac lin 1 100meg 100meg
+let c_node = abs(imag(i(vq))) / (2 * pi * 100e6)
+print c_node
+.endc
+.end
+"""
+    figures = run(corner.folder, "cell", deck)
+    leakage, c_node = need(figures, "leakage", "c_node")
+    read = table(corner.folder, "read_current.txt", 1)
+    inverter = table(corner.folder, "inverter.txt", 1)
+    write = table(corner.folder, "write_current.txt", 1)
+    write_boost = table(corner.folder, "write_current_boost.txt", 1)
+    gate = table(corner.folder, "gate_current.txt", 1)
+    current = -read[:, 1]
+    return {
+        "voltage": read[:, 0], "current": current, "gate_voltage": gate[:, 0], "gate_current": -gate[:, 1],
+        "leakage": max(leakage, 0.0), "c_node": c_node,
+        "trip": model.switching_threshold(inverter[:, 0], inverter[:, 1]),
+        "write": (write[:, 0], -write[:, 1]), "write_boost": (write_boost[:, 0], -write_boost[:, 1]),
+    }
+
+
+# Sense amplifier and output stage
+
+SENSE_AMP = subckt_text(ROOT / "spice" / "sense_amp.spice", "sense_amp")
+OFFSET_DECK = (ROOT / "bench" / "sense_offset.sp").read_text()
+
+
+def offset_body(c_bl):
+    """The sense-offset testbench's circuit, bitlines at the measured capacitance."""
+    body = OFFSET_DECK.split("\n", 1)[1]
+    body = body.replace(".param vdd=1.8\n", "")
+    body = re.sub(r"^(CBLB?\s+\S+\s+0\s+)20f", lambda m: f"{m.group(1)}{c_bl:.4g}", body, flags=re.M)
+    return body
+
+
+def regeneration(corner, c_bl):
+    """SAE to the amplifier's output and output to Q, for each data value and split."""
+    body = offset_body(c_bl).split(".control")[0]
+    results = {}
+    for value, sign, node, edge, state in (("one", 1, "one_n", "rise", "0"), ("zero", -1, "zero_n", "fall", "{vdd}")):
+        other = "{vdd}" if state == "0" else "0"
+        loop = "\n".join(f"""alterparam split = {sign * split}
+reset
+tran 10p 5n
+meas tran strobe{i} when v(sae)=$&half rise=1
+meas tran decided{i} when v({node})=$&half fall=1
+meas tran shown{i} when v(q)=$&half {edge}=1
+meas tran true{i} find v(sbl) at=strobe{i}
+meas tran bar{i} find v(sblb) at=strobe{i}
+let split{i} = {sign} * (true{i} - bar{i})
+let sense{i} = decided{i} - strobe{i}
+let output{i} = shown{i} - decided{i}
+print split{i} sense{i} output{i}""" for i, split in enumerate(REGENERATION_SPLITS))
+        deck = corner.preamble("Ullvar model: sense amplifier regeneration and output") + body + f"""
+.ic v(q)={state} v(xoutput.state)={state} v(xoutput.state_n)={other}
+.control
+save v(sae) v({node}) v(q) v(sbl) v(sblb) v(vdd)
+let half = {corner.vdd} / 2
+{loop}
+.endc
+.end
+"""
+        figures = run(corner.folder, f"regeneration_{value}", deck)
+        count = len(REGENERATION_SPLITS)
+        splits = need(figures, *(f"split{i}" for i in range(count)))
+        sense = need(figures, *(f"sense{i}" for i in range(count)))
+        output = need(figures, *(f"output{i}" for i in range(count)))
+        results[value] = (model.fit_regeneration(splits, sense), float(np.mean(output)))
+    return results
+
+
+def offset(corner, c_bl, device=None):
+    body = offset_body(c_bl)
+    amplifier = ""
+    if device:
+        amplifier = shifted(SENSE_AMP, "sense_amp", "sense_amp_shifted", {device: SHIFT})
+        body = re.sub(r"^(XSENSE .*) sense_amp$", r"\1 sense_amp_shifted", body, flags=re.M)
+    deck = corner.preamble("Ullvar model: sense-amplifier offset") + amplifier + "\n" + body
+    name = f"offset_{device or 'nominal'}".lower()
+    return need(run(corner.folder, name, deck), "offset_mv")[0] / 1000.0
+
+
+# Threshold sigma of each device shape, from mismatched copies
+
+SHAPES = {
+    "XINPUT": ("nfet", 4.0, 0.25), "XLATCHN": ("nfet", 5.0, 0.2), "XLATCHP": ("pfet", 0.64, 0.3),
+    "XPDL": ("nfet", 0.64, 0.15), "XPGL": ("nfet", 0.42, 0.15), "XPUL": ("pfet", 0.42, 0.2),
+}
+SHAPES.update({"XPDR": SHAPES["XPDL"], "XPGR": SHAPES["XPGL"], "XPUR": SHAPES["XPUL"]})
+# constant-current threshold: the gate voltage at which a copy carries 100 nA per square
+THRESHOLD_CURRENT = 100e-9
+
+
+def threshold_sigmas(corner):
+    vdd = corner.vdd
+    lines = [f"VDD vdd 0 {vdd}", f"VDRAIN drain 0 {vdd / 2}", "VGN gaten 0 0", f"VGP gatep 0 {vdd}"]
+    shapes = sorted({SHAPES[device] for device in SHAPES})
+    for s, (kind, width, length) in enumerate(shapes):
+        area, perimeter = width * 0.29, 2 * (width + 0.29)
+        source, gate, bulk = ("0", "gaten", "0") if kind == "nfet" else ("vdd", "gatep", "vdd")
+        for i in range(COPIES):
+            lines.append(f"VI{s}_{i} drain d{s}_{i} 0")
+            lines.append(f"XM{s}_{i} d{s}_{i} {gate} {source} {bulk} sky130_fd_pr__{kind}_01v8 w={width} l={length} "
+                         f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+    currents = " ".join(f"i(vi{s}_{i})" for s in range(len(shapes)) for i in range(COPIES))
+    deck = corner.preamble("Ullvar model: threshold mismatch of each device shape", periphery=False,
+                           mismatch=True) + "\n".join(lines) + f"""
+
+.control
+dc vgn 0 {vdd} 0.005
+wrdata mismatch_n.txt {currents}
+alter vgn dc = 0
+dc vgp {vdd} 0 -0.005
+wrdata mismatch_p.txt {currents}
+.endc
+.end
+"""
+    run(corner.folder, "mismatch", deck)
+    count = len(shapes) * COPIES
+    sigma = {}
+    for name, kind in (("mismatch_n.txt", "nfet"), ("mismatch_p.txt", "pfet")):
+        data = np.loadtxt(corner.folder / name, ndmin=2)
+        if data.shape[1] != 2 * count or data.shape[0] < 10:
+            raise BenchError(f"{name}: expected {2 * count} columns, got {data.shape}")
+        # gate-source voltage of the sweep
+        overdrive = data[:, 0] if kind == "nfet" else vdd - data[:, 0]
+        for s, shape in enumerate(shapes):
+            if shape[0] != kind:
+                continue
+            columns = data[:, 1 + 2 * s * COPIES:2 * (s + 1) * COPIES:2]
+            target = THRESHOLD_CURRENT * shape[1] / shape[2]
+            sigma[shape] = model.threshold_spread(overdrive, np.abs(columns), target)
+    return {device: sigma[shape] for device, shape in SHAPES.items()}
+
+
+# Bitcell margins and their sensitivities
+
+def margins(corner, boost, device=None):
+    vdd = corner.vdd
+    shifts = {device: SHIFT} if device else {}
+    name = f"margin_{device or 'nominal'}".lower()
+    deck = corner.preamble("Ullvar model: bitcell margins", periphery=False) + open_cell(shifts) + f"""
+
+VDD vdd 0 {{vdd}}
+VWL wl 0 {{vdd}}
+VBL bl 0 {{vdd}}
+VBLB blb 0 {{vdd}}
+VRAMP ramp 0 0
+BFORCE force 0 V={{vdd}}*v(ramp)
+RFQ force q 1m
+RFQB force qb 1T
+XCELL bl blb wl vdd 0 q qb bitcell_open
+
+.control
+* read SNM, half-selected: word line and both bitlines at VDD
+dc vramp 0 1 2.5m
+wrdata {name}_qb_of_q.txt v(q) v(qb)
+alter rfq 1T
+alter rfqb 1m
+dc vramp 0 1 2.5m
+wrdata {name}_q_of_qb.txt v(qb) v(q)
+
+* write margin: word line up with the low bitline at ground and at the boost level
+alter rfqb 1T
+alter vbl dc = 0
+dc vwl 0 {vdd + write_margin.OVERDRIVE:.4f} 0.001
+wrdata {name}_wl_ground.txt v(q) v(qb) v(vdd)
+alter vbl dc = {boost:.5f}
+dc vwl 0 {vdd + write_margin.OVERDRIVE:.4f} 0.001
+wrdata {name}_wl_boost.txt v(q) v(qb) v(vdd)
+.endc
+.nodeset v(q)={{vdd}} v(qb)=0
+.end
+"""
+    run(corner.folder, name, deck)
+    folder = corner.folder
+    try:
+        q_forced, qb_answer = snm.read_wing(folder / f"{name}_qb_of_q.txt")
+        qb_forced, q_answer = snm.read_wing(folder / f"{name}_q_of_qb.txt")
+        read_margin = snm.snm(q_forced, qb_answer, qb_forced, q_answer)
+        write = write_margin.word_line_margin(folder / f"{name}_wl_ground.txt")
+        write_boost = write_margin.word_line_margin(folder / f"{name}_wl_boost.txt")
+    except (snm.CurveError, write_margin.SweepError) as exc:
+        raise BenchError(f"{name}: {exc}") from exc
+    return np.array([read_margin, write, write_boost])
+
+
+# Transistor read: the macro's read testbench at this corner
+
+def transistor_read(corner):
+    deck = (ROOT / "bench" / "read.sp").read_text()
+    body = deck.split("\n", 1)[1]
+    # the column comes extracted and the periphery from the preamble; the top level stays
+    body = body.replace(".param vdd=1.8\n", "")
+    body = re.sub(r"^\.include spice/(column|wire_loads)\.spice\n", "", body, flags=re.M)
+    body = body.replace(".include spice/ullvar.spice", f'.include "{ROOT / "spice" / "ullvar.spice"}"')
+    if ".include spice/" in body:
+        raise BenchError("the read testbench's includes were not rewritten")
+    deck = corner.preamble("Ullvar model: transistor read") + body
+    return need(run(corner.folder, "read", deck), "access_ns")[0] * 1e-9
+
+
+def main(transistors=True):
+    try:
+        corner = Corner(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                        os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as exc:
+        raise BenchError(f"signoff's environment lacks {exc}") from exc
+    vdd = corner.vdd
+
+    # block testbenches
+    timing = taps(corner)
+    c_bl, kick_ratio, floor, tau = column(corner)
+    boost = -kick_ratio * vdd
+    bitcell = cell(corner, boost)
+    sense = regeneration(corner, c_bl)
+    sigma = threshold_sigmas(corner)
+    nominal_offset = offset(corner, c_bl)
+    sense_slopes = [(offset(corner, c_bl, device) - nominal_offset) / SHIFT for device in SENSE_DEVICES]
+    offset_sigma = model.offset_sigma(np.repeat(sense_slopes, 2), np.repeat([sigma[d] for d in SENSE_DEVICES], 2))
+    nominal_margins = margins(corner, boost)
+    margin_slopes = np.array([(margins(corner, boost, device) - nominal_margins) / SHIFT for device in CELL_DEVICES])
+    cell_sigmas = np.array([sigma[device] for device in CELL_DEVICES])
+
+    # the model
+    bitline = {"c_bl": c_bl, "voltage": bitcell["voltage"], "current": bitcell["current"],
+               "leakage": bitcell["leakage"], "vdd": vdd, "floor": floor, "tau": tau,
+               "gate_voltage": bitcell["gate_voltage"], "gate_current": bitcell["gate_current"]}
+    access, split, failed = model.read_access(
+        timing, bitline, {value: fit for value, (fit, _) in sense.items()},
+        {value: out for value, (_, out) in sense.items()}, offset_sigma)
+    flips = {}
+    for label, key, margin in (("write_ns", "write", nominal_margins[1]),
+                               ("write_boost_ns", "write_boost", nominal_margins[2])):
+        flip = model.write_time(bitcell["c_node"], *bitcell[key], vdd, bitcell["trip"])
+        flips[label] = None if flip is None else model.write_from_word_line(timing["rise"], vdd, vdd - margin, flip)
+
+    print(f"c_bl_ff = {1e15 * c_bl:.3f}")
+    print(f"cell_ua = {1e6 * float(bitcell['current'][np.argmax(bitcell['voltage'])]):.3f}")
+    print(f"boost_mv = {1000 * boost:.2f}")
+    print(f"clock_to_word_line_ns = {1e9 * 0.5 * sum(timing['rise']):.4f}")
+    print(f"clock_to_sae_ns = {1e9 * timing['sae']:.4f}")
+    print(f"mux_floor_v = {floor:.4f}")
+    print(f"mux_tau_ps = {1e12 * tau:.2f}")
+    print(f"split_mv = {1000 * split:.2f}")
+    print(f"offset_mv = {1000 * offset_sigma:.3f}")
+    print(f"split_sigmas = {split / offset_sigma:.2f}")
+    for label, figure in flips.items():
+        if figure is None:
+            print(f"model: {label}: the pull-up holds the node above the trip point", file=sys.stderr)
+        else:
+            print(f"{label} = {1e9 * figure:.4f}")
+    for index, label in enumerate(("snm", "write_margin", "write_margin_boost")):
+        spread = model.margin_sigma(margin_slopes[:, index], cell_sigmas)
+        distance, _, log_macro = model.failure_probability(nominal_margins[index], spread)
+        print(f"{label}_mv = {1000 * nominal_margins[index]:.2f}")
+        print(f"{label}_sigma_mv = {1000 * spread:.2f}")
+        print(f"{label}_sigmas = {distance:.2f}")
+        print(f"{label}_fail_log10 = {log_macro:.2f}")
+
+    if failed:
+        raise BenchError(f"the model calls the read failed: a split of {1000 * split:.1f} mV at SAE is under "
+                         f"{model.SENSE_SIGMAS:g} offset sigmas ({1000 * model.SENSE_SIGMAS * offset_sigma:.1f} mV)")
+    print(f"access_ns = {1e9 * access:.4f}")
+
+    # the transistors
+    if transistors:
+        transistor = transistor_read(corner)
+        print(f"transistor_access_ns = {1e9 * transistor:.4f}")
+        print(f"access_error_pct = {model.access_error_pct(access, transistor):.2f}")
+
+
+if __name__ == "__main__":
+    # --model-only leaves out the transistor read, for the model's supply sweep
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["--model-only"]):
+        print(f"usage: {sys.argv[0]} [--model-only]", file=sys.stderr)
+        sys.exit(2)
+    try:
+        main(transistors=not arguments)
+    except (BenchError, model.ModelError) as exc:
+        print(f"model: {exc}", file=sys.stderr)
+        sys.exit(1)
