@@ -37,11 +37,12 @@ module march #(
     logic [STAGES-1:0] check_valid;
     logic [8*STAGES-1:0] check_data;
 
-    // element table
-    function automatic logic element_descending(input logic [2:0] index);
-        element_descending = index == 3'd3 || index == 3'd4;
-    endfunction
+    // element table, one bit an element: w0, r0 w1, r1 w0, r0 w1, r1 w0, r0
+    localparam logic [5:0] DESCENDING = 6'b011000;
+    localparam logic [5:0] READ_ONE = 6'b010100;
+    localparam logic [5:0] WRITE_ONE = 6'b001010;
 
+    logic [2:0] next_element;
     logic descending;
     logic two_ops;
     logic read_op;
@@ -50,11 +51,12 @@ module march #(
     logic begin_run;
 
     always_comb begin
-        descending = element_descending(element);
+        next_element = element + 3'd1;
+        descending = DESCENDING[element];
         two_ops = element != 3'd0 && element != LAST_ELEMENT;
         read_op = element != 3'd0 && !second_op;
-        read_inverted = element == 3'd2 || element == 3'd4;
-        write_inverted = element == 3'd1 || element == 3'd3;
+        read_inverted = READ_ONE[element];
+        write_inverted = WRITE_ONE[element];
         begin_run = start && (state == IDLE || state == FINISHED);
     end
 
@@ -114,9 +116,8 @@ module march #(
                             element <= 3'd0;
                             address <= 5'd0;
                         end else begin
-                            element <= element + 3'd1;
-                            // elements 3 and 4 start from the top word
-                            address <= (element == 3'd2 || element == 3'd3) ? 5'd31 : 5'd0;
+                            element <= next_element;
+                            address <= DESCENDING[next_element] ? 5'd31 : 5'd0;
                         end
                     end
                 end
@@ -160,10 +161,12 @@ module march #(
             check_valid <= {check_valid[STAGES-2:0], state == RUN && read_op};
             check_data <= {check_data[8*STAGES-9:0], read_data};
 
+            // An unknown Q must reach pass as X rather than count as a match, so the
+            // mismatch is ORed in and not tested in an if.
             if (begin_run) begin
                 failed <= 1'b0;
-            end else if (check_valid[STAGES-1] && Q != check_data[8*STAGES-1 -: 8]) begin
-                failed <= 1'b1;
+            end else begin
+                failed <= failed | (check_valid[STAGES-1] & (Q != check_data[8*STAGES-1 -: 8]));
             end
         end
     end
