@@ -7,7 +7,8 @@ module ullvar_behav #(
     // READ_LATENCY follows from the Python model's access time at the slow corner instead.
     parameter real ACCESS_NS = 3.94,
 
-    // fault kinds: none, stuck, transition, coupling_invert, coupling_force, alias, no_word
+    // Fault kinds: none, stuck, transition, coupling_invert, coupling_force, alias, no_word.
+    // The parameter is left untyped because Icarus 13 can't pass a string-typed parameter on.
     parameter FAULT = "none",
 
     // faulty cell: stuck, transition and coupling victim
@@ -39,6 +40,7 @@ module ullvar_behav #(
     logic [7:0] read_word;
     int word;
 
+    // unknown at power-up
     initial begin
         for (int index = 0; index < 32; index++) begin
             memory[index] = 8'hxx;
@@ -61,7 +63,6 @@ module ullvar_behav #(
     task automatic write_word(input int index, input logic [7:0] data);
         logic [7:0] old_word;
         logic [7:0] new_word;
-        logic old_bit;
 
         old_word = memory[index];
         new_word = data;
@@ -73,8 +74,7 @@ module ullvar_behav #(
         // The victim changes after the aggressor's word is written, so that an aggressor and
         // victim in one word model a coupling inside the word.
         if (index == AGGRESSOR_WORD && (FAULT == "coupling_invert" || FAULT == "coupling_force")) begin
-            old_bit = old_word[AGGRESSOR_BIT];
-            if (old_bit === !AGGRESSOR_RISE && new_word[AGGRESSOR_BIT] === AGGRESSOR_RISE) begin
+            if (old_word[AGGRESSOR_BIT] === !AGGRESSOR_RISE && new_word[AGGRESSOR_BIT] === AGGRESSOR_RISE) begin
                 if (FAULT == "coupling_invert") begin
                     memory[FAULT_WORD][FAULT_BIT] = !memory[FAULT_WORD][FAULT_BIT];
                 end else begin
@@ -96,8 +96,8 @@ module ullvar_behav #(
         return data;
     endfunction
 
-    // access
-    // NBL_EN only moves the write margin, which a logic model does not see.
+    // Access. NBL_EN is not used because it only moves the write margin, which a logic model
+    // does not see.
     always @(posedge CLK) begin
         if (CEN === 1'b0 && WEN === 1'b0 && !$isunknown(A)) begin
             word = decode(A);
