@@ -18,6 +18,11 @@ sim: function
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner tt
 
+# the sequencer's OpenROAD flow, which times its own corners
+.PHONY: flow
+flow:
+	signoff sim $(CONFIG) flow
+
 # Outside CI. The write testbench at fs, -40 C, down from 1.40 V with the assist on and off;
 # prints the lowest supply at which the cell still takes the new value. Below the supply at which
 # the periphery stops opening the word line the runs print nothing, and signoff says so, so its
