@@ -114,6 +114,67 @@ sf_cold  643, 53               814, 55
 fs_hot   346, 53               497, 56
 =======  ====================  ====================
 
+Model
+-----
+
+The Python model (``model/``) takes its parameters from block testbenches at each corner and
+gives read access within 4.4% of the transistor read (model testbench at commit fcffab8):
+
+=======  ===========  ================  ======  ===================  ===================
+Corner   model (ns)   transistor (ns)   error   write, 0 V BL (ns)   write, boost (ns)
+=======  ===========  ================  ======  ===================  ===================
+tt       1.518        1.563             2.9%    0.027                0.015
+ss_cold  3.930        3.944             0.3%    0.070                0.038
+ff_hot   1.147        1.200             4.4%    0.021                0.009
+sf_cold  3.438        3.441             0.1%    0.027                -0.001
+fs_hot   1.397        1.456             4.0%    0.040                0.025
+=======  ===========  ================  ======  ===================  ===================
+
+The write time runs from the word line at 50% to the written node at the trip point, with the
+low bitline at 0 V or at the model's boost level for the whole write. A negative time means
+that the cell flips before the word line is halfway up.
+
+The margins in sigmas at each corner's own supply and temperature, with the probability that
+any of the 256 cells falls below zero (log10):
+
+=======  ================  ======================  ======================
+Corner   read SNM          write margin, 0 V BL    write margin, boost
+=======  ================  ======================  ======================
+tt       18.9 (-77)        15.1 (-49)              17.6 (-67)
+ss_cold  13.3 (-38)        8.4 (-14)               10.8 (-24)
+ff_hot   18.7 (-75)        18.6 (-74)              21.9 (-103)
+sf_cold  0.39 (0)          12.0 (-30)              14.8 (-47)
+fs_hot   22.4 (-108)       13.6 (-39)              17.0 (-62)
+=======  ================  ======================  ======================
+
+Read stability at sf, -40 C is the known weakness of this revision: with both bitlines at VDD
+the cell keeps 16.6 mV of read SNM at 1.40 V, and the model puts it under 0.4 sigma up to
+1.80 V. The specification's read-SNM figure (1.98 V, 125 C) is met at every process.
+
+SUPPLY_SWEEP
+
+March C- sequencer
+------------------
+
+The sequencer (``rtl/march.sv``) tests the 32 words with March C- in both data backgrounds in
+644 cycles of 20 ns and gives one pass bit. Its testbench runs the good macro model and 30
+faulty ones with no wrong verdict (``failures = 0``), and no output is unknown after reset
+(``unknowns = 0``). Through the stock OpenROAD flow on sky130hd at 50 MHz with a 5% derate it
+has 191 cells (2,043 um2 of cells, tap cells excluded) on a die of 4,496 um2, and no routing
+violation. The slacks (``signoff sim`` runs at commit fcffab8, 1.5 minutes of flow on three
+cores):
+
+=============================  ======  ======
+Corner                         setup   hold
+=============================  ======  ======
+ss, 1.40 V, -40 C, max RC      7.48    1.114
+ff, 1.95 V, -40 C, min RC      13.19   0.199
+=============================  ======  ======
+
+The longest path runs from Q, which the macro gives at most 6 ns after the edge, into the
+compare register. The tightest hold is at the macro's inputs, which need 0.5 ns, so the flow
+puts delay cells on CEN, WEN, A and D.
+
 Energy
 ------
 

@@ -150,9 +150,9 @@ Read path
 ---------
 
 The read mux of the addressed column is on from T1. The word line discharges one bitline, and
-SAE fires at T7. The sense amplifier (``sense_amp``) is a StrongARM latch: input pair 2/0.5 um
-and cross-coupled NMOS 2/0.5 um, 1 um2 each, in a narrower shape than the first cut's to halve
-its drain capacitance. It also precharges and equalizes its own sense lines, so a stale split
+SAE fires at T7. The sense amplifier (``sense_amp``) is a StrongARM latch: input pair 4/0.25 um
+and cross-coupled NMOS 5/0.2 um, 1 um2 each (a narrower 2/0.5 um pair of the same area gave
+11.8 mV of offset sigma, see the design failures). It also precharges and equalizes its own sense lines, so a stale split
 from the last read never reaches the next one. The output stage (``output``) is a NAND
 set/clear latch whose Q driver repeats the set gate, so a 1 reaches Q in one gate and a 0 in
 two. Q holds through writes and deselected cycles.
@@ -189,6 +189,104 @@ bisection for D0 and for CEN (through GO), both directions. Setup runs from 41 p
 CI run of commit 42c236f. The datasheet
 gives 0.5 ns for both, and the function bench holds every input valid only from 0.5 ns before to
 0.5 ns after each rising edge, with the opposite value outside, at every corner.
+
+Model
+-----
+
+``model/ullvar_model.py`` is the macro in a few equations, and ``model/bench.py`` measures its
+parameters at one corner and then runs the transistor read there, so that signoff can compare
+the two (``model_access_error``, at most 10% at every corner, on the extracted column). The
+block testbenches it writes and runs are:
+
+* the bit-0 slice reading word 31, for the word line's 10% and 90% points and SAE, all from CLK;
+* the bitcell with its storage nodes brought out, for the read current against the bitline and
+  against the word line, the leakage of an unselected cell, the trip point of the cell's
+  inverter, the write current (pass gate less pull-up) with the bitline at 0 V and at the boost
+  level, and the written node's capacitance (from its admittance at 100 MHz);
+* the extracted column, for the bitline's capacitance through the read mux to the sense
+  amplifier (admittance at 100 MHz), the kick ratio (the plate driven by a small signal, NEG
+  floating), the mux's time constant and the lowest level that the mux passes;
+* the sense amplifier and output stage fed as in the offset bench, for the regeneration time
+  against the split and the output delay of each data value;
+* 100 mismatched copies of each device shape, for its threshold sigma (the gate voltage at
+  100 nA a square);
+* the offset bench with one device of each pair shifted by 20 mV, and the cell's butterfly and
+  write-margin sweeps with each of its six devices shifted, for the sensitivities.
+
+Read access is then clock to SAE, plus the regeneration from the split at SAE, plus the output
+stage, for the slower data value. The split is the read cell's discharge of C_BL (the time to
+fall by dV is C_BL times the integral of dV / I(V)), with the cell's current following the
+word line's edges, then seen through the mux's time constant and no lower than its floor,
+less the leakage of the fifteen unselected cells on the other bitline. A read whose split is
+under six offset sigmas counts as failed, and the testbench then gives no access time. The
+offset sigma and the margins' sigmas are the devices' threshold sigmas times their
+sensitivities, added in power, and a margin's failure probability over the macro's 256 cells
+follows from its distance in sigmas.
+
+The model agrees with the transistor read to 4.4% or better at every corner (model testbench at
+commit fcffab8, run with ``signoff sim signoff/ullvar.toml model`` on 2026-12-24):
+
+=======  ===========  ================  ======  ==========  ===========  =============
+Corner   model (ns)   transistor (ns)   error   split (mV)  offset (mV)  split/offset
+=======  ===========  ================  ======  ==========  ===========  =============
+tt       1.518        1.563             2.9%    559         8.5          66
+ss_cold  3.930        3.944             0.3%    473         9.8          48
+ff_hot   1.147        1.200             4.4%    438         9.5          46
+sf_cold  3.438        3.441             0.1%    444         8.3          53
+fs_hot   1.397        1.456             4.0%    452         9.1          50
+=======  ===========  ================  ======  ==========  ===========  =============
+
+Two first versions missed. The split from the cell current alone came to 850 mV at ss, 1.40 V,
+-40 C, where the sense bench measures 313 mV on the sense lines: the read-mux PMOS stops
+passing the bitline's fall about a PMOS threshold above ground (0.93 V there), and the sense
+lines lag the bitline by 80 ps. And the threshold sigmas from each copy's current over its
+transconductance gave 186 mV for the pass gate at that corner, where the copies sit near
+threshold and the linear estimate fails; the constant-current threshold gives 53 mV.
+
+The model's offset sigma is 8.3 to 9.8 mV, against 7.2 mV from the Monte Carlo offset bench,
+so it errs on the safe side. Its write-margin sigma at ss, 1.40 V, -40 C is 50.6 mV with a mean
+of 426 mV, against 53 and 432 mV from 50 mismatch samples of the write-margin bench. Its kick
+ratio counts capacitance alone, so its boost level (-131 to -194 mV at the corners' supplies)
+lacks the clamp's charge injection and the droop that the boost bench sees.
+
+``make model-sweep`` runs the blocks and the model alone at every corner from 1.30 to 1.98 V
+(``model/sweep.toml``) and prints the tables that the datasheet quotes.
+
+Read stability at sf and -40 C
+------------------------------
+
+The model's margin spread found what no row of the specification covers. With the word line and
+both bitlines at VDD, the cell at sf, -40 C keeps only 16.6 mV of read SNM at 1.40 V (the rsnm
+bench at sf_cold agrees, 16.61 mV), and the model puts it at 0.4 sigma or less from 1.30 to
+1.80 V. At that corner the pull-up is so weak that, once the pull-down starts to conduct, the
+high node is held by the pass gate from the bitline alone, and the butterfly's lobes close.
+At 1.98 V, and at every other corner, the margin is 12 sigmas or more, and the specification's
+row (1.98 V, 125 C) is met at every process. The function and checkerboard benches at sf_cold
+pass without mismatch. This is open: the cure is a stronger pull-up or a higher cell ratio,
+which changes the drawn cell, and it stands in the pending list.
+
+March C- sequencer
+------------------
+
+``rtl/march.sv`` runs March C- over the 32 words, once with the solid background (0x00 and
+0xFF) and once with the checkerboard (0x55 and 0xAA), one access a cycle, 644 cycles from start
+to done. The elements are a table of bit masks (direction, read value, write value), and the
+expected word of each read rides a pipeline of READ_LATENCY stages to meet Q. READ_LATENCY is 1,
+the model's access at ss, 1.40 V, -40 C (3.93 ns) rounded up to 20 ns cycles, and a test holds
+the two files to that. An X on Q turns pass to X rather than counting as a match.
+
+The testbench (``tb/march_tb.sv``) runs a good behavioural macro (``tb/ullvar_behav.sv``, whose
+Q is X from the clock edge until the access time) and 30 faulty ones: stuck-at, transition,
+inverting and forcing couplings within and across words, two addresses on one word and an
+address that reaches no word, in bits 0 and 7 at low and high addresses. It prints the count of
+wrong verdicts, and the reset test prints the count of output bits that are X or Z after reset.
+
+``flow/run.sh`` takes the sequencer through the stock OpenROAD flow on sky130hd at 50 MHz and
+then times the routed block once a corner with only that corner's Liberty loaded and a 5%
+derate: ss, 1.40 V, -40 C with maximum RC, and ff, 1.95 V, -40 C with minimum RC (the kit has no
+faster view at 1.98 V). The macro's pins are budgeted as the datasheet gives them: 0.5 ns setup
+and hold on CEN, WEN, A and D, and Q valid 6 ns after the edge and stable for 1 ns. The flow's
+``make lvs`` fails as installed here, so the sequencer's layout gets no LVS.
 
 Column layout
 -------------

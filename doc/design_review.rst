@@ -4,7 +4,7 @@ Design review findings
 The plan was reviewed before any circuit was drawn, and a second reading of the plan and the
 specification added four cases (S1 to S4). Working through the first circuits added four more
 (D1 to D4), and a review of the first cut, with its CI run and benches run on a copy with extra
-probes, added L1 and W1 to W5. This table keeps each finding with its fix and the check that
+probes, added L1 and W1 to W5. The model and the sequencer added M1 to M3. This table keeps each finding with its fix and the check that
 covers it. Figures quoted here come from the runs named in the last column.
 
 .. list-table::
@@ -189,3 +189,30 @@ covers it. Figures quoted here come from the runs named in the last column.
      - minor
      - CPU time per bench is recorded in the design notes with each CI run.
      - CI's own run time
+   * - M1
+     - At sf, -40 C the half-selected cell keeps 16.6 mV of read SNM at 1.40 V, 0.4 sigma or
+       less from 1.30 to 1.80 V, because its weak pull-up leaves the high node to the pass
+       gate. No row of the specification reaches it; the read-SNM row is at 1.98 V, 125 C.
+     - serious
+     - Open. A stronger pull-up or a higher cell ratio changes the drawn cell; the case stands
+       in the pending list with its figures.
+     - model testbench at sf_cold (snm_sigmas), rsnm at sf_cold; make model-sweep
+   * - M2
+     - SAE taken two delay-line stages early (tap T5) fires about a stage after the word line
+       opens. At fs, 1.40 V, -40 C the split at SAE is 8.5 mV and the read still comes out
+       right without mismatch; the read bench passes at ss_cold (3.57 ns) and ff_hot. Of the
+       two corners run with the model, it calls the read failed at fs_hot (a 2 mV split) and
+       agrees with the transistors at ss_cold.
+     - planted
+     - tests/faults/sae_early.patch. It is aimed at sense_split, the split at SAE at fs,
+       1.40 V, -40 C held to 150 mV (the plan's timing point for SAE), which needs one 20 s
+       run and falls to 8.5 mV under the fault. The model's own split moves from 452 to 2 mV
+       at fs_hot and from 473 to 68 mV at ss_cold.
+     - sense_split (fault entry); model_access_error fails too (run on a patched copy)
+   * - M3
+     - A descending March element run ascending: a forcing coupling whose aggressor sits above
+       its victim, on odd bits, is then seen by no other element.
+     - planted
+     - tests/faults/march_ascending.patch (element r0,w1 descending run ascending). Case 20 of
+       the March testbench is built so that only that element catches it.
+     - march_bench (fault entry)

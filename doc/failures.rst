@@ -199,6 +199,29 @@ find.
 - A 3 um kick NMOS in one finger ran into the well. The kick inverter is drawn as two fingers
   sharing three contact rows.
 
+Model of the split without the read mux
+---------------------------------------
+The model's first split came from the cell current and the bitline alone: 851 mV at ss, 1.40 V,
+-40 C, where the sense lines carry 313 mV when SAE rises. The read-mux PMOS stops passing the
+bitline's fall about a threshold above ground (0.93 V there), and the sense lines follow the
+bitline with an 80 ps lag. The model now takes both from the extracted column, and with SAE two
+stages early it tracks the transistors' collapse of the split.
+
+Threshold sigma from the transconductance
+-----------------------------------------
+Dividing each mismatched copy's current by its transconductance gave 186 mV of threshold sigma
+for the pass gate at ss, -40 C, with the gate at 0.6 VDD, where the copies sit at threshold and
+the linear estimate breaks down (the write-margin sigma came out at 161 mV against 53 mV from
+Monte Carlo). The threshold is now the gate voltage at 100 nA a square, found on a sweep.
+
+Read SNM at sf and -40 C
+------------------------
+Open. The half-selected cell at sf, -40 C has 16.6 mV of read SNM at 1.40 V and no more than
+0.4 sigma from 1.30 to 1.80 V (model testbench and rsnm at sf_cold). The pull-up is too weak
+at that corner to hold the high node once the pull-down conducts. The bitcell's budget was
+set at 1.98 V, 125 C, where the specification's row lies, and the cold skewed corner was never
+swept until the model did it.
+
 Testbench issues
 ----------------
 These were faults of the testbenches, not of the design, and are kept here because they hid

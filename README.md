@@ -12,6 +12,12 @@ The macro is a set of SPICE subcircuits on nfet_01v8 and pfet_01v8, one block a 
 extraction stands in for the column schematic in every macro testbench. The periphery is still
 simulated from its schematics with estimated wire loads.
 
+A Python model in `model/` gives read access, write time, sense offset and the cells' margin
+spread from block testbenches at each corner, and is checked against the transistor read. A
+March C- sequencer in `rtl/` tests the macro from its pins; its testbench in `tb/` runs it
+against a behavioural model of the macro with injected faults, and `flow/` takes it through the
+stock OpenROAD flow on sky130hd.
+
 ```
  CLK ─► clock buffer ─► CEN register (GO) ─► delay line ─┬─ PRE_N ──────────► precharge
  CEN ─┘                     ▲                             ├─ WLE ─► predecoder ─► row decoder ─► WL[15:0]
@@ -114,8 +120,9 @@ every figure against the specification's locked limits. Only a run whose last li
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of
 open items in `signoff/pending`. It also needs ngspice 45, KLayout with its Python module
 (`klayout.db`, in the Python that `PYTHON_EXE` names), Magic and Netgen, the SKY130 kit under
-`$PDK_ROOT`, GNU make, and Python 3 with numpy and pytest (`.ci/run` installs the last two from
-PyPI). The plots need matplotlib.
+`$PDK_ROOT`, GNU make, Python 3 with numpy, scipy and pytest (`.ci/run` installs these three
+from PyPI), Icarus Verilog for the sequencer's testbenches, and OpenROAD with Yosys and
+OpenROAD-flow-scripts under `$FLOW_HOME` for its flow. The plots need matplotlib.
 
 ## Commands
 
@@ -124,4 +131,8 @@ PyPI). The plots need matplotlib.
     make layout-plot   # redraws doc/column_layout.png
     make supply-sweep  # the write bench at fs, -40 C down from 1.40 V, assist on and off
     make crossings     # boost, write and sense benches at the crossings of bench/crossings.toml
+    make model   # the model against the transistor read at the typical corner
+    make model-sweep   # the model alone at every corner from 1.30 to 1.98 V, with its tables
+    make march   # the March C- testbench with the good and faulty macro models
+    make flow    # the sequencer through the OpenROAD flow, timed at the slow and fast corners
     make test    # what CI runs: generated files, pytest, signoff run on every configuration, the open items
