@@ -67,10 +67,14 @@ def lobes(q_forced, qb_answer, qb_forced, q_answer, points=8001):
     """Sides of the largest squares in the two lobes, in the units of the input.
 
     Wing A is QB as a function of Q; wing B is Q as a function of QB.  Both are
-    drawn in the (Q, QB) plane.  A lobe runs from the middle crossing of the wings
-    (the metastable point) to the next crossing, a stable point.  Where no stable
-    point closes a lobe and the wings end apart, the cell has one stable state on
-    that side and the lobe is given as minus half the gap it leaves open.
+    drawn in the (Q, QB) plane.  A lobe lies between a stored state (the outermost
+    crossing of the wings on its side) and the next crossing inwards, which is the
+    metastable point, or, where the wings cross five times, a saddle with a third
+    stable state between the two saddles.  Noise that carries the cell past that
+    crossing loses the stored value either way, so the lobe next to the stored
+    state is the margin.  Where no stable point closes a lobe and the wings end
+    apart, the cell has one stable state on that side and the lobe is given as
+    minus half the gap it leaves open.
     """
     q_forced, qb_answer = _check(q_forced, qb_answer)
     qb_forced, q_answer = _check(qb_forced, q_answer)
@@ -92,15 +96,26 @@ def lobes(q_forced, qb_answer, qb_forced, q_answer, points=8001):
     # the wings of a stable point can meet just past the end of a sweep
     touching = 0.01 * max(q_forced[-1], qb_forced[-1])
 
-    before = crossings[crossings < middle]
-    first = before[-1] + 1 if before.size else 0
-    left_closed = before.size > 0 or abs(gap[0]) < touching
-    left = np.abs(gap[first:middle + 1]).max() if left_closed else -abs(gap[0]) / 2
+    # The stored states: the outermost crossings, or an end of the sweep where the wings
+    # meet there (unless a crossing just before it already closes that side).
+    before = list(crossings[crossings < middle])
+    if abs(gap[0]) < touching and (not before or np.abs(gap[:before[0] + 1]).max() >= touching):
+        before.insert(0, 0)
+    after = list(crossings[crossings > middle])
+    if abs(gap[-1]) < touching and (not after or np.abs(gap[after[-1] + 1:]).max() >= touching):
+        after.append(len(u) - 1)
 
-    after = crossings[crossings > middle]
-    last = after[0] if after.size else len(u) - 1
-    right_closed = after.size > 0 or abs(gap[-1]) < touching
-    right = np.abs(gap[middle + 1:last + 1]).max() if right_closed else -abs(gap[-1]) / 2
+    # each lobe from the stored state to the next crossing inwards
+    if before:
+        inner = before[1] if len(before) > 1 else middle
+        left = np.abs(gap[before[0]:inner + 1]).max()
+    else:
+        left = -abs(gap[0]) / 2
+    if after:
+        inner = after[-2] if len(after) > 1 else middle
+        right = np.abs(gap[inner + 1:after[-1] + 1]).max()
+    else:
+        right = -abs(gap[-1]) / 2
 
     return left / ROOT2, right / ROOT2
 

@@ -255,15 +255,16 @@ lacks the clamp's charge injection and the droop that the boost bench sees.
 Read stability at sf and -40 C
 ------------------------------
 
-The model's margin spread found what no row of the specification covers. With the word line and
-both bitlines at VDD, the cell at sf, -40 C keeps only 16.6 mV of read SNM at 1.40 V (the rsnm
-bench at sf_cold agrees, 16.61 mV), and the model puts it at 0.4 sigma or less from 1.30 to
-1.80 V. At that corner the pull-up is so weak that, once the pull-down starts to conduct, the
-high node is held by the pass gate from the bitline alone, and the butterfly's lobes close.
-At 1.98 V, and at every other corner, the margin is 12 sigmas or more, and the specification's
-row (1.98 V, 125 C) is met at every process. The function and checkerboard benches at sf_cold
-pass without mismatch. This is open: the cure is a stronger pull-up or a higher cell ratio,
-which changes the drawn cell, and it stands in the pending list.
+With the word line and both bitlines at VDD, the cell at sf, -40 C has a third, weakly stable
+state: at 1.40 V both nodes rest near 0.63 V. Once the pull-down conducts, the weak pull-up
+leaves the high node to the pass gate from the bitline, and the transfer curve runs on with a
+gain under one, so the butterfly's wings cross five times. The SNM measurement first took the
+small lobes around that middle state and reported 16.6 mV (rsnm and model testbenches at
+sf_cold). The margin that holds a stored value is the lobe between the stored state and the
+saddle next to it, because noise that carries the cell past that saddle loses the value
+whether the cell ends in the middle or in the other state. The measurement now takes that lobe:
+233 mV at sf, 1.40 V, -40 C, and 212 to 327 mV from 1.30 to 1.98 V. The middle state only
+exists while the word line is open, so it cannot hold data.
 
 March C- sequencer
 ------------------

@@ -190,13 +190,13 @@ covers it. Figures quoted here come from the runs named in the last column.
      - CPU time per bench is recorded in the design notes with each CI run.
      - CI's own run time
    * - M1
-     - At sf, -40 C the half-selected cell keeps 16.6 mV of read SNM at 1.40 V, 0.4 sigma or
-       less from 1.30 to 1.80 V, because its weak pull-up leaves the high node to the pass
-       gate. No row of the specification reaches it; the read-SNM row is at 1.98 V, 125 C.
-     - serious
-     - Open. A stronger pull-up or a higher cell ratio changes the drawn cell; the case stands
-       in the pending list with its figures.
-     - model testbench at sf_cold (snm_sigmas), rsnm at sf_cold; make model-sweep
+     - At sf, -40 C the half-selected cell's wings cross five times (a weakly stable middle
+       state), and the SNM measurement took the small lobes around the middle: 16.6 mV at
+       1.40 V and 1.35 mV at 1.80 V, which read as a cell that flips on every access.
+     - serious (measurement)
+     - The measurement takes each lobe between the stored state and the next crossing
+       inwards: 233 mV at 1.40 V. A known answer with five crossings is in its tests.
+     - tests/test_snm.py; rsnm rows; model testbench at sf_cold
    * - M2
      - SAE taken two delay-line stages early (tap T5) fires about a stage after the word line
        opens. At fs, 1.40 V, -40 C the split at SAE is 8.5 mV and the read still comes out

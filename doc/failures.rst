@@ -214,13 +214,14 @@ for the pass gate at ss, -40 C, with the gate at 0.6 VDD, where the copies sit a
 the linear estimate breaks down (the write-margin sigma came out at 161 mV against 53 mV from
 Monte Carlo). The threshold is now the gate voltage at 100 nA a square, found on a sweep.
 
-Read SNM at sf and -40 C
-------------------------
-Open. The half-selected cell at sf, -40 C has 16.6 mV of read SNM at 1.40 V and no more than
-0.4 sigma from 1.30 to 1.80 V (model testbench and rsnm at sf_cold). The pull-up is too weak
-at that corner to hold the high node once the pull-down conducts. The bitcell's budget was
-set at 1.98 V, 125 C, where the specification's row lies, and the cold skewed corner was never
-swept until the model did it.
+Read SNM measured on the wrong lobe
+-----------------------------------
+At sf, -40 C the half-selected cell's wings cross five times, with a weakly stable state in the
+middle, and the SNM measurement took the lobe from the middle crossing to the next one. It
+reported 16.6 mV at 1.40 V and 1.35 mV at 1.80 V, then 320 mV at 1.90 V, a jump that gave it
+away. The lobe that holds a stored value lies between the stored state and the saddle next to
+it, 233 mV at 1.40 V. The measurement now takes that lobe, and a known answer with five
+crossings is in its tests.
 
 Testbench issues
 ----------------

@@ -70,6 +70,20 @@ def test_soft_inverters_match_a_brute_force_search():
     assert found == pytest.approx(brute_force_snm(forced, wing_a, wing_b), abs=0.015)
 
 
+def test_third_stable_state_takes_the_lobe_next_to_the_stored_state():
+    # A steep drop and then a shallow tail (gain under one) cross five times: the stored
+    # states, two saddles and a stable middle. The margin is the outer lobe, not the two small
+    # ones around the middle.
+    forced = np.linspace(0.0, VDD, 1201)
+    wing = np.interp(forced, [0.0, 0.3, 0.35, 1.0], [VDD, VDD, 0.55, 0.1])
+    found = snm.snm(forced, wing, forced, wing)
+    assert found == pytest.approx(brute_force_snm(forced, wing, wing), abs=0.015)
+    # the small lobes around the middle are about 0.036
+    assert found > 0.1
+    small, large = sorted(snm.lobes(forced, wing, forced, wing))
+    assert large - small < 0.002
+
+
 def test_monostable_cell_goes_negative():
     # gain under one at the crossing: one stable state only
     forced = np.linspace(0.0, VDD, 401)
