@@ -143,15 +143,62 @@ Corner   read SNM          write margin, 0 V BL    write margin, boost
 tt       18.9 (-77)        15.1 (-49)              17.6 (-67)
 ss_cold  13.3 (-38)        8.4 (-14)               10.8 (-24)
 ff_hot   18.7 (-75)        18.6 (-74)              21.9 (-103)
-sf_cold  0.39 (0)          12.0 (-30)              14.8 (-47)
+sf_cold  11.9 (-30)        12.0 (-30)              14.8 (-47)
 fs_hot   22.4 (-108)       13.6 (-39)              17.0 (-62)
 =======  ================  ======================  ======================
 
-Read stability at sf, -40 C is the known weakness of this revision: with both bitlines at VDD
-the cell keeps 16.6 mV of read SNM at 1.40 V, and the model puts it under 0.4 sigma up to
-1.80 V. The specification's read-SNM figure (1.98 V, 125 C) is met at every process.
+The SNM figures take the lobe next to the stored state. At sf, -40 C the half-selected cell
+also has a weakly stable middle state while the word line is open, which the design notes
+describe.
 
-SUPPLY_SWEEP
+The model alone over the supply range, each corner at its own temperature (``make
+model-sweep`` on 2026-12-24 at commit fcffab8, with the sf_cold rows run again with the SNM
+measurement of commit 10c6d1e). Read access in ns:
+
+::
+
+    corner         1.30     1.40     1.50     1.62     1.80     1.98
+    tt             3.44     2.72     2.25     1.88     1.52      1.3
+    ss_cold        5.59     3.93     3.02     2.36      1.8     1.49
+    ff_hot         2.41     2.04     1.77     1.54      1.3     1.15
+    sf_cold        5.08     3.44      2.6     2.01     1.54     1.27
+    fs_hot         3.15     2.61     2.24     1.93     1.61      1.4
+
+Write time in ns, low bitline at 0 V (with the boost level the times fall by about half):
+
+::
+
+    corner         1.30     1.40     1.50     1.62     1.80     1.98
+    tt           0.0586   0.0464   0.0391   0.0327    0.027   0.0235
+    ss_cold       0.103   0.0698   0.0531   0.0416   0.0329   0.0274
+    ff_hot       0.0419   0.0355   0.0313   0.0275   0.0239   0.0214
+    sf_cold      0.0381   0.0269    0.021   0.0169   0.0135   0.0115
+    fs_hot       0.0843   0.0699   0.0603   0.0525   0.0447     0.04
+
+Probability (log10) that any of the 256 cells has a negative read SNM, and that any has a
+negative write margin with the bitline at 0 V:
+
+::
+
+    corner         1.30     1.40     1.50     1.62     1.80     1.98
+    tt            -30.5    -36.6    -45.1    -56.4    -76.9     -102
+    ss_cold       -31.9    -37.5    -45.2      -57    -82.5     -114
+    ff_hot        -27.4    -33.6    -39.2    -47.4    -61.3      -75
+    sf_cold       -21.9    -29.7    -37.8      -51      -74     -101
+    fs_hot          -43    -46.7    -52.2    -62.7    -83.9     -108
+
+::
+
+    corner         1.30     1.40     1.50     1.62     1.80     1.98
+    tt            -13.7    -18.2    -26.6    -30.7      -49    -59.4
+    ss_cold       -10.1    -14.3      -19      -26    -37.7      -52
+    ff_hot        -18.8    -22.2    -27.4    -39.8      -56      -74
+    sf_cold       -27.5    -30.2    -41.4    -50.6    -68.1      -88
+    fs_hot        -5.06    -9.08    -13.3    -16.4      -28    -39.3
+
+At 1.30 V, below the specification's range, the slow corner's access is 5.6 ns, and the fs
+corner's write margin is 5.4 sigma (a 256-cell failure probability of 1e-5).
+
 
 March C- sequencer
 ------------------
