@@ -46,7 +46,7 @@ The register bench finds at most 232 ps of setup (ss, 1.40 V, -40 C, CEN) and 15
 Results
 -------
 
-All figures are from the CI run of commit 42c236f on 2026-12-24. The corners are tt (1.8 V,
+All figures are from the CI run of commit 73dc7b3 on 2026-12-24. The corners are tt (1.8 V,
 25 C), ss_cold (1.40 V, -40 C, cap low), ff_hot (1.98 V, 125 C, cap high), sf_cold (1.40 V,
 -40 C, cap high) and fs_hot (1.98 V, 125 C, cap low); a supply or temperature given with a row
 overrides the corner's own.
@@ -76,6 +76,13 @@ and read, tt, 1.8 V
 Assisted write at 1.30 V, tt (stretch)       written         written, in 0.154 ns
 Write time, ss, 1.40 V, mean + 4 sigma of    under 1.5 ns    0.185 + 4 x 0.032 = 0.31 ns
 30 samples (stretch)
+Split at SAE, fs, 1.40 V, -40 C              150 mV min      350 mV
+Model read access against the transistors    10% max         0.1 to 4.4%
+March C- testbench, wrong verdicts           0               0
+Sequencer outputs unknown after reset        0 bits          0
+Sequencer slack, slow and fast, 5% derate    0 ns min        setup 7.48 and 13.19, hold 1.11
+                                                             and 0.20 ns
+Sequencer routing violations                 0               0
 ===========================================  ==============  ===================================
 
 The read SNM means are 306 (tt), 349 (ss), 261 (ff), 230 (sf) and 375 (fs) mV, each with a
@@ -234,14 +241,20 @@ open row and by the kick plates of the written columns.
 Plots
 -----
 
-The plots are drawn by doc/make_plots.py from the same CI run; the layout picture by
-``make layout-plot``.
+The plots are drawn by doc/make_plots.py from the same CI run and from the model's supply sweep
+(each names its run and whether it comes from the model, a schematic or the extracted slice);
+the layout picture by ``make layout-plot``.
 
 .. image:: butterfly.png
 
 The butterfly curves of the half-selected cell (word line and both bitlines at VDD) for the
 first mismatch sample at three corners. The sf corner, with the faster NMOS and the slower PMOS
 of this kit, has the smallest lobes.
+
+.. image:: snm_spread.png
+
+The half-selected read SNM of the 50 mismatch samples at each process, 1.98 V, 125 C (bitcell
+schematic). The dashed line is the specification's 60 mV.
 
 .. image:: boost_levels.png
 
@@ -253,6 +266,11 @@ window.
 
 The read of the read bench at ss, 1.40 V, -40 C. Q held 0x55 from the previous read, so every
 bit toggles.
+
+.. image:: model_sweep.png
+
+Read access and write time from the model against the supply, each corner at its own
+temperature (``make model-sweep``). The dashed line is the specification's 6 ns.
 
 .. image:: column_layout.png
 

@@ -356,24 +356,31 @@ eight written columns. The rounds of rework are in the design failures.
 CPU time
 --------
 
-The CI run of commit 42c236f took 35.5 minutes on 8 cores and 271 CPU-minutes in all. signoff
+The CI run of commit 73dc7b3 took 39.1 minutes on 8 cores and 293 CPU-minutes in all. signoff
 runs as many benches at once as memory allows (a macro run holds about 2.4 GB). The time by
 bench, as wall time of single-threaded runs from their run folders (so with some contention):
 
 =========================================  ======  ============
 Bench                                      Runs    CPU-minutes
 =========================================  ======  ============
-checkerboard (5 corners, 1.40 and 1.98 V)  10      109
-checkerboard_noassist (5 corners)          5       52
-function (5 corners)                       5       31
+checkerboard (5 corners, 1.40 and 1.98 V)  10      106
+checkerboard_noassist (5 corners)          5       50
+function (5 corners)                       5       33
 write (90 samples, 1.30 V)                 91      23
-sense (60 samples)                         60      17
-write_margin (5 corners, 50 samples)       250     6
-power, energy                              2       12
+model (5 corners, with the transistor      5       22
+read)
+sense (60 samples, and the split row)      61      17
+power, energy                              2       11
+write_margin (5 corners, 50 samples)       250     5
 register_timing, sense_offset              95      10
 read, standby                              2       7
 boost, rsnm                                260     5
+flow (OpenROAD, one run)                   1       2
+march, reset (Icarus)                      2       under 0.1
 =========================================  ======  ============
+
+The planted faults of the macro configuration took 79 s more, since each reruns only its own
+row at that row's corners.
 
 The column's own configuration (DRC, LVS, extraction, the slice bench and its fault) takes under
 a minute. The supply sweep and the crossings are make targets outside CI.

@@ -34,12 +34,14 @@ stock OpenROAD flow on sky130hd.
 ## Results
 
 The tables below are `spec/table.md` of the CI run of 2026-12-24 (`bash .ci/run` in a clean
-clone of commit 42c236f, 35.5 minutes on 8 cores, 271 CPU-minutes), whose verdicts were
+clone of commit 73dc7b3, 39.1 minutes on 8 cores, 293 CPU-minutes), whose verdicts were
 SIGNOFF PASS for the column slice and SIGNOFF OPEN for the macro. Every macro figure comes from
 the extracted column slice with the periphery's schematics and estimated wire loads, which
-signoff's status column calls "on the schematic". The power row is missed, and the model, March
-sequencer and flow rows are not built; all of them stand in `signoff/pending` with their
-reasons. The datasheet gives the figures corner by corner.
+signoff's status column calls "on the schematic". The model row compares the Python model with
+the transistor read on the same netlists, and the March, reset and flow rows come from the
+sequencer's logic simulation and its OpenROAD run. Only the power row is missed; it stands in
+`signoff/pending` with its reason, as does the boost level's aim of 25 mV inside its limits.
+The datasheet gives the figures corner by corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,14 +69,14 @@ reasons. The datasheet gives the figures corner by corner.
 | Assisted write at 1.30 V, typical (1 when the cell took the new value) | at least 1 | 1 | bit | tt vdd=1.3 | 1 | 1 | met on the schematic (stretch) |
 | Write time, ss, 1.40 V, mean of 30 mismatch samples (stretch: mean + 4 sigma under 1.5 ns) | no limit | 0.18491 | ns | ss_cold vdd=1.4, mean of 30 samples | 0.18491 | 0.18491 | measured on the schematic (stretch) |
 | Write time, ss, 1.40 V, sigma of 30 mismatch samples | no limit | 0.031605 | ns | ss_cold vdd=1.4, sigma of 30 samples | 0.031605 | 0.031605 | measured on the schematic (stretch) |
-| Model read access time against the transistors, absolute error | at most 10 |  | % |  |  |  | not measured |
-| March C- bench around the macro model: failed checks | at most 0 |  | checks |  |  |  | not measured |
-| Unknown output bits after reset, Icarus | at most 0 |  | bits |  |  |  | not measured |
-| Sequencer setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer routed with no DRC or routing violation | at most 0 |  | markers |  |  |  | not measured |
+| Model read access time against the transistors, absolute error | at most 10 | 4.42 | % | ff_hot | 0.09 | 4.42 | met |
+| March C- bench around the macro model: failed checks | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| Unknown output bits after reset, Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
+| Sequencer setup slack, slow corner, 5% derate | at least 0 | 7.48 | ns | tt | 7.48 | 7.48 | met |
+| Sequencer hold slack, slow corner, 5% derate | at least 0 | 1.114 | ns | tt | 1.114 | 1.114 | met |
+| Sequencer setup slack, fast corner, 5% derate | at least 0 | 13.189 | ns | tt | 13.189 | 13.189 | met |
+| Sequencer hold slack, fast corner, 5% derate | at least 0 | 0.199 | ns | tt | 0.199 | 0.199 | met |
+| Sequencer routed with no DRC or routing violation | at most 0 | 0 | markers | tt | 0 | 0 | met |
 | Plate down (10%) to the word line starting to fall (90%), in delay-line stages of the same run, 1.40 and 1.98 V | at least 1 | 1.3647 | stages | ff_hot vdd=1.4 | 1.3647 | 2.3998 | met on the schematic |
 | Plate down (10%) to the word line starting to fall (90%), 1.40 and 1.98 V (60 ps is under one delay-line stage at every corner) | at least 60 | 118.13 | ps | ff_hot vdd=1.98 | 118.13 | 494.42 | met on the schematic |
 | Word line low (10%) to the clamp gate passing VDD/2, 1.40 and 1.98 V (25 ps, a third of the shortest delay-line stage, keeps the order with margin) | at least 25 | 79.571 | ps | ff_hot vdd=1.98 | 79.571 | 381.67 | met on the schematic |
@@ -91,6 +93,7 @@ reasons. The datasheet gives the figures corner by corner.
 | Sense-amplifier input-referred offset, mean of 30 mismatch samples, 1.40 V, -40 C | no limit | 0.42873 | mV | tt temp=-40 vdd=1.4, mean of 30 samples | 0.3421 | 1.0237 | measured on the schematic (stretch) |
 | Setup of the D0 and CEN registers before CLK rises, worst of both registers and data edges | at most 500 | 231.88 | ps | ss_cold | 41.463 | 231.88 | met on the schematic |
 | Hold of the D0 and CEN registers after CLK rises, worst of both registers and data edges | at most 500 | 15.394 | ps | ff_hot | -73.015 | 15.394 | met on the schematic |
+| Split at the sense amplifier when SAE rises, smaller of both data values, fs, 1.40 V, -40 C | at least 150 | 349.73 | mV | fs_hot temp=-40 vdd=1.4 | 349.73 | 349.73 | met on the schematic |
 
 The column slice alone (`signoff/column.toml`):
 
