@@ -5,7 +5,6 @@ signoff runs it once a corner with the extracted column in $SIGNOFF_NETLIST; the
 schematic, as in the macro testbenches. Figures go to stdout as "name = value".
 """
 
-import math
 import os
 import re
 import subprocess
@@ -301,7 +300,6 @@ wrdata read_current.txt i(vbl)
 alter vbl dc = {vdd}
 dc vwl 0 {vdd} 0.005
 wrdata gate_current.txt i(vbl)
-alter vwl dc = {vdd}
 
 * leakage of an unselected cell holding 0 on BL
 alter vwl dc = 0
@@ -360,7 +358,9 @@ def offset_body(c_bl):
     """The sense-offset testbench's circuit, bitlines at the measured capacitance."""
     body = OFFSET_DECK.split("\n", 1)[1]
     body = body.replace(".param vdd=1.8\n", "")
-    body = re.sub(r"^(CBLB?\s+\S+\s+0\s+)20f", lambda m: f"{m.group(1)}{c_bl:.4g}", body, flags=re.M)
+    body, count = re.subn(r"^(CBLB?\s+\S+\s+0\s+)20f", lambda m: f"{m.group(1)}{c_bl:.4g}", body, flags=re.M)
+    if count != 2:
+        raise BenchError(f"the sense-offset testbench has {count} bitline capacitors of 20 fF, not 2")
     return body
 
 
@@ -405,7 +405,9 @@ def offset(corner, c_bl, device=None):
     amplifier = ""
     if device:
         amplifier = shifted(SENSE_AMP, "sense_amp", "sense_amp_shifted", {device: SHIFT})
-        body = re.sub(r"^(XSENSE .*) sense_amp$", r"\1 sense_amp_shifted", body, flags=re.M)
+        body, count = re.subn(r"^(XSENSE .*) sense_amp$", r"\1 sense_amp_shifted", body, flags=re.M)
+        if count != 1:
+            raise BenchError("the sense-offset testbench has no single XSENSE instance to shift")
     deck = corner.preamble("Ullvar model: sense-amplifier offset") + amplifier + "\n" + body
     name = f"offset_{device or 'nominal'}".lower()
     return need(run(corner.folder, name, deck), "offset_mv")[0] / 1000.0
