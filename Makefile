@@ -8,7 +8,7 @@ BENCHES := function read checkerboard checkerboard_noassist boost rsnm standby p
 # A macro run holds about 2.4 GB in ngspice, so parallel runs are limited by memory as well as cores.
 JOBS := $(shell python3 -c "import os; mem = os.sysconf('SC_AVPHYS_PAGES') * os.sysconf('SC_PAGE_SIZE'); print(max(1, min(len(os.sched_getaffinity(0)), int(mem // 3e9))))")
 
-.PHONY: all sim test generate check-generated pytest signoff gds layout-plot supply-sweep crossings model-sweep $(BENCHES)
+.PHONY: all sim test generate check-generated pytest signoff gds layout-plot supply-sweep crossings model-sweep energy-detail $(BENCHES)
 
 all: test
 
@@ -43,6 +43,12 @@ MODEL_SUPPLIES := 1.3,1.4,1.5,1.62,1.8,1.98
 model-sweep: gds
 	@status=0; signoff sim -j $(JOBS) model/sweep.toml model_sweep --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 --at vdd=$(MODEL_SUPPLIES) --out build/model_sweep || status=$$?; \
 	python3 model/sweep_table.py build/model_sweep/spec/model_sweep && exit $$status
+
+# Outside CI. The energy testbench at tt, then the same deck with a supply for each sub-block
+# (control drivers, delay stages and windows, parts of the column and of the sense amplifier).
+energy-detail: gds
+	signoff sim $(CONFIG) energy --corner tt --out build/energy_detail/signoff
+	python3 bench/energy_detail.py build/energy_detail/signoff/spec/energy/tt build/energy_detail/split
 
 generate:
 	python3 spice/make_ullvar.py

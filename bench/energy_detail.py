@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+"""Energy a cycle by sub-block, from the energy testbench's run with one supply a group.
+
+Usage: python3 bench/energy_detail.py RUN_FOLDER OUT_FOLDER
+RUN_FOLDER is the energy testbench's run folder at tt (cells.spice and run.sp, as
+`signoff sim signoff/ullvar.toml energy --corner tt --out ...` leaves them). The cells are
+rewritten so that every device on VDD in the control, delay line, column and sense amplifier
+takes its group's own supply, the deck gets a source and a charge measure a group, and ngspice
+runs it in OUT_FOLDER. Prints pJ a cycle for each group: the average of the eight cycles, the
+write cycle at 125 ns and the read cycle at 145 ns.
+"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# Device or instance name prefixes inside the schematic blocks, first match wins
+CONTROL = [("XCB", "clock buffer"), ("XREG_GO", "CEN register"), ("XREG_WEN", "WEN register"),
+           ("XREG_A", "address registers"), ("XREG_D", "data registers"), ("XPB", "PRE_N driver"),
+           ("XWB", "WLE driver"), ("XSA", "SAE driver"), ("XBO", "BOOST driver"),
+           ("XWS", "WSEL drivers"), ("XRC", "RSEL drivers"), ("XRS", "RSEL drivers")]
+SENSE = [("XPRECHARGE", "sense line precharge"), ("XEQUALIZE", "sense line precharge"),
+         ("XRESET", "sense amplifier reset"), ("XLATCH", "sense amplifier latch"),
+         ("XBUFFER", "sense amplifier buffers"), ("XDRIVE", "sense amplifier drivers")]
+
+# The extracted column names its devices by number, so its groups go by the nets a device
+# touches (lower case), first match wins.
+COLUMN = [(r"xcell\d+_", "cells"), (r"xboost_plate$", "kick plate driver"), (r"xboost_", "boost logic"),
+          (r"xdriver_", "write drivers"), (r"pre_n$", "bitline precharge"), (r"rsel_n$", "read mux")]
+
+# Instances of the top level that get a supply of their own
+TOP = [("XPREDECODER", "predecoder"), ("XROWDECODER", "row decoder"), ("XOUTPUT", "output stages")]
+
+WRITE_CYCLE = (125e-9, 145e-9)
+READ_CYCLE = (145e-9, 165e-9)
+AVERAGE = (45e-9, 205e-9)
+CYCLES = 8
+
+
+def node(group):
+    return "vgroup_" + re.sub(r"\W+", "_", group.lower()).strip("_")
+
+
+def classify(block, line):
+    """The group of one device or instance line inside block, or None for a block that keeps
+    its supply. A line of a split block that matches no group is an error."""
+    name = line.split()[0].upper()
+    if block == "control":
+        table = CONTROL
+    elif block == "sense_amp":
+        table = SENSE
+    elif block == "delay_line":
+        return "delay stages" if re.match(r"XS\d+$", name) else "window " + name[1:].lower()
+    elif block == "column":
+        nets = line.lower().split()[1:]
+        for pattern, group in COLUMN:
+            if any(re.match(pattern, net) for net in nets):
+                return group
+        raise ValueError(f"column device matches no group: {line}")
+    else:
+        return None
+    for prefix, group in table:
+        if name.startswith(prefix):
+            return group
+    raise ValueError(f"{block} line matches no group: {line}")
+
+
+def split_cells(text):
+    """(cells text with group supplies, groups in order of first use)."""
+    groups, out, block = [], [], None
+    for line in text.splitlines():
+        opening = re.match(r"\.subckt\s+(\S+)", line, re.I)
+        if opening:
+            block = opening.group(1).lower()
+        elif re.match(r"\.ends", line, re.I):
+            block = None
+        elif block and line[:1].upper() == "X" and re.search(r"\bVDD\b", line):
+            group = classify(block, line)
+            if group:
+                if group not in groups:
+                    groups.append(group)
+                line = re.sub(r"\bVDD\b", node(group), line)
+        out.append(line)
+    return "\n".join(out) + "\n", groups
+
+
+def measures(groups, sources):
+    """Sources and measures for the new groups, and measures for the deck's own block
+    sources (sources: {group: source}), which keep what the split left on them, wiring
+    capacitance to VDD for one."""
+    new = [group for group in groups if group not in sources]
+    lines = [f".global {' '.join(node(group) for group in new)}"]
+    lines += [f"V{node(group)} {node(group)} 0 {{vdd}}" for group in new]
+    current = {group: f"i({sources.get(group, 'v' + node(group))})" for group in groups}
+    lines += [".control", "save v(vdrv) " + " ".join(current.values()),
+              "tran 50p 205n", "meas tran supply find v(vdrv) at=45n"]
+    for index, group in enumerate(groups):
+        current_now = current[group]
+        for tag, (start, stop) in (("avg", AVERAGE), ("write", WRITE_CYCLE), ("read", READ_CYCLE)):
+            lines.append(f"meas tran q{tag}{index} integ {current_now} from={start:g} to={stop:g}")
+        lines.append(f"let e{index} = -1e12 * supply * qavg{index} / {CYCLES}")
+        lines.append(f"let w{index} = -1e12 * supply * qwrite{index}")
+        lines.append(f"let r{index} = -1e12 * supply * qread{index}")
+        lines.append(f"echo \"group {index} $&e{index} $&w{index} $&r{index}\"")
+    lines += [".endc"]
+    return lines
+
+
+def split_deck(text, groups):
+    """The energy deck with the split cells, the top-level groups and the new measures."""
+    out, skipping, sources = [], False, {}
+    for line in text.splitlines():
+        block_source = re.match(r"(V(CONTROL|DELAY|DECODER|COLUMNS|READ))\s+vdd_\w+\s+0\b", line, re.I)
+        if block_source:
+            group = f"rest of {block_source.group(2).lower()}"
+            groups.append(group)
+            sources[group] = block_source.group(1).lower()
+        if line.strip() == ".include cells.spice":
+            line = ".include cells_split.spice"
+        for prefix, group in TOP:
+            if line.upper().startswith(prefix):
+                if group not in groups:
+                    groups.append(group)
+                line = re.sub(r"\bVDD_\w+\b", node(group), line)
+        if line.startswith(".control"):
+            skipping = True
+            continue
+        if skipping:
+            skipping = not line.startswith(".endc")
+            continue
+        out.append(line)
+    if skipping:
+        raise ValueError("the deck's .control block has no .endc")
+    if len(sources) != 5:
+        raise ValueError(f"the deck has {len(sources)} of the five block supplies")
+    end = max(index for index, line in enumerate(out) if line.strip().lower() == ".end")
+    return "\n".join(out[:end] + measures(groups, sources) + out[end:]) + "\n"
+
+
+def read_log(text, groups):
+    """{group: (average, write, read)} in pJ; every group must have printed three numbers."""
+    found = {}
+    for match in re.finditer(r"^group (\d+) (\S+) (\S+) (\S+)\s*$", text, re.M):
+        found[int(match.group(1))] = tuple(float(value) for value in match.groups()[1:])
+    missing = [group for index, group in enumerate(groups) if index not in found]
+    if missing:
+        raise ValueError(f"no energy printed for {', '.join(missing)}")
+    return {group: found[index] for index, group in enumerate(groups)}
+
+
+def table(energy):
+    rows = sorted(energy.items(), key=lambda item: -item[1][0])
+    width = max(len(group) for group in energy)
+    lines = [f"{'group':<{width}}  {'cycle':>7}  {'write':>7}  {'read':>7}"]
+    lines += [f"{group:<{width}}  {a:7.3f}  {w:7.3f}  {r:7.3f}" for group, (a, w, r) in rows]
+    total = [sum(values[k] for values in energy.values()) for k in range(3)]
+    lines.append(f"{'total':<{width}}  {total[0]:7.3f}  {total[1]:7.3f}  {total[2]:7.3f}")
+    return "\n".join(lines)
+
+
+def main(run_folder, out_folder):
+    run_folder, out_folder = Path(run_folder), Path(out_folder)
+    cells, groups = split_cells((run_folder / "cells.spice").read_text())
+    deck = split_deck((run_folder / "run.sp").read_text(), groups)
+    out_folder.mkdir(parents=True, exist_ok=True)
+    (out_folder / "cells_split.spice").write_text(cells)
+    (out_folder / "run.sp").write_text(deck)
+    (out_folder / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out_folder, capture_output=True, text=True)
+    (out_folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise SystemExit(f"ngspice failed ({result.returncode}), see {out_folder / 'run.log'}")
+    text = table(read_log(result.stdout, groups))
+    (out_folder / "table.txt").write_text(text + "\n")
+    print(text)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit(__doc__)
+    main(*sys.argv[1:])
