@@ -415,11 +415,24 @@ def offset(corner, c_bl, device=None):
 
 # Threshold sigma of each device shape, from mismatched copies
 
-SHAPES = {
-    "XINPUT": ("nfet", 4.0, 0.25), "XLATCHN": ("nfet", 5.0, 0.2), "XLATCHP": ("pfet", 0.64, 0.3),
-    "XPDL": ("nfet", 0.64, 0.15), "XPGL": ("nfet", 0.42, 0.15), "XPUL": ("pfet", 0.42, 0.2),
-}
-SHAPES.update({"XPDR": SHAPES["XPDL"], "XPGR": SHAPES["XPGL"], "XPUR": SHAPES["XPUL"]})
+def device_shapes(text, names):
+    """{name: (kind, width, length)} of the named MOSFETs of a subcircuit, as the netlist sizes them."""
+    devices = device_lines(text)
+    shapes = {}
+    for name in names:
+        if name not in devices:
+            raise BenchError(f"no device {name} to take a shape from")
+        tokens = devices[name]
+        size = dict(token.lower().split("=", 1) for token in tokens[6:] if "=" in token)
+        if "w" not in size or "l" not in size:
+            raise BenchError(f"{name} has no w or l")
+        kind = "nfet" if "nfet" in tokens[5] else "pfet"
+        shapes[name] = (kind, float(size["w"]), float(size["l"]))
+    return shapes
+
+
+SHAPES = {**device_shapes(SENSE_AMP, SENSE_DEVICES),
+          **device_shapes(subckt_text(ROOT / "spice" / "bitcell.spice", "bitcell"), CELL_DEVICES)}
 # constant-current threshold: the gate voltage at which a copy carries 100 nA per square
 THRESHOLD_CURRENT = 100e-9
 
