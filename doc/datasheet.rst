@@ -37,7 +37,7 @@ Setup of CEN, WEN, A, D         0.5 ns     before CLK rises, every corner
 Hold of CEN, WEN, A, D          0.5 ns     after CLK rises, every corner
 Clock period                    20 ns      the only period tested; the one-shot
                                            re-arms inside it at every corner
-Read access, CLK to Q           3.94 ns    ss, 1.40 V, -40 C, Q loaded with 15 fF
+Read access, CLK to Q           3.83 ns    ss, 1.40 V, -40 C, Q loaded with 15 fF
 ==============================  =========  =======================================
 
 The register bench finds at most 232 ps of setup (ss, 1.40 V, -40 C, CEN) and 15 ps of hold
@@ -46,7 +46,7 @@ The register bench finds at most 232 ps of setup (ss, 1.40 V, -40 C, CEN) and 15
 Results
 -------
 
-All figures are from the CI run of commit 73dc7b3 on 2026-12-24. The corners are tt (1.8 V,
+All figures are from the CI run of commit 4febeb5 on 2026-12-25. The corners are tt (1.8 V,
 25 C), ss_cold (1.40 V, -40 C, cap low), ff_hot (1.98 V, 125 C, cap high), sf_cold (1.40 V,
 -40 C, cap high) and fs_hot (1.98 V, 125 C, cap low); a supply or temperature given with a row
 overrides the corner's own.
@@ -56,7 +56,7 @@ Figure                                       Limit           Result
 ===========================================  ==============  ===================================
 Write then read back, 30% duty cycle,        0 errors        0 at every corner
 setup and hold windows of 0.5 ns
-Read access, CLK to Q, ss, 1.40 V, -40 C     6 ns max        3.94 ns
+Read access, CLK to Q, ss, 1.40 V, -40 C     6 ns max        3.83 ns
 Checkerboard, 32 writes and 32 reads,        0 errors        0 errors, 0 flips at every corner,
 assist on, 1.40 and 1.98 V                                   both supplies
 Checkerboard with the assist off, 1.62 V     0 errors        0 at every corner
@@ -66,18 +66,18 @@ Boost level, column slice alone, 1.40 and    -120 to -280    -152 to -266 mV
 1.98 V
 Half-selected read SNM, 1.98 V, 125 C,       60 mV min       116 (sf) to 260 (fs) mV
 mean - 4 sigma of 50 samples
-Assisted write, sf and fs, 1.40 V, -40 C,    every sample    60 of 60, in 0.097 to 0.290 ns
+Assisted write, sf and fs, 1.40 V, -40 C,    every sample    60 of 60, in 0.099 to 0.290 ns
 30 samples each
-Sense path reads, sf and fs, 1.40 V, -40 C,  0 errors        0, split at SAE 236 to 425 mV
+Sense path reads, sf and fs, 1.40 V, -40 C,  0 errors        0, split at SAE 229 to 423 mV
 30 samples each
-Standby leakage, ff, 1.98 V, 125 C           12 uA max       1.91 uA
-Supply power, 50 MHz, alternating write      150 uW max      288 uW (missed)
+Standby leakage, ff, 1.98 V, 125 C           12 uA max       1.90 uA
+Supply power, 50 MHz, alternating write      150 uW max      282 uW (missed)
 and read, tt, 1.8 V
 Assisted write at 1.30 V, tt (stretch)       written         written, in 0.154 ns
 Write time, ss, 1.40 V, mean + 4 sigma of    under 1.5 ns    0.185 + 4 x 0.032 = 0.31 ns
 30 samples (stretch)
-Split at SAE, fs, 1.40 V, -40 C              150 mV min      350 mV
-Model read access against the transistors    10% max         0.1 to 4.4%
+Split at SAE, fs, 1.40 V, -40 C              150 mV min      346 mV
+Model read access against the transistors    10% max         1.4 to 3.2%
 March C- testbench, wrong verdicts           0               0
 Sequencer outputs unknown after reset        0 bits          0
 Sequencer slack, slow and fast, 5% derate    0 ns min        setup 7.48 and 13.19, hold 1.11
@@ -125,16 +125,17 @@ Model
 -----
 
 The Python model (``model/``) takes its parameters from block testbenches at each corner and
-gives read access within 4.4% of the transistor read (model testbench at commit fcffab8):
+gives read access within 3.2% of the transistor read (model testbench in the CI run of commit
+4febeb5):
 
 =======  ===========  ================  ======  ===================  ===================
 Corner   model (ns)   transistor (ns)   error   write, 0 V BL (ns)   write, boost (ns)
 =======  ===========  ================  ======  ===================  ===================
-tt       1.518        1.563             2.9%    0.027                0.015
-ss_cold  3.930        3.944             0.3%    0.070                0.038
-ff_hot   1.147        1.200             4.4%    0.021                0.009
-sf_cold  3.438        3.441             0.1%    0.027                -0.001
-fs_hot   1.397        1.456             4.0%    0.040                0.025
+tt       1.517        1.548             2.0%    0.027                0.015
+ss_cold  3.880        3.827             1.4%    0.070                0.038
+ff_hot   1.153        1.192             3.2%    0.021                0.009
+sf_cold  3.403        3.353             1.5%    0.027                -0.001
+fs_hot   1.404        1.445             2.8%    0.040                0.025
 =======  ===========  ================  ======  ===================  ===================
 
 The write time runs from the word line at 50% to the written node at the trip point, with the
@@ -232,11 +233,12 @@ puts delay cells on CEN, WEN, A and D.
 Energy
 ------
 
-The supply power misses its limit by 92%. The energy bench gives a cycle of the power bench's
-sequence as 1.54 pJ in the clock buffer, registers and control drivers, 0.70 pJ in the one-shot,
-0.38 pJ in the decoder and word lines, 2.37 pJ in the columns and 0.81 pJ in the sense amplifiers
-and outputs (5.79 pJ, 289 uW). The columns' share is set by nearly full bitline swings on the
-open row and by the kick plates of the written columns.
+The supply power misses its limit by 88%. The energy bench gives a cycle of the power bench's
+sequence as 1.53 pJ in the clock buffer, registers and control drivers, 0.69 pJ in the one-shot,
+0.38 pJ in the decoder and word lines, 2.37 pJ in the columns and 0.70 pJ in the sense amplifiers
+and outputs (5.67 pJ, 283 uW). A write takes 6.9 pJ and a read 4.7 pJ (``make energy-detail``
+at commit da7f851). Nearly full bitline swings on the open row take 1.0 pJ a cycle and the kick
+plates of the written columns 0.9 pJ. The design notes give the split by sub-block.
 
 Plots
 -----

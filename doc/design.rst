@@ -151,20 +151,24 @@ Read path
 
 The read mux of the addressed column is on from T1. The word line discharges one bitline, and
 SAE fires at T7. The sense amplifier (``sense_amp``) is a StrongARM latch: input pair 4/0.25 um
-and cross-coupled NMOS 5/0.2 um, 1 um2 each (a narrower 2/0.5 um pair of the same area gave
-11.8 mV of offset sigma, see the design failures). It also precharges and equalizes its own sense lines, so a stale split
-from the last read never reaches the next one. The output stage (``output``) is a NAND
+and cross-coupled NMOS 3.33/0.3 um, 1 um2 each (narrower and longer shapes of the same area
+gave more offset, see the design failures). It also precharges and equalizes its own sense
+lines, so a stale split from the last read never reaches the next one. Its drain nodes have no
+reset devices. They come back to about VDD - Vtn through the latch NMOS when OUT and OUTB
+reset, which takes less charge, and since both discharge fully in every read, the level they
+start from does not depend on the last data. The output stage (``output``) is a NAND
 set/clear latch whose Q driver repeats the set gate, so a 1 reaches Q in one gate and a 0 in
 two. Q holds through writes and deselected cycles.
 
 The offset bench (``bench/sense_offset.sp``) feeds the amplifier as in the macro, through the
 read-mux PMOS from 20 fF bitlines, and finds each mismatch sample's offset by a bisection of
-the split. Over 30 samples at 1.40 V, -40 C the offset sigma is 7.1 mV at tt, 7.3 mV at sf
-and 7.2 mV at fs, with means under 1.1 mV (CI run of commit 42c236f), against the plan's 12 mV.
+the split. Over 30 samples at 1.40 V, -40 C the offset sigma is 8.0 mV at tt, 8.3 mV at sf
+and 7.9 mV at fs, with means under 0.7 mV (CI run of commit 4febeb5), against the plan's 12 mV.
 
-The split at SAE over the 30 mismatch samples of the sense bench at 1.40 V, -40 C is 236 to
-333 mV at sf and 238 to 425 mV at fs (CI run of commit 42c236f), about 30 times the offset sigma at
-its smallest. The read access at ss, 1.40 V, -40 C is 3.94 ns in the same run, against 6 ns.
+The split at SAE over the 30 mismatch samples of the sense bench at 1.40 V, -40 C is 229 to
+331 mV at sf and 231 to 423 mV at fs (CI run of commit 4febeb5), about 28 times the offset
+sigma at its smallest. The read access at ss, 1.40 V, -40 C is 3.83 ns in the same run, against
+6 ns.
 
 Decoder
 -------
@@ -223,17 +227,17 @@ offset sigma and the margins' sigmas are the devices' threshold sigmas times the
 sensitivities, added in power, and a margin's failure probability over the macro's 256 cells
 follows from its distance in sigmas.
 
-The model agrees with the transistor read to 4.4% or better at every corner (model testbench at
-commit fcffab8, run with ``signoff sim signoff/ullvar.toml model`` on 2026-12-24):
+The model agrees with the transistor read to 3.2% or better at every corner (model testbench in
+the CI run of commit 4febeb5):
 
 =======  ===========  ================  ======  ==========  ===========  =============
 Corner   model (ns)   transistor (ns)   error   split (mV)  offset (mV)  split/offset
 =======  ===========  ================  ======  ==========  ===========  =============
-tt       1.518        1.563             2.9%    559         8.5          66
-ss_cold  3.930        3.944             0.3%    473         9.8          48
-ff_hot   1.147        1.200             4.4%    438         9.5          46
-sf_cold  3.438        3.441             0.1%    444         8.3          53
-fs_hot   1.397        1.456             4.0%    452         9.1          50
+tt       1.517        1.548             2.0%    555         10.2         54
+ss_cold  3.880        3.827             1.4%    474         11.5         41
+ff_hot   1.153        1.192             3.2%    433         12.5         35
+sf_cold  3.403        3.353             1.5%    446         11.1         40
+fs_hot   1.404        1.445             2.8%    447         11.3         40
 =======  ===========  ================  ======  ==========  ===========  =============
 
 Two first versions missed. The split from the cell current alone came to 850 mV at ss, 1.40 V,
@@ -243,8 +247,8 @@ lines lag the bitline by 80 ps. And the threshold sigmas from each copy's curren
 transconductance gave 186 mV for the pass gate at that corner, where the copies sit near
 threshold and the linear estimate fails; the constant-current threshold gives 53 mV.
 
-The model's offset sigma is 8.3 to 9.8 mV, against 7.2 mV from the Monte Carlo offset bench,
-so it errs on the safe side. Its write-margin sigma at ss, 1.40 V, -40 C is 50.6 mV with a mean
+The model's offset sigma is 10.2 to 12.5 mV, against 7.9 to 8.3 mV from the Monte Carlo offset
+bench, so it errs on the safe side. Its write-margin sigma at ss, 1.40 V, -40 C is 50.6 mV with a mean
 of 426 mV, against 53 and 432 mV from 50 mismatch samples of the write-margin bench. Its kick
 ratio counts capacitance alone, so its boost level (-131 to -194 mV at the corners' supplies)
 lacks the clamp's charge injection and the droop that the boost bench sees.
@@ -333,53 +337,80 @@ stopped working, so no crossing became a row of its own.
 Energy
 ------
 
-The power bench measures 288 uW at tt, 1.8 V, 50 MHz (CI run of commit 42c236f), against 150 uW, and
-the row stands in the open items. The energy bench splits the same sequence by block group, in
-pJ a cycle:
+The power bench measures 282 uW at tt, 1.8 V, 50 MHz (CI run of commit 4febeb5), against 150 uW,
+and the row stands in the open items. The energy bench splits the same sequence by block group,
+in pJ a cycle (same run):
 
 =========================================  =====
 Block group                                pJ
 =========================================  =====
-Clock buffer, registers, control drivers   1.54
-One-shot delay line and windows            0.70
+Clock buffer, registers, control drivers   1.53
+One-shot delay line and windows            0.69
 Predecoder, row decoder, word lines        0.38
 16 columns (extracted)                     2.37
-8 sense amplifiers and output stages       0.81
-Total                                      5.79
+8 sense amplifiers and output stages       0.70
+Total                                      5.67
 =========================================  =====
 
-The columns take the most. Every bitline of the open row swings nearly fully on every access,
-because the cell's 100 uA at tt empties a 21 fF bitline within the shortest word-line window
-that the decoder passes at the slow corners, and every write swings the 60 fF kick plate of the
-eight written columns. The rounds of rework are in the design failures.
+``make energy-detail`` runs the same deck again with a supply for each sub-block (commit
+da7f851). The largest, in pJ a cycle and for the write and the read cycle alone:
+
+==========================================  =====  =====  =====
+Sub-block                                   cycle  write  read
+==========================================  =====  =====  =====
+Bitline precharge, 16 columns               0.99   1.18   0.80
+Kick plate drivers, 8 written columns       0.88   1.77   0
+Delay line stages                           0.38   0.38   0.38
+PRE_N driver                                0.33   0.33   0.33
+Sense amplifier reset                       0.29   0.01   0.58
+Boost logic                                 0.25   0.51   0
+Data registers                              0.23   0.26   0.22
+Write drivers                               0.22   0.42   0.01
+Row decoder and word lines                  0.20   0.22   0.19
+Output stages, 15 fF on each Q              0.20   0      0.43
+Clock buffer                                0.20   0.19   0.21
+Seven delay-line windows                    0.31   0.32   0.32
+The other 15 groups                         1.17   1.30   1.20
+Total                                       5.67   6.87   4.70
+==========================================  =====  =====  =====
+
+The bitlines and the kick take a third. On a read all sixteen bitlines of the open row lose
+about 1 V at tt, because the cell's 100 uA empties a bitline within the two and a half stages
+that the decoder needs to pass the window at sf, 1.40 V, -40 C. On a write the eight written
+bitlines go below ground and the eight half-selected ones discharge. Every write recharges the
+60 fF kick MIM and 11 fF of plate wiring of eight columns by VDD, and that plate cannot shrink,
+because the written cell drains NEG for the whole assist (two trials with two kick units are in
+the design failures). The kick and the control, delay line and decoder alone take more than the
+limit's 3.0 pJ, which is why the row is out of reach with this plan. The rounds of rework and
+the levers that are left are in the design failures.
 
 CPU time
 --------
 
-The CI run of commit 73dc7b3 took 39.1 minutes on 8 cores and 293 CPU-minutes in all. signoff
+The CI run of commit 4febeb5 took 39.9 minutes on 8 cores and 268 CPU-minutes in all. signoff
 runs as many benches at once as memory allows (a macro run holds about 2.4 GB). The time by
 bench, as wall time of single-threaded runs from their run folders (so with some contention):
 
 =========================================  ======  ============
 Bench                                      Runs    CPU-minutes
 =========================================  ======  ============
-checkerboard (5 corners, 1.40 and 1.98 V)  10      106
-checkerboard_noassist (5 corners)          5       50
-function (5 corners)                       5       33
-write (90 samples, 1.30 V)                 91      23
-model (5 corners, with the transistor      5       22
+checkerboard (5 corners, 1.40 and 1.98 V)  10      96
+checkerboard_noassist (5 corners)          5       43
+function (5 corners)                       5       32
+write (90 samples, 1.30 V)                 91      21
+model (5 corners, with the transistor      5       19
 read)
-sense (60 samples, and the split row)      61      17
-power, energy                              2       11
-write_margin (5 corners, 50 samples)       250     5
-register_timing, sense_offset              95      10
+sense (60 samples, and the split row)      61      16
+power, energy                              2       10
+write_margin (5 corners, 50 samples)       250     6
+register_timing, sense_offset              95      9
 read, standby                              2       7
-boost, rsnm                                260     5
+boost, rsnm                                260     4
 flow (OpenROAD, one run)                   1       2
 march, reset (Icarus)                      2       under 0.1
 =========================================  ======  ============
 
-The planted faults of the macro configuration took 79 s more, since each reruns only its own
+The planted faults of the macro configuration took 70 s more, since each reruns only its own
 row at that row's corners.
 
 The column's own configuration (DRC, LVS, extraction, the slice bench and its fault) takes under

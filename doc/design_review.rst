@@ -159,9 +159,12 @@ covers it. Figures quoted here come from the runs named in the last column.
        block added the rest.
      - serious
      - Open. The one-shot was rebuilt with a short read window, the control, sense amplifier
-       and output were sized for energy, and an energy bench splits the supply by block. Three
-       rounds are recorded in the design failures; the row stays listed with its figure.
-     - supply_power (open), energy rows
+       and output were sized for energy, and an energy bench splits the supply by block
+       (``make energy-detail`` by sub-block). Four rounds are recorded in the design failures.
+       The kick and the control, delay line and decoder alone take more than 3.0 pJ a cycle,
+       and trials with fewer kick units broke a boost limit, so the row stays listed with its
+       best figure.
+     - supply_power (open), energy rows, make energy-detail
    * - W2
      - The kick's window was about 40 ps: the plate was down only 41 to 43 ps before the word
        line started to fall, and the clamp closed 14 to 37 ps before the word line was low.

@@ -58,9 +58,10 @@ Fix: the Q driver repeats the set gate, so a 1 reaches Q in one stage and a 0 in
 Supply power over the limit
 ---------------------------
 The power bench (alternating write and read at 50 MHz, tt, 1.8 V) measured 274 uW on the first
-cut, 5.5 pJ a cycle against 3.0. Three rounds of rework have not brought it under the limit. Each
+cut, 5.5 pJ a cycle against 3.0. Four rounds of rework have not brought it under the limit. Each
 was measured with the block groups of the energy testbench (``bench/energy.sp``, one supply source
-a group), run in ngspice at tt outside CI on 2026-12-24; the figures are pJ a cycle.
+a group), run in ngspice at tt outside CI (rounds 1 to 3 on 2026-12-24, round 4 by
+``make energy-detail`` at commit da7f851); the figures are pJ a cycle.
 
 =========  =======  =====  =======  =======  =====  =====
 Round      control  delay  decoder  columns  read   total
@@ -69,6 +70,8 @@ First cut  1.79     0.92   0.32     1.50     0.95   5.49
 1          1.78     0.63   0.33     1.58     0.89   5.21
 2          1.32     0.56   0.33     1.76     0.59   4.56
 3          1.35     0.70   0.32     1.88     0.59   4.85
+As built   1.54     0.70   0.38     2.37     0.81   5.79
+4          1.53     0.69   0.38     2.37     0.70   5.67
 =========  =======  =====  =======  =======  =====  =====
 
 - First cut: 19 skewed delay stages, SAE at T5, the word line open from T2 to T14.
@@ -77,24 +80,60 @@ First cut  1.79     0.92   0.32     1.50     0.95   5.49
   energy (a third of the control's energy went to oversized drivers and register outputs).
 - Round 3: the kick's own slot and twice the MIM charge on NEG (3.5 um units), needed to hold
   the boost level with a stage-long assist. The columns grew by the plate energy.
+- As built: the drawn column's extraction and the wider read window (CI run of commit 42c236f,
+  288 uW from the power bench).
+- Round 4: the sense amplifier without the reset devices on its drain nodes, with a 3.33/0.3 um
+  latch in place of 5/0.2 um and smaller buffers (sense amplifier, below).
 
-The design as built, with the drawn column's extraction and a wider read window, measured
-288 uW in the CI run of commit 42c236f (1.54, 0.70, 0.38, 2.37 and 0.81 pJ, 5.79 pJ a cycle).
+Cause: the energy testbench split by sub-block (``make energy-detail``, commit 0ee0407, the
+design as built) shows where the cycle goes, in pJ:
 
-Cause: two effects set most of it, and neither yields to sizing. The cell reads with about
-100 uA at tt, 1.8 V. With a read window of one and a half delay-line stages the word line was
-open for 270 ps at tt, and the bitline (about 21 fF) lost 1.65 V in that time (sense bench at
-tt with the bitlines probed). The window now has to be two and a half stages wide, because the
-narrower one was filtered out by the decoder at sf, 1.40 V, -40 C (below). Every bitline of the
-open row therefore swings nearly fully on every access, reads included. The kick plates take
-the rest. Once the kick has its own delay-line slot, the written cell drains NEG for more than a
-stage, and the boost only stays above -120 mV at ss, 1.40 V, -40 C with about 360 fF on NEG.
-The kick MIM of each written column then swings 60 fF by VDD on every write, about 0.7 pJ a
-cycle.
+==============================================  =====  =====  =====
+Sub-block                                       cycle  write  read
+==============================================  =====  =====  =====
+Bitline precharge, 16 columns                   0.99   1.18   0.80
+Kick plate drivers, 8 written columns           0.88   1.77   0
+Sense amplifier reset                           0.39   0      0.78
+Delay line stages                               0.38   0.38   0.38
+PRE_N driver                                    0.33   0.33   0.33
+Boost logic (clamp gate, pulse, kick gates)     0.25   0.51   0
+Data registers                                  0.23   0.26   0.22
+Write drivers                                   0.22   0.42   0.01
+Row decoder and word lines                      0.20   0.21   0.20
+Clock buffer                                    0.20   0.19   0.21
+Seven delay-line windows                        0.31   0.32   0.32
+Other control, decoder, sense and output        1.40   1.26   1.76
+Total                                           5.79   6.87   4.99
+==============================================  =====  =====  =====
 
-Fix: none within the plan. The row stands in the open items with the CI run's figure. A word
-line timed by a replica bitline instead of the delay line would bring the read swing at tt
-down to the swing at the slow corner, which is the main remaining lever.
+Two things set a third of it, and neither yields to sizing. The bitline precharge puts back what
+the open row took. On a read that is all sixteen bitlines, about 1 V each at tt, because the
+cell's 100 uA empties a bitline within the two and a half stages that the decoder needs to pass
+the window at sf, 1.40 V, -40 C (below). On a write it is the eight written bitlines from below
+ground and the eight half-selected ones. The kick plate drivers recharge 60 fF of MIM and 11 fF
+of plate wiring by VDD in every written column, 0.22 pJ each. The plate is that large because
+the written cell, once flipped, drains NEG at about 30 uA for as long as the assist lasts (about
+500 ps at ss, 1.40 V, -40 C), and the level must still be below -120 mV there. Two trials with fewer
+units, each a scratch copy with ``layout/column.py`` and the boost schematic changed, run by
+``signoff sim`` outside CI on 2026-12-25, show that the count cannot come down:
+
+- two kick and nine ballast units held -181 to -122 mV in the macro's boost testbench at ss,
+  1.40 V, -40 C, 2 mV inside the limit;
+- two kick and eight ballast units reached -298 mV in the slice testbench at ff, 1.98 V, 125 C,
+  past -280 mV, and held only -127 mV at ss, 1.40 V, -40 C.
+
+The kick (1.13 pJ) and the control, delay line and decoder (2.60 pJ) alone already exceed the
+3.0 pJ a cycle of the limit, before any bitline or sense amplifier. The control, delay line and
+decoder are some thirty groups of near-minimum gates, none over 0.4 pJ, and the plan's budget of
+1.1 pJ for them would need every one cut by more than half. The levers left outside the plan
+would not close the gap either. A divided word line, one for each column of the pair, would
+drop half of the read swing and all of the half-selected swing on writes, about 0.4 pJ a
+cycle, but it needs a second word-line track in every row, and the drawn slice's 1.36 um row
+has its word line on met1 and the MIMs over the array on met3 and met4. A replica bitline that closes the read window at
+the split the sense amplifier needs would save perhaps 0.2 pJ more at tt. With both, the cycle
+would still be near 5.0 pJ (250 uW).
+
+Fix: none within the plan. The row stands in the open items with the best figure, round 4's.
 
 The kick's window was 40 ps
 ---------------------------
@@ -176,6 +215,11 @@ set by the device area alone.
 
 Fix: the wider shapes are back (7.1 mV at tt, 30 samples, sim); the buffers and the tail keep
 their smaller sizes.
+
+In round 4 of the power work only the cross-coupled NMOS were reshaped, and the offset testbench
+(30 samples at sf, 1.40 V, -40 C, signoff sim outside CI on 2026-12-25) gave 10.2 mV at
+2.5/0.4 um and 9.1 mV at 3/0.33 um, over the 9 mV that we allow ourselves. They are 3.33/0.3 um
+(8.3 mV there).
 
 Layout of the column slice
 --------------------------
