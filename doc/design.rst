@@ -248,8 +248,8 @@ transconductance gave 186 mV for the pass gate at that corner, where the copies 
 threshold and the linear estimate fails; the constant-current threshold gives 53 mV.
 
 The model's offset sigma is 10.2 to 12.5 mV, against 7.9 to 8.3 mV from the Monte Carlo offset
-bench, so it errs on the safe side. Its write-margin sigma at ss, 1.40 V, -40 C is 50.6 mV with a mean
-of 426 mV, against 53 and 432 mV from 50 mismatch samples of the write-margin bench. Its kick
+bench, so it errs on the safe side. Its write-margin sigma at ss, 1.40 V, -40 C is 50.6 mV with
+a mean of 426 mV, against 53 and 432 mV from 50 mismatch samples of the write-margin bench. Its kick
 ratio counts capacitance alone, so its boost level (-131 to -194 mV at the corners' supplies)
 lacks the clamp's charge injection and the droop that the boost bench sees.
 

@@ -85,8 +85,9 @@ As built   1.54     0.70   0.38     2.37     0.81   5.79
 - Round 4: the sense amplifier without the reset devices on its drain nodes, with a 3.33/0.3 um
   latch in place of 5/0.2 um and smaller buffers (sense amplifier, below).
 
-Cause: the energy testbench split by sub-block (``make energy-detail``, commit 0ee0407, the
-design as built) shows where the cycle goes, in pJ:
+Cause: the energy testbench split by sub-block (``bench/energy_detail.py`` of commit 0ee0407 on
+the energy testbench's run of the design as built, as ``make energy-detail`` runs it) shows
+where the cycle goes, in pJ:
 
 ==============================================  =====  =====  =====
 Sub-block                                       cycle  write  read
@@ -113,8 +114,8 @@ the window at sf, 1.40 V, -40 C (below). On a write it is the eight written bitl
 ground and the eight half-selected ones. The kick plate drivers recharge 60 fF of MIM and 11 fF
 of plate wiring by VDD in every written column, 0.22 pJ each. The plate is that large because
 the written cell, once flipped, drains NEG at about 30 uA for as long as the assist lasts (about
-500 ps at ss, 1.40 V, -40 C), and the level must still be below -120 mV there. Two trials with fewer
-units, each a scratch copy with ``layout/column.py`` and the boost schematic changed, run by
+500 ps at ss, 1.40 V, -40 C), and the level must still be below -120 mV there. Two trials with
+fewer units, each a scratch copy with ``layout/column.py`` and the boost schematic changed, run by
 ``signoff sim`` outside CI on 2026-12-25, show that the count cannot come down:
 
 - two kick and nine ballast units held -181 to -122 mV in the macro's boost testbench at ss,
@@ -129,9 +130,9 @@ decoder are some thirty groups of near-minimum gates, none over 0.4 pJ, and the 
 would not close the gap either. A divided word line, one for each column of the pair, would
 drop half of the read swing and all of the half-selected swing on writes, about 0.4 pJ a
 cycle, but it needs a second word-line track in every row, and the drawn slice's 1.36 um row
-has its word line on met1 and the MIMs over the array on met3 and met4. A replica bitline that closes the read window at
-the split the sense amplifier needs would save perhaps 0.2 pJ more at tt. With both, the cycle
-would still be near 5.0 pJ (250 uW).
+has its word line on met1 and the MIMs over the array on met3 and met4. A replica bitline that
+closes the read window at the split the sense amplifier needs would save perhaps 0.2 pJ more at
+tt. With both, the cycle would still be near 5.0 pJ (250 uW).
 
 Fix: none within the plan. The row stands in the open items with the best figure, round 4's.
 
