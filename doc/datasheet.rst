@@ -160,25 +160,24 @@ also has a weakly stable middle state while the word line is open, which the des
 describe.
 
 The model alone over the supply range, each corner at its own temperature (``make
-model-sweep`` on 2026-12-24 at commit fcffab8, with the sf_cold rows run again with the SNM
-measurement of commit 10c6d1e). Read access in ns:
+model-sweep`` on 2026-12-25 at commit 4febeb5). Read access in ns:
 
 ::
 
     corner         1.30     1.40     1.50     1.62     1.80     1.98
-    tt             3.44     2.72     2.25     1.88     1.52      1.3
-    ss_cold        5.59     3.93     3.02     2.36      1.8     1.49
-    ff_hot         2.41     2.04     1.77     1.54      1.3     1.15
-    sf_cold        5.08     3.44      2.6     2.01     1.54     1.27
-    fs_hot         3.15     2.61     2.24     1.93     1.61      1.4
+    tt             3.41      2.7     2.24     1.87     1.52      1.3
+    ss_cold         5.5     3.88     2.98     2.34     1.79     1.48
+    ff_hot         2.41     2.04     1.77     1.54     1.31     1.15
+    sf_cold        5.02      3.4     2.57        2     1.53     1.26
+    fs_hot         3.14     2.61     2.24     1.93     1.61      1.4
 
 Write time in ns, low bitline at 0 V (with the boost level the times fall by about half):
 
 ::
 
     corner         1.30     1.40     1.50     1.62     1.80     1.98
-    tt           0.0586   0.0464   0.0391   0.0327    0.027   0.0235
-    ss_cold       0.103   0.0698   0.0531   0.0416   0.0329   0.0274
+    tt           0.0586   0.0463   0.0391   0.0327    0.027   0.0235
+    ss_cold       0.103   0.0698   0.0531   0.0415   0.0329   0.0274
     ff_hot       0.0419   0.0355   0.0313   0.0275   0.0239   0.0214
     sf_cold      0.0381   0.0269    0.021   0.0169   0.0135   0.0115
     fs_hot       0.0843   0.0699   0.0603   0.0525   0.0447     0.04
@@ -204,7 +203,7 @@ negative write margin with the bitline at 0 V:
     sf_cold       -27.5    -30.2    -41.4    -50.6    -68.1      -88
     fs_hot        -5.06    -9.08    -13.3    -16.4      -28    -39.3
 
-At 1.30 V, below the specification's range, the slow corner's access is 5.6 ns, and the fs
+At 1.30 V, below the specification's range, the slow corner's access is 5.5 ns, and the fs
 corner's write margin is 5.4 sigma (a 256-cell failure probability of 1e-5).
 
 
