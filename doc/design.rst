@@ -317,17 +317,18 @@ the ranges allow, with ``make crossings`` (corners in ``bench/crossings.toml``):
 MIMs high, ff with the MIMs low, ff at 1.40 V and 125 C, fs at 1.40 V, -40 C, and sf at 1.98 V,
 125 C.
 
-Every crossing held (``make crossings``, circuit of commit 4eaf911, 2026-12-24):
+Every crossing held (``make crossings`` at commit 4febeb5, 2026-12-25, rerun for the sense
+amplifier of power round 4):
 
 =================  ===============  ===============  ======  ===========  =======
 Crossing           boost at 1.40 V  boost at 1.98 V  assist  split (mV)   write
                    (mV)             (mV)             (st.)
 =================  ===============  ===============  ======  ===========  =======
-ss, cap high       -175 to -153     -243 to -222     1.9     313          yes
-ff, cap low        -160 to -143     -224 to -204     1.7     427          yes
-ff, 1.40 V, 125 C  -174 to -155     -244 to -220     1.4     260          yes
-fs, -40 C          -163 to -142     -225 to -203     1.9     350          yes
-sf, 125 C          -175 to -156     -247 to -222     1.5     464          yes
+ss, cap high       -174 to -153     -244 to -222     1.9     310          yes
+ff, cap low        -160 to -143     -224 to -204     1.7     419          yes
+ff, 1.40 V, 125 C  -174 to -155     -244 to -220     1.4     251          yes
+fs, -40 C          -163 to -142     -225 to -203     1.9     346          yes
+sf, 125 C          -175 to -156     -247 to -222     1.5     455          yes
 =================  ===============  ===============  ======  ===========  =======
 
 The split and write columns are at the crossing's own supply and temperature; the boost runs at
