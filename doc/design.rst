@@ -277,7 +277,7 @@ March C- sequencer
 0xFF) and once with the checkerboard (0x55 and 0xAA), one access a cycle, 644 cycles from start
 to done. The elements are a table of bit masks (direction, read value, write value), and the
 expected word of each read rides a pipeline of READ_LATENCY stages to meet Q. READ_LATENCY is 1,
-the model's access at ss, 1.40 V, -40 C (3.93 ns) rounded up to 20 ns cycles, and a test holds
+the model's access at ss, 1.40 V, -40 C (3.88 ns) rounded up to 20 ns cycles, and a test holds
 the two files to that. An X on Q turns pass to X rather than counting as a match.
 
 The testbench (``tb/march_tb.sv``) runs a good behavioural macro (``tb/ullvar_behav.sv``, whose
