@@ -15,6 +15,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import make_benches
+from make_benches import PERIOD, make_ullvar
+
 # Device or instance name prefixes inside the schematic blocks, first match wins
 CONTROL = [("XCB", "clock buffer"), ("XREG_GO", "CEN register"), ("XREG_WEN", "WEN register"),
            ("XREG_A", "address registers"), ("XREG_D", "data registers"), ("XPB", "PRE_N driver"),
@@ -32,10 +35,16 @@ COLUMN = [(r"xcell\d+_", "cells"), (r"xboost_plate$", "kick plate driver"), (r"x
 # Instances of the top level that get a supply of their own
 TOP = [("XPREDECODER", "predecoder"), ("XROWDECODER", "row decoder"), ("XOUTPUT", "output stages")]
 
-WRITE_CYCLE = (125e-9, 145e-9)
-READ_CYCLE = (145e-9, 165e-9)
-AVERAGE = (45e-9, 205e-9)
-CYCLES = 8
+# The energy testbench's own window, and a write and a read from the middle of it (the power
+# sequence alternates, write first)
+_, _, START, STOP = make_benches.power_sequence()
+AVERAGE = (START, STOP)
+CYCLES = round((STOP - START) / PERIOD)
+WRITE_CYCLE = (START + 4 * PERIOD, START + 5 * PERIOD)
+READ_CYCLE = (START + 5 * PERIOD, START + 6 * PERIOD)
+
+# The deck's source of each block group, which keeps what the split leaves on it
+BLOCK_SOURCE = re.compile(rf"V({'|'.join(make_ullvar.SUPPLIES)})\s+vdd_\w+\s+0\b", re.I)
 
 
 def node(group):
@@ -94,11 +103,10 @@ def measures(groups, sources):
     lines += [f"V{node(group)} {node(group)} 0 {{vdd}}" for group in new]
     current = {group: f"i({sources.get(group, 'v' + node(group))})" for group in groups}
     lines += [".control", "save v(vdrv) " + " ".join(current.values()),
-              "tran 50p 205n", "meas tran supply find v(vdrv) at=45n"]
+              f"tran 50p {STOP * 1e9:.0f}n", f"meas tran supply find v(vdrv) at={START * 1e9:.0f}n"]
     for index, group in enumerate(groups):
-        current_now = current[group]
         for tag, (start, stop) in (("avg", AVERAGE), ("write", WRITE_CYCLE), ("read", READ_CYCLE)):
-            lines.append(f"meas tran q{tag}{index} integ {current_now} from={start:g} to={stop:g}")
+            lines.append(f"meas tran q{tag}{index} integ {current[group]} from={start:g} to={stop:g}")
         lines.append(f"let e{index} = -1e12 * supply * qavg{index} / {CYCLES}")
         lines.append(f"let w{index} = -1e12 * supply * qwrite{index}")
         lines.append(f"let r{index} = -1e12 * supply * qread{index}")
@@ -108,14 +116,15 @@ def measures(groups, sources):
 
 
 def split_deck(text, groups):
-    """The energy deck with the split cells, the top-level groups and the new measures."""
-    out, skipping, sources = [], False, {}
+    """(the energy deck with the split cells, the top-level groups and the new measures, every
+    group in the order of its measures)."""
+    groups, out, skipping, sources = list(groups), [], False, {}
     for line in text.splitlines():
-        block_source = re.match(r"(V(CONTROL|DELAY|DECODER|COLUMNS|READ))\s+vdd_\w+\s+0\b", line, re.I)
+        block_source = BLOCK_SOURCE.match(line)
         if block_source:
-            group = f"rest of {block_source.group(2).lower()}"
+            group = f"rest of {block_source.group(1).lower()}"
             groups.append(group)
-            sources[group] = block_source.group(1).lower()
+            sources[group] = f"v{block_source.group(1).lower()}"
         if line.strip() == ".include cells.spice":
             line = ".include cells_split.spice"
         for prefix, group in TOP:
@@ -132,10 +141,10 @@ def split_deck(text, groups):
         out.append(line)
     if skipping:
         raise ValueError("the deck's .control block has no .endc")
-    if len(sources) != 5:
-        raise ValueError(f"the deck has {len(sources)} of the five block supplies")
+    if len(sources) != len(make_ullvar.SUPPLIES):
+        raise ValueError(f"the deck has {len(sources)} of the {len(make_ullvar.SUPPLIES)} block supplies")
     end = max(index for index, line in enumerate(out) if line.strip().lower() == ".end")
-    return "\n".join(out[:end] + measures(groups, sources) + out[end:]) + "\n"
+    return "\n".join(out[:end] + measures(groups, sources) + out[end:]) + "\n", groups
 
 
 def read_log(text, groups):
@@ -162,7 +171,7 @@ def table(energy):
 def main(run_folder, out_folder):
     run_folder, out_folder = Path(run_folder), Path(out_folder)
     cells, groups = split_cells((run_folder / "cells.spice").read_text())
-    deck = split_deck((run_folder / "run.sp").read_text(), groups)
+    deck, groups = split_deck((run_folder / "run.sp").read_text(), groups)
     out_folder.mkdir(parents=True, exist_ok=True)
     (out_folder / "cells_split.spice").write_text(cells)
     (out_folder / "run.sp").write_text(deck)

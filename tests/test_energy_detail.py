@@ -68,8 +68,9 @@ def test_unknown_control_device_fails():
 
 
 def test_deck_gets_a_measure_for_every_group():
-    _, groups = split()
-    deck = energy_detail.split_deck((CASES / "run.sp").read_text(), groups)
+    _, cell_groups = split()
+    deck, groups = energy_detail.split_deck((CASES / "run.sp").read_text(), cell_groups)
+    assert groups[:len(cell_groups)] == cell_groups
     assert ".include cells_split.spice" in deck
     assert "vgroup_predecoder VSS predecoder" in deck
     assert "Q0 vgroup_output_stages VSS output" in deck
@@ -85,7 +86,7 @@ def test_deck_gets_a_measure_for_every_group():
 
 def test_deck_without_its_block_sources_fails():
     text = (CASES / "run.sp").read_text().replace("VREAD vdd_read 0 {vdd}\n", "")
-    with pytest.raises(ValueError, match="four of the five|4 of the five"):
+    with pytest.raises(ValueError, match="4 of the 5 block supplies"):
         energy_detail.split_deck(text, ["cells"])
 
 
