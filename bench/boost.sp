@@ -69,9 +69,9 @@ CQ0 q0 0 15f
 .ic v(xslice.xcolumn1.xcell15_q)=0 v(xslice.xcolumn1.xcell15_qb)={vdd}
 
 .control
-save v(vdd) v(xslice.bl0) v(xslice.neg0) v(xslice.boost) v(xslice.wl15) v(xslice.xcolumn0.xboost_plate) v(xslice.xcolumn0.xboost_clamp) v(xslice.xdelay.t2) v(xslice.xdelay.t6)
+save v(vdd) v(xslice.bl0) v(xslice.neg0) v(xslice.boost0) v(xslice.wl15) v(xslice.xcolumn0.xboost_plate) v(xslice.xcolumn0.xboost_clamp) v(xslice.xdelay.t2) v(xslice.xdelay.t6)
 tran 20p 15n
-wrdata boost_wave.txt v(xslice.bl0) v(xslice.neg0) v(xslice.boost) v(xslice.wl15)
+wrdata boost_wave.txt v(xslice.bl0) v(xslice.neg0) v(xslice.boost0) v(xslice.wl15)
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 let tenth = supply / 10
@@ -81,8 +81,8 @@ let ninetenths = 0.9 * supply
 * line's fall. The kick ends where NEG bottoms out while BOOST is high. A kick that ends
 * only after the word line has closed is judged by the bitline at the word line's fall,
 * read with find, because a max over a window shorter than one time step finds nothing.
-meas tran boost_on when v(xslice.boost)=$&half rise=1
-meas tran boost_off when v(xslice.boost)=$&half fall=1
+meas tran boost_on when v(xslice.boost0)=$&half rise=1
+meas tran boost_off when v(xslice.boost0)=$&half fall=1
 meas tran word_on when v(xslice.wl15)=$&half rise=1
 meas tran word_off when v(xslice.wl15)=$&half fall=1
 meas tran lowest min v(xslice.bl0) from=$&boost_on to=15n

@@ -7,7 +7,8 @@ RUN_FOLDER is the energy testbench's run folder at tt (cells.spice and run.sp, a
 rewritten so that every device on VDD in the control, delay line, column and sense amplifier
 takes its group's own supply, the deck gets a source and a charge measure a group, and ngspice
 runs it in OUT_FOLDER. Prints pJ a cycle for each group: the average of the eight cycles, the
-write cycle at 125 ns and the read cycle at 145 ns.
+write cycle at 125 ns and the read cycle at 145 ns, then the same by the groups of the
+revised energy budget.
 """
 
 import re
@@ -21,7 +22,7 @@ from make_benches import PERIOD, make_ullvar
 # Device or instance name prefixes inside the schematic blocks, first match wins
 CONTROL = [("XCB", "clock buffer"), ("XREG_GO", "CEN register"), ("XREG_WEN", "WEN register"),
            ("XREG_A", "address registers"), ("XREG_D", "data registers"), ("XPB", "PRE_N driver"),
-           ("XWB", "WLE driver"), ("XSA", "SAE driver"), ("XBO", "BOOST driver"),
+           ("XWX", "WLE driver"), ("XWI", "WLE driver"), ("XWL", "WLE driver"), ("XSA", "SAE driver"), ("XBO", "BOOST driver"),
            ("XWS", "WSEL drivers"), ("XRC", "RSEL drivers"), ("XRS", "RSEL drivers")]
 SENSE = [("XPRECHARGE", "sense line precharge"), ("XEQUALIZE", "sense line precharge"),
          ("XRESET", "sense amplifier reset"), ("XLATCH", "sense amplifier latch"),
@@ -158,6 +159,61 @@ def read_log(text, groups):
     return {group: found[index] for index, group in enumerate(groups)}
 
 
+# The groups of the revised energy budget, pJ a cycle, and the sub-blocks that make them up.
+# The bitline precharge puts back what the open row took, so its read cycle is the read
+# bitlines and its write cycle the written and half-selected ones (half of each a cycle).
+BUDGET = [
+    ("Bitlines on writes, written and half-selected", 0.57, ["bitline precharge:write"]),
+    ("Bitlines on reads", 0.15, ["bitline precharge:read"]),
+    ("Kick plates", 0.88, ["kick plate driver"]),
+    ("Boost logic and write drivers", 0.25, ["boost logic", "write drivers"]),
+    ("Precharge line (PRE_N)", 0.18, ["PRE_N driver"]),
+    ("Clock buffer and registers", 0.50, ["clock buffer", "CEN register", "WEN register",
+                                          "address registers", "data registers"]),
+    ("WLE, SAE, BOOST, WSEL and RSEL drivers", 0.35, ["WLE driver", "SAE driver", "BOOST driver",
+                                                      "WSEL drivers", "RSEL drivers"]),
+    ("One-shot stages and windows", 0.35, ["delay stages", "window *"]),
+    ("Decoder and word line", 0.32, ["predecoder", "row decoder"]),
+    ("Sense amplifiers and outputs", 0.50, ["sense amplifier *", "sense line precharge", "output stages"]),
+    ("Other (cells, read mux, wiring to VDD)", None, ["cells", "read mux", "rest of *"]),
+]
+
+
+def budget(energy):
+    """[(budget group, pJ a cycle, budget)]; every sub-block must fall in exactly one group, or
+    in two by its write and its read cycle."""
+    rows, used = [], {}
+    for name, limit, members in BUDGET:
+        total = 0.0
+        for member in members:
+            group, _, cycle = member.partition(":")
+            pattern = re.compile(re.escape(group).replace(r"\*", ".*") + "$")
+            for sub, (average, write, read) in energy.items():
+                if not pattern.match(sub):
+                    continue
+                used.setdefault(sub, []).append(cycle)
+                total += {"": average, "write": write / 2, "read": read / 2}[cycle]
+        rows.append((name, total, limit))
+    # a sub-block counts once: whole, or as its write and its read cycle
+    twice = [sub for sub, cycles in used.items() if sorted(cycles) not in ([""], ["read", "write"])]
+    missing = [sub for sub in energy if sub not in used]
+    if twice or missing:
+        raise ValueError(f"sub-blocks in no budget group: {missing}; in two: {twice}")
+    return rows
+
+
+def budget_table(energy):
+    rows = budget(energy)
+    width = max(len(name) for name, _, _ in rows)
+    lines = [f"{'budget group':<{width}}  {'pJ':>7}  {'budget':>7}"]
+    for name, value, limit in rows:
+        mark = "" if limit is None else f"{limit:7.2f}" + ("  over" if value > limit else "")
+        lines.append(f"{name:<{width}}  {value:7.3f}  {mark}")
+    lines.append(f"{'total':<{width}}  {sum(value for _, value, _ in rows):7.3f}  "
+                 f"{sum(limit for _, _, limit in rows if limit is not None):7.2f}")
+    return "\n".join(lines)
+
+
 def table(energy):
     rows = sorted(energy.items(), key=lambda item: -item[1][0])
     width = max(len(group) for group in energy)
@@ -180,7 +236,8 @@ def main(run_folder, out_folder):
     (out_folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode:
         raise SystemExit(f"ngspice failed ({result.returncode}), see {out_folder / 'run.log'}")
-    text = table(read_log(result.stdout, groups))
+    energy = read_log(result.stdout, groups)
+    text = table(energy) + "\n\n" + budget_table(energy)
     (out_folder / "table.txt").write_text(text + "\n")
     print(text)
 

@@ -35,11 +35,11 @@ XBUFCEN cen_in cen vdrv 0 bench_buffer
 XBUFHIGH vdrv high vdrv 0 bench_buffer
 XBUFLOW 0 low vdrv 0 bench_buffer
 
-XCONTROL clk cen high low low low low low d0 low low low low low low low high rst pre_w wle_w wlx_w wr_w rd_w sae_w bst_w go pre_n wle sae boost wsel0 wsel1 rsel0_n rsel1_n ra1 ra1_n ra2 ra2_n ra3 ra3_n ra4 ra4_n wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd0_n wd1_n wd2_n wd3_n wd4_n wd5_n wd6_n wd7_n vdd 0 control
+XCONTROL clk cen high low low low low low d0 low low low low low low low high rst pre_w wle_w wlx_w wr_w rd_w sae_w bst_w go pre_n wle sae boost0 boost1 wsel0 wsel1 rsel0_n rsel1_n ra1 ra1_n ra2 ra2_n ra3 ra3_n ra4 ra4_n wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd0_n wd1_n wd2_n wd3_n wd4_n wd5_n wd6_n wd7_n vdd 0 control
 XDELAY go rst pre_w wle_w wlx_w wr_w rd_w sae_w bst_w vdd 0 delay_line
 * wire loads
 * The predecode lines have no driver in this testbench, so their ports are grounded.
-XWIRE clk go pre_w wle_w wlx_w wr_w rd_w sae_w bst_w rst pre_n wle sae boost wsel0 wsel1 rsel0_n rsel1_n
+XWIRE clk go pre_w wle_w wlx_w wr_w rd_w sae_w bst_w rst pre_n wle sae boost0 boost1 wsel0 wsel1 rsel0_n rsel1_n
 + ra1 ra1_n ra2 ra2_n ra3 ra3_n ra4 ra4_n 0 0 0 0 0 0 0 0
 + wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd0_n wd1_n wd2_n wd3_n wd4_n wd5_n wd6_n wd7_n 0 wire_loads_periphery
 
@@ -47,7 +47,8 @@ XWIRE clk go pre_w wle_w wlx_w wr_w rd_w sae_w bst_w rst pre_n wle sae boost wse
 CPRE pre_n 0 60f
 CWLE wle 0 8f
 CSAE sae 0 44f
-CBOOST boost 0 35f
+CBOOST0 boost0 0 18f
+CBOOST1 boost1 0 18f
 CWSEL0 wsel0 0 29f
 CWSEL1 wsel1 0 29f
 CRSEL0 rsel0_n 0 15f

@@ -7,17 +7,17 @@
 
 .subckt slice CLK CEN WEN A0 A1 A2 A3 A4 D0 NBL_EN Q0 VDD VSS
 
-XCONTROL CLK CEN WEN A0 A1 A2 A3 A4 D0 VSS VSS VSS VSS VSS VSS VSS NBL_EN RST PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W GO PRE_N WLE SAE BOOST WSEL0 WSEL1 RSEL0_N RSEL1_N RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD0_N WD1_N WD2_N WD3_N WD4_N WD5_N WD6_N WD7_N VDD VSS control
+XCONTROL CLK CEN WEN A0 A1 A2 A3 A4 D0 VSS VSS VSS VSS VSS VSS VSS NBL_EN RST PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W GO PRE_N WLE SAE BOOST0 BOOST1 WSEL0 WSEL1 RSEL0_N RSEL1_N RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD0_N WD1_N WD2_N WD3_N WD4_N WD5_N WD6_N WD7_N VDD VSS control
 XDELAY GO RST PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W VDD VSS delay_line
 XPREDECODER RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N WLE PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 VDD VSS predecoder
 XROWDECODER PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
 
-XCOLUMN0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N RSEL0_N WSEL0 WD0 WD0_N BOOST SBL0 SBLB0 BL0 BLB0 NEG0 VDD VSS column
-XCOLUMN1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N RSEL1_N WSEL1 WD0 WD0_N BOOST SBL0 SBLB0 BL1 BLB1 NEG1 VDD VSS column
+XCOLUMN0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N RSEL0_N WSEL0 WD0 WD0_N BOOST0 SBL0 SBLB0 BL0 BLB0 NEG0 VDD VSS column
+XCOLUMN1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N RSEL1_N WSEL1 WD0 WD0_N BOOST1 SBL0 SBLB0 BL1 BLB1 NEG1 VDD VSS column
 XSENSE0 SBL0 SBLB0 SAE PRE_N ONE_N0 ZERO_N0 VDD VSS sense_amp
 XOUTPUT0 ONE_N0 ZERO_N0 Q0 VDD VSS output
 
-XWIREPERIPHERY CLK GO PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W RST PRE_N WLE SAE BOOST WSEL0 WSEL1 RSEL0_N RSEL1_N RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD0_N WD1_N WD2_N WD3_N WD4_N WD5_N WD6_N WD7_N VSS wire_loads_periphery
+XWIREPERIPHERY CLK GO PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W RST PRE_N WLE SAE BOOST0 BOOST1 WSEL0 WSEL1 RSEL0_N RSEL1_N RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD0_N WD1_N WD2_N WD3_N WD4_N WD5_N WD6_N WD7_N VSS wire_loads_periphery
 
 * the other 14 columns on word line 15, bitlines held at VDD
 XLOADCELL0 VDD VDD WL15 VDD VSS bitcell
@@ -39,7 +39,8 @@ CLOADWL15 WL15 VSS 7f
 * the other 14 columns and 7 sense amplifiers, from the column's measured input charge
 * (PRE_N 2.3 fF, WSEL 3.6 fF, RSEL_N 1.8 fF, BOOST 2.2 fF, WD 2.1 fF) plus wire
 CLOADPRE PRE_N VSS 60f
-CLOADBOOST BOOST VSS 40f
+CLOADBOOST0 BOOST0 VSS 20f
+CLOADBOOST1 BOOST1 VSS 20f
 CLOADWSEL0 WSEL0 VSS 29f
 CLOADWSEL1 WSEL1 VSS 29f
 CLOADRSEL0 RSEL0_N VSS 16f

@@ -101,7 +101,7 @@ XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.2
 XP3 Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends control_nand3
 
-.subckt control CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 NBL_EN RST PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W GO PRE_N WLE SAE BOOST WSEL0 WSEL1 RSEL0_N RSEL1_N RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD0_N WD1_N WD2_N WD3_N WD4_N WD5_N WD6_N WD7_N VDD VSS
+.subckt control CLK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 NBL_EN RST PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W GO PRE_N WLE SAE BOOST0 BOOST1 WSEL0 WSEL1 RSEL0_N RSEL1_N RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD0_N WD1_N WD2_N WD3_N WD4_N WD5_N WD6_N WD7_N VDD VSS
 
 * clock buffer
 * CKB is taken one stage from the pin and CK two, so slaves open on CKB and GO starts
@@ -138,18 +138,22 @@ XPB2_N PRE_N PREB VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7
 XPB2_P PRE_N PREB VDD VDD sky130_fd_pr__pfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
 
 * word-line enable
-* WLE = WLE_W or (WRITE and WLX_W): a read closes the word line as soon as the split is
-* there, and a write holds it open past the kick.
-XWB1_NA WLEB WLE_W VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XWB1_NB WLEB WLX_W WB1_X VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XWB1_NC WB1_X WRITE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 2.52 p in series: the closing edge of either window reaches WLE as fast as the opening one
-XWB1_PA WB1_Y WLE_W VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XWB1_PB WLEB WLX_W WB1_Y VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XWB1_PC WLEB WRITE WB1_Y VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-* 1.26 n, 3.36 p: 20 fF to the predecoder
-XWB2_N WLE WLEB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XWB2_P WLE WLEB VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* WLE = WLE_W or (WRITE and WLX_W). A read closes the word line one and a half stages after it
+* opens, and a write holds it open past the kick. The gate into the predecoder is a NAND, so
+* that its falling edge goes through NMOS in series and not PMOS, and the short read window
+* reaches the word line with its rising and falling delays nearly matched.
+XWX_NA WXB WRITE WX1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWX_NB WX1 WLX_W VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWX_PA WXB WRITE VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XWX_PB WXB WLX_W VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* 1.0/3.0: the WLE NAND's input (about 14 fF)
+XWI_N WLEB WLE_W VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWI_P WLEB WLE_W VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3 n in series against 5 p: 30 fF of predecoder gates and wire
+XWL_NA WLE WLEB WL1 VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XWL_NB WL1 WXB VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XWL_PA WLE WLEB VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XWL_PB WLE WXB VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.218 as=1.218 pd=8.98 ps=8.98
 
 * sense enable, reads only
 XSA1_N1 SAEB SAE_W SA1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -161,11 +165,16 @@ XSA2_N SAE SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.365
 XSA2_P SAE SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * negative-bitline boost, writes with NBL_EN high only
-XBO1 BST_W WRITE NBL_EN BOOSTB VDD VSS control_nand3
-* 1.26 n, 4.2 p: 35 fF of column gates and wire, with a fast rise because the kick
-* must land well ahead of the word line's fall
-XBO2_N BOOST BOOSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XBO2_P BOOST BOOSTB VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.218 as=1.218 pd=8.98 ps=8.98
+* One BOOST line for each column of the pair, taken from its own WSEL, so the half-selected
+* columns' boost gates never switch. WSEL spans BST_W on both sides, so BST_W sets both edges.
+XBO0 BST_W NBL_EN WSEL0 BOOST0B VDD VSS control_nand3
+XBO1 BST_W NBL_EN WSEL1 BOOST1B VDD VSS control_nand3
+* 0.84 n, 2.52 p: 20 fF, eight columns of boost gates and wire, with a fast rise because
+* the kick must land well ahead of the word line's fall
+XBO0_N BOOST0 BOOST0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBO0_P BOOST0 BOOST0B VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XBO1_N BOOST1 BOOST1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBO1_P BOOST1 BOOST1B VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * write select, one per column of the pair
 XWS0 WR_W WRITE COL0 WSEL0B VDD VSS control_nand3

@@ -11,12 +11,13 @@ OUT = Path(ARGS[0]) if ARGS else Path(__file__).resolve().parent
 SIZE = {
     # PA group: NAND2 then line driver
     "pa_nand_n": 1.0, "pa_nand_p": 0.84, "pa_inv_p": 3.0, "pa_inv_n": 1.5,
-    # PB group: NAND3 with WLE, then line driver
-    "pb_nand_n": 2.5, "pb_nand_pe": 2.0, "pb_nand_p": 0.42, "pb_inv_p": 8.0, "pb_inv_n": 3.0,
+    # PB group: static A[4:3] decode, NAND2 with WLE, then line driver
+    "pb_dec_n": 0.42, "pb_dec_p": 0.42,
+    "pb_nand_n": 2.0, "pb_nand_pe": 2.0, "pb_nand_p": 0.42, "pb_inv_p": 6.0, "pb_inv_n": 1.7,
     # row: NAND2 then word-line driver
-    "row_nand_n": 2.0, "row_nand_pb": 1.5, "row_nand_p": 0.42, "wl_p": 6.0, "wl_n": 2.0,
+    "row_nand_n": 2.0, "row_nand_pb": 2.5, "row_nand_p": 0.42, "wl_p": 6.0, "wl_n": 1.7,
     # PMOS that are off in standby get a longer channel
-    "l_pa_nand": 0.18, "l_pa_inv": 0.18, "l_pb_inv": 0.18, "l_wl": 0.18,
+    "l_pa_nand": 0.18, "l_pa_inv": 0.18, "l_pb_dec": 0.18, "l_pb_inv": 0.18, "l_wl": 0.18,
 }
 SIZE.update({k: float(v) for k, v in (a.split("=") for a in ARGS[1:])})
 
@@ -57,18 +58,23 @@ def predecoder():
     L += ["", ".ends predecoder_and2", ""]
 
     L += [".subckt predecoder_and3 E A B Y VDD VSS", ""]
-    L += [f"* NAND3 stack, {s['pb_nand_n']:g} um: on the WLE path, into the "
+    L += ["* A[4:3] decoded ahead of WLE, minimum: the address settles while WLE is low"]
+    L += nmos("NDA", "AB_N", "A", "XD", s["pb_dec_n"])
+    L += nmos("NDB", "XD", "B", "VSS", s["pb_dec_n"])
+    L += pmos("PDA", "AB_N", "A", "VDD", s["pb_dec_p"], s["l_pb_dec"])
+    L += pmos("PDB", "AB_N", "B", "VDD", s["pb_dec_p"], s["l_pb_dec"])
+    L += nmos("NDI", "AB", "AB_N", "VSS", s["pb_dec_n"])
+    L += pmos("PDI", "AB", "AB_N", "VDD", s["pb_dec_p"], s["l_pb_dec"])
+    L += ["", f"* NAND2 stack, {s['pb_nand_n']:g} um: on the WLE path, into the "
           f"{s['pb_inv_p'] + s['pb_inv_n']:g} um line driver.",
-          "* WLE sits on top, next to the output, so the settled address has already",
-          "* discharged the lower nodes when it arrives."]
+          "* Two in series and not three, so that a read window of one and a half stages still",
+          "* swings fully at ff, 1.40 V, 125 C. WLE sits on top, next to the output."]
     L += nmos("NE", "N", "E", "X1", s["pb_nand_n"])
-    L += nmos("NA", "X1", "A", "X2", s["pb_nand_n"])
-    L += nmos("NB", "X2", "B", "VSS", s["pb_nand_n"])
+    L += nmos("NA", "X1", "AB", "VSS", s["pb_nand_n"])
     L += ["", f"* {s['pb_nand_pe']:g} um: pulls up alone when WLE falls and the row closes"]
     L += pmos("PE", "N", "E", "VDD", s["pb_nand_pe"])
     L += ["", "* minimum: the address only switches while WLE is low"]
-    L += pmos("PA", "N", "A", "VDD", s["pb_nand_p"])
-    L += pmos("PB", "N", "B", "VDD", s["pb_nand_p"])
+    L += pmos("PA", "N", "AB", "VDD", s["pb_nand_p"])
     L += ["", f"* line driver, {s['pb_inv_p']:g}/{s['pb_inv_n']:g} um: 4 postdecoder gates and 20 fF of wire on the WLE path"]
     L += pmos("PY", "Y", "N", "VDD", s["pb_inv_p"], s["l_pb_inv"])
     L += nmos("NY", "Y", "N", "VSS", s["pb_inv_n"])

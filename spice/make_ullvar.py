@@ -45,7 +45,7 @@ def netlist(split=False):
         f".subckt {name} CLK CEN WEN {names('A', 5)} {names('D', BITS)} NBL_EN {names('Q', BITS)} {supplies} VSS",
         "",
         "* timing and decode",
-        f"XCONTROL CLK CEN WEN {names('A', 5)} {names('D', BITS)} NBL_EN {windows} GO PRE_N WLE SAE BOOST"
+        f"XCONTROL CLK CEN WEN {names('A', 5)} {names('D', BITS)} NBL_EN {windows} GO PRE_N WLE SAE BOOST0 BOOST1"
         f" WSEL0 WSEL1 RSEL0_N RSEL1_N {registered} {data} {vdd('control')} VSS control",
         f"XDELAY GO RST PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W {vdd('delay')} VSS delay_line",
         f"XPREDECODER {registered} WLE {predecode} {vdd('decoder')} VSS predecoder",
@@ -56,7 +56,7 @@ def netlist(split=False):
     for column in range(COLUMNS):
         bit, parity = divmod(column, 2)
         lines.append(
-            f"XCOLUMN{column} {word_lines} PRE_N RSEL{parity}_N WSEL{parity} WD{bit} WD{bit}_N BOOST"
+            f"XCOLUMN{column} {word_lines} PRE_N RSEL{parity}_N WSEL{parity} WD{bit} WD{bit}_N BOOST{parity}"
             f" SBL{bit} SBLB{bit} BL{column} BLB{column} NEG{column} {vdd('columns')} VSS column"
         )
     lines += ["", "* read path"]
@@ -65,7 +65,7 @@ def netlist(split=False):
         lines.append(f"XOUTPUT{bit} ONE_N{bit} ZERO_N{bit} Q{bit} {vdd('read')} VSS output")
     lines += ["", "* estimated wiring of the periphery, which is not drawn yet"]
     lines.append(
-        f"XWIREPERIPHERY CLK GO PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W RST PRE_N WLE SAE BOOST WSEL0 WSEL1"
+        f"XWIREPERIPHERY CLK GO PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W RST PRE_N WLE SAE BOOST0 BOOST1 WSEL0 WSEL1"
         f" RSEL0_N RSEL1_N {registered} {predecode} {data} VSS wire_loads_periphery"
     )
     lines += ["", f".ends {name}"]

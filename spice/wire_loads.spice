@@ -4,7 +4,7 @@
 * The column is drawn, and its extraction carries its own wiring.
 
 * decoder, control and sense amplifier rows
-.subckt wire_loads_periphery CLK GO PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W RST PRE_N WLE SAE BOOST WSEL0 WSEL1 RSEL0_N RSEL1_N
+.subckt wire_loads_periphery CLK GO PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W RST PRE_N WLE SAE BOOST0 BOOST1 WSEL0 WSEL1 RSEL0_N RSEL1_N
 + RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3
 + WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD0_N WD1_N WD2_N WD3_N WD4_N WD5_N WD6_N WD7_N VSS
 * clock and one-shot, about 20 um each
@@ -20,7 +20,8 @@ CBSTW BST_W VSS 2.5f
 CRST RST VSS 2.5f
 * control to the array edge, about 20 um
 CPRE PRE_N VSS 2.5f
-CBOOST BOOST VSS 2.5f
+CBOOST0 BOOST0 VSS 2.5f
+CBOOST1 BOOST1 VSS 2.5f
 CWSEL0 WSEL0 VSS 2.5f
 CWSEL1 WSEL1 VSS 2.5f
 CRSEL0 RSEL0_N VSS 2.5f

@@ -110,3 +110,34 @@ def test_table_puts_the_largest_first_in_either_order():
         assert lines[1].startswith("large")
         assert lines[2].startswith("small")
         assert lines[3].split()[1:] == ["2.100", "3.200", "1.000"]
+
+
+def full_energy(**changes):
+    energy = {"bitline precharge": (1.0, 1.2, 0.8), "kick plate driver": (0.9, 1.8, 0.0),
+              "delay stages": (0.4, 0.4, 0.4), "window wle": (0.05, 0.05, 0.05),
+              "sense amplifier reset": (0.3, 0.0, 0.6), "cells": (0.02, 0.04, 0.0),
+              "rest of columns": (0.0, 0.0, 0.0)}
+    energy.update(changes)
+    return energy
+
+
+def test_budget_splits_the_precharge_by_cycle():
+    rows = {name: (value, limit) for name, value, limit in energy_detail.budget(full_energy())}
+    assert rows["Bitlines on writes, written and half-selected"][0] == pytest.approx(0.6)
+    assert rows["Bitlines on reads"][0] == pytest.approx(0.4)
+    assert rows["One-shot stages and windows"][0] == pytest.approx(0.45)
+    assert rows["Kick plates"] == (pytest.approx(0.9), 0.88)
+    assert rows["Other (cells, read mux, wiring to VDD)"][1] is None
+
+
+def test_budget_marks_a_group_over_its_budget_in_either_order():
+    energy = full_energy()
+    for order in (energy, dict(reversed(list(energy.items())))):
+        lines = energy_detail.budget_table(order).splitlines()
+        assert next(line for line in lines if line.startswith("Kick plates")).endswith("over")
+        assert not next(line for line in lines if line.startswith("Decoder")).endswith("over")
+
+
+def test_budget_refuses_a_sub_block_of_no_group():
+    with pytest.raises(ValueError, match="no budget group"):
+        energy_detail.budget(full_energy(**{"mystery": (0.1, 0.1, 0.1)}))
