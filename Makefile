@@ -3,19 +3,24 @@
 CONFIG := signoff/ullvar.toml
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function read checkerboard checkerboard_noassist boost rsnm standby power write sense write_margin sense_offset register_timing model march reset
+SPICE_BENCHES := function read checkerboard checkerboard_noassist boost rsnm standby power energy write sense write_margin sense_offset register_timing model
+LOGIC_BENCHES := march reset
 
 # A macro run holds about 2.4 GB in ngspice, so parallel runs are limited by memory as well as cores.
 JOBS := $(shell python3 -c "import os; mem = os.sysconf('SC_AVPHYS_PAGES') * os.sysconf('SC_PAGE_SIZE'); print(max(1, min(len(os.sched_getaffinity(0)), int(mem // 3e9))))")
 
-.PHONY: all sim test generate check-generated pytest signoff gds layout-plot supply-sweep crossings model-sweep energy-detail $(BENCHES)
+.PHONY: all sim test generate check-generated pytest signoff gds layout-plot supply-sweep crossings model-sweep energy-detail $(SPICE_BENCHES) $(LOGIC_BENCHES)
 
 all: test
 
 # the main job: the function testbench at the typical corner
 sim: function
 
-$(BENCHES):
+# The macro benches simulate the drawn column's extraction, so they build the slice first.
+$(SPICE_BENCHES): gds
+	signoff sim $(CONFIG) $@ --corner tt
+
+$(LOGIC_BENCHES):
 	signoff sim $(CONFIG) $@ --corner tt
 
 # the sequencer's OpenROAD flow, which times its own corners
