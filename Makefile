@@ -3,7 +3,7 @@
 CONFIG := signoff/ullvar.toml
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SPICE_BENCHES := function read checkerboard checkerboard_noassist boost rsnm standby power energy write sense write_margin sense_offset register_timing model
+SPICE_BENCHES := function read checkerboard checkerboard_noassist boost rsnm standby power write sense write_margin sense_offset register_timing model
 LOGIC_BENCHES := march reset
 
 # A macro run holds about 2.4 GB in ngspice, so parallel runs are limited by memory as well as cores.
@@ -49,11 +49,12 @@ model-sweep: gds
 	@status=0; signoff sim -j $(JOBS) model/sweep.toml model_sweep --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 --at vdd=$(MODEL_SUPPLIES) --out build/model_sweep || status=$$?; \
 	python3 model/sweep_table.py build/model_sweep/spec/model_sweep && exit $$status
 
-# Outside CI. The energy testbench at tt, then the same deck with a supply for each sub-block
+# Outside CI. The power testbench at tt, then the same deck with a supply for each sub-block
 # (control drivers, delay stages and windows, parts of the column and of the sense amplifier).
+# The power row is missed, so signoff's exit status is passed on only after the split.
 energy-detail: gds
-	signoff sim $(CONFIG) energy --corner tt --out build/energy_detail/signoff
-	python3 bench/energy_detail.py build/energy_detail/signoff/spec/energy/tt build/energy_detail/split
+	@status=0; signoff sim $(CONFIG) power --corner tt --out build/energy_detail/signoff || status=$$?; \
+	python3 bench/energy_detail.py build/energy_detail/signoff/spec/power/tt build/energy_detail/split && exit $$status
 
 generate:
 	python3 spice/make_ullvar.py

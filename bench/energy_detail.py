@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Energy a cycle by sub-block, from the energy testbench's run with one supply a group.
+"""Energy a cycle by sub-block, from the power testbench's run with one supply a group.
 
 Usage: python3 bench/energy_detail.py RUN_FOLDER OUT_FOLDER
-RUN_FOLDER is the energy testbench's run folder at tt (cells.spice and run.sp, as
-`signoff sim signoff/ullvar.toml energy --corner tt --out ...` leaves them). The cells are
+RUN_FOLDER is the power testbench's run folder at tt (cells.spice and run.sp, as
+`signoff sim signoff/ullvar.toml power --corner tt --out ...` leaves them). The cells are
 rewritten so that every device on VDD in the control, delay line, column and sense amplifier
 takes its group's own supply, the deck gets a source and a charge measure a group, and ngspice
 runs it in OUT_FOLDER. Prints pJ a cycle for each group: the average of the eight cycles, the
@@ -36,7 +36,7 @@ COLUMN = [(r"xcell\d+_", "cells"), (r"xboost_plate$", "kick plate driver"), (r"x
 # Instances of the top level that get a supply of their own
 TOP = [("XPREDECODER", "predecoder"), ("XROWDECODER", "row decoder"), ("XOUTPUT", "output stages")]
 
-# The energy testbench's own window, and a write and a read from the middle of it (the power
+# The power testbench's own window, and a write and a read from the middle of it (the power
 # sequence alternates, write first)
 _, _, START, STOP = make_benches.power_sequence()
 AVERAGE = (START, STOP)
@@ -117,7 +117,7 @@ def measures(groups, sources):
 
 
 def split_deck(text, groups):
-    """(the energy deck with the split cells, the top-level groups and the new measures, every
+    """(the power deck with the split cells, the top-level groups and the new measures, every
     group in the order of its measures)."""
     groups, out, skipping, sources = list(groups), [], False, {}
     for line in text.splitlines():

@@ -322,26 +322,8 @@ def power_sequence():
 
 
 def power_bench():
-    sequence, values, start, stop = power_sequence()
-    lines = [
-        ".control",
-        "save i(vdd) v(vdd)",
-        f"tran 50p {stop * 1e9:.0f}n",
-        f"meas tran supply_a avg i(vdd) from={start * 1e9:.0f}n to={stop * 1e9:.0f}n",
-        f"meas tran supply_v avg v(vdd) from={start * 1e9:.0f}n to={stop * 1e9:.0f}n",
-        "let supply_uw = -1e6 * supply_a * supply_v",
-        "print supply_uw",
-        ".endc",
-        ".end",
-    ]
-    text = header("power testbench: alternating write and read at 50 MHz", sequence)
-    text += initial_conditions(values) + "\n\n" + "\n".join(lines) + "\n"
-    write_deck("power", text)
-
-
-def energy_bench():
-    # The power sequence with one supply source a block group. Energy a cycle is the
-    # group's charge over the 8 measured cycles times the supply.
+    # The power sequence with one supply source a block group, which add up to the macro's
+    # supply. Energy a cycle is the group's charge over the 8 measured cycles times the supply.
     sequence, values, start, stop = power_sequence()
     cycles = round((stop - start) / PERIOD)
     groups = list(make_ullvar.SUPPLIES)
@@ -354,10 +336,10 @@ def energy_bench():
     total = " + ".join(f"energy_{group}_pj" for group in groups)
     lines += [f"let energy_pj = {total}", "print energy_pj",
               f"let supply_uw = energy_pj * 1e-12 / {PERIOD:g} * 1e6", "print supply_uw", ".endc", ".end"]
-    text = header("energy testbench: the power sequence with a supply source for each block group",
+    text = header("power testbench: alternating write and read at 50 MHz, a supply source for each block group",
                   sequence, split=True)
     text += initial_conditions(values) + "\n\n" + "\n".join(lines) + "\n"
-    write_deck("energy", text)
+    write_deck("power", text)
 
 
 def standby_bench():
@@ -389,5 +371,4 @@ if __name__ == "__main__":
                        "checkerboard testbench with the assist off (NBL_EN low)")
     read_bench()
     power_bench()
-    energy_bench()
     standby_bench()
