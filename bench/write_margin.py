@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Write margin of the bitcell from DC sweeps, with the low bitline at ground and at the boost level."""
+"""Write margin of the bitcell from DC sweeps, with the low bitline at ground and at -120 mV."""
 
+import math
 import os
 import re
 import subprocess
@@ -9,21 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-# Shallower of the two levels (mV) that the boost testbench prints, by corner and supply.
-# From `signoff sim signoff/ullvar.toml sense boost`, run on 2026-12-24 on the extracted column
-# with the kick in its own delay-line slot (three kick and fifteen ballast units of 3 um).
-BOOST_MV = {
-    ("tt", 1.40): -150.42,
-    ("ss_cold", 1.40): -138.87,
-    ("ff_hot", 1.40): -154.61,
-    ("sf_cold", 1.40): -149.60,
-    ("fs_hot", 1.40): -140.03,
-    ("tt", 1.98): -214.53,
-    ("ss_cold", 1.98): -204.99,
-    ("ff_hot", 1.98): -220.01,
-    ("sf_cold", 1.98): -221.75,
-    ("fs_hot", 1.98): -200.69,
-}
+# The assisted margin holds the low bitline at the specification's shallowest boost level, so
+# that the figure needs no other testbench and means the same at every corner and supply.
+NBL_LEVEL = -0.120
 
 # The word line is swept past VDD and the bitline below ground, so that a cell that needs
 # overdrive or a negative bitline still gives a (negative) figure instead of no crossing.
@@ -57,8 +46,8 @@ save v(vdd) v(xcell.q) v(xcell.qb)
 dc vwl 0 {wl_top} {step}
 wrdata wl_ground.txt v(xcell.q) v(xcell.qb) v(vdd)
 
-* word line up, low bitline at the boost level
-alter vbl dc = {boost}
+* word line up, low bitline at the shallowest boost level
+alter vbl dc = {nbl}
 dc vwl 0 {wl_top} {step}
 wrdata wl_boost.txt v(xcell.q) v(xcell.qb) v(vdd)
 
@@ -128,17 +117,15 @@ def bitline_trip(path):
     return flip_point(swept, q, qb)
 
 
-def boost_level(corner, vdd):
-    key = (corner, round(vdd, 2))
-    if key not in BOOST_MV:
-        raise SweepError(f"no boost level is recorded for corner {corner} at {vdd:g} V")
-    return BOOST_MV[key] / 1000.0
-
-
-def simulate(folder, header, netlist, corner, vdd):
-    deck = DECK.format(header=header, netlist=netlist, bitcell=BITCELL, boost=boost_level(corner, vdd), vdd=vdd,
+def deck(header, netlist, vdd):
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise SweepError(f"the supply must be a positive number, got {vdd!r}")
+    return DECK.format(header=header, netlist=netlist, bitcell=BITCELL, nbl=NBL_LEVEL, vdd=vdd,
                        wl_top=round(vdd + OVERDRIVE, 6), bl_bottom=DEEPEST_BL, step=STEP)
-    (folder / "write_margin.sp").write_text(deck)
+
+
+def simulate(folder, header, netlist, vdd):
+    (folder / "write_margin.sp").write_text(deck(header, netlist, vdd))
     for name in SWEEPS:
         (folder / name).unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", "write_margin.sp"], cwd=folder, capture_output=True, text=True)
@@ -153,8 +140,7 @@ def simulate(folder, header, netlist, corner, vdd):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if "SIGNOFF_HEADER" in os.environ:
-        simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                 os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
+        simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
     margin = word_line_margin(folder / "wl_ground.txt")
     margin_nbl = word_line_margin(folder / "wl_boost.txt")
     trip = bitline_trip(folder / "bl_trip.txt")

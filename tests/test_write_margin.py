@@ -66,9 +66,13 @@ def test_bitline_trip_keeps_its_sign(tmp_path):
     assert write_margin.bitline_trip(tmp_path / "down.txt") == pytest.approx(-0.12, abs=0.002)
 
 
-def test_boost_levels_are_negative_millivolts():
-    for corner in ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"):
-        assert -0.28 < write_margin.boost_level(corner, 1.4) < -0.12
+def test_assisted_sweep_holds_the_bitline_at_minus_120_mv_at_any_supply():
+    for vdd in (1.3, 1.4, 1.62, 1.98):
+        text = write_margin.deck("header.spice", "cells.spice", vdd)
+        assert "alter vbl dc = -0.12\n" in text
+        assert f"dc vwl 0 {round(vdd + 0.5, 6)} 0.001" in text
+        assert f"VDD vdd 0 {{vdd}}" in text
+    assert write_margin.NBL_LEVEL == pytest.approx(-0.120)
 
 
 # order
@@ -98,11 +102,10 @@ def test_garbled_sweeps_fail(bad):
         write_margin.flip_point(*bad(WORD_LINE, q, qb))
 
 
-def test_unknown_corner_or_supply_fails():
+@pytest.mark.parametrize("vdd", [0.0, -1.4, float("nan"), float("inf")])
+def test_a_supply_that_is_not_a_positive_number_fails(vdd):
     with pytest.raises(write_margin.SweepError):
-        write_margin.boost_level("ss_hot", 1.4)
-    with pytest.raises(write_margin.SweepError):
-        write_margin.boost_level("tt", 1.8)
+        write_margin.deck("header.spice", "cells.spice", vdd)
 
 
 def run_cli(folder):
@@ -151,7 +154,7 @@ def test_command_fails_when_ngspice_fails(tmp_path):
     write_all(tmp_path)
     (tmp_path / "header.spice").write_text("* no models\n")
     (tmp_path / "cells.spice").write_text("* no bitcell\n")
-    environment = {"SIGNOFF_DIR": str(tmp_path), "PATH": os.environ["PATH"], "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.4",
+    environment = {"SIGNOFF_DIR": str(tmp_path), "PATH": os.environ["PATH"], "SIGNOFF_VDD": "1.4",
                    "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
     result = subprocess.run([sys.executable, str(Path(write_margin.__file__))], cwd=tmp_path, env=environment,
                             capture_output=True, text=True)
