@@ -205,28 +205,88 @@ print rise_10 rise_90 fall_90 fall_10 sae
     return {"rise": (rise_10, rise_90), "fall": (fall_90, fall_10), "sae": sae}
 
 
-# Bitline capacitance and the kick ratio, on the extracted column
+# Bitline, sense line, read mux and the kick ratio, on the extracted column
+
+# the mux table's grid steps (V), finer on the sense line, whose fall sets the split
+MUX_SENSE_STEP = 0.025
+MUX_BITLINE_STEP = 0.05
+
+
+def mux_table(path):
+    """Sense-line voltages, bitline voltages and the mux current between them (rows by sense
+    line), from a wrdata file of a nested sweep with the sense line inner: the sense line's
+    source current, then the bitline's voltage."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise BenchError(f"{path}: {exc}") from exc
+    if data.shape[1] != 4 or data.shape[0] < 4 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: expected 4 columns of numbers, got {data.shape}")
+    bitline = data[:, 3]
+    inner = int(np.argmax(np.abs(bitline - bitline[0]) > 1e-9)) or bitline.size
+    if inner < 2 or data.shape[0] % inner:
+        raise BenchError(f"{path}: the sweep is not a whole grid")
+    blocks = data.reshape(-1, inner, 4)
+    sense = blocks[0, :, 0]
+    if blocks.shape[0] < 2 or not (np.allclose(blocks[:, :, 0], sense, atol=1e-9)
+                                   and np.allclose(blocks[:, :, 3], blocks[:, :1, 3], atol=1e-9)):
+        raise BenchError(f"{path}: the sweep is not a whole grid")
+    # the source delivers the mux's current, so its own current is negative
+    return sense, blocks[:, 0, 3], -blocks[:, :, 1].T
+
+
+def read_path(suffix, bitline, sense):
+    """A read column with its mux on, the other column's mux off and the sense amplifier's input
+    on the sense lines; precharge off and every word line low."""
+    word_lines = " ".join("0" for _ in range(16))
+    return f"""VBLB{suffix} blb{suffix} 0 {{vdd}}
+VBLO{suffix} blo{suffix} 0 {{vdd}}
+VBLBO{suffix} blbo{suffix} 0 {{vdd}}
+XREAD{suffix} {word_lines} vdd 0 0 0 0 0 {sense} sblb{suffix} {bitline} blb{suffix} neg{suffix} vdd 0 column
+XOTHER{suffix} {word_lines} vdd vdd 0 0 0 0 {sense} sblb{suffix} blo{suffix} blbo{suffix} nego{suffix} vdd 0 column
+XSENSE{suffix} {sense} sblb{suffix} 0 vdd one{suffix} zero{suffix} vdd 0 sense_amp
+"""
+
+
+def mux(corner):
+    """The read mux's current from the sense line into the bitline over both voltages."""
+    vdd = corner.vdd
+    deck = corner.preamble("Ullvar model: read mux current") + f"""
+VDD vdd 0 {{vdd}}
+VBLM blm 0 {{vdd}}
+VSBLM sblm 0 {{vdd}}
+{read_path("m", "blm", "sblm")}
+.control
+dc vsblm 0 {vdd} {MUX_SENSE_STEP} vblm 0 {vdd} {MUX_BITLINE_STEP}
+wrdata mux.txt i(vsblm) v(blm)
+.endc
+.end
+"""
+    run(corner.folder, "mux", deck)
+    return mux_table(corner.folder / "mux.txt")
+
 
 def column(corner):
     probe = shifted(subckt_text(corner.netlist, "column"), "column", "column_probe", {}, ports=("xboost_plate",))
     if not re.search(r"\bxboost_plate\b", probe.split("\n", 1)[1]):
         raise BenchError("the column netlist has no net xboost_plate (the kick ratio needs the extraction)")
     word_lines = " ".join(f"wl{i}" for i in range(16))
-    word_lines_read = " ".join("0" for _ in range(16))
-    deck = corner.preamble("Ullvar model: bitline capacitance and kick ratio") + probe + f"""
+    vdd = corner.vdd
+    deck = corner.preamble("Ullvar model: bitline and sense-line capacitance, kick ratio") + probe + f"""
 
 VDD vdd 0 {{vdd}}
 
-* read path of one bitline: the read column's mux on, the other column's off, and the sense
-* amplifier's input; precharge off and every word line low
-VBL bl0 0 dc {{vdd}} ac 1
-VBLB blb0 0 {{vdd}}
-VBL1 bl1 0 {{vdd}}
-VBLB1 blb1 0 {{vdd}}
-XREAD {word_lines_read} vdd 0 0 0 0 0 sbl sblb bl0 blb0 neg0 vdd 0 column
-XOTHER {word_lines_read} vdd vdd 0 0 0 0 sbl sblb bl1 blb1 neg1 vdd 0 column
-XSENSE sbl sblb 0 vdd one_n zero_n vdd 0 sense_amp
-
+* the bitline through the mux, sense line floating (the bitline of the offset testbench)
+VBL bl 0 dc {{vdd}} ac 1
+{read_path("", "bl", "sbl")}
+* the bitline alone, sense line held
+VBLA bla 0 dc {{vdd}} ac 1
+VSBLA sbla 0 {{vdd}}
+{read_path("a", "bla", "sbla")}
+* the sense line alone, bitline held
+VBLS bls 0 {{vdd}}
+VSBLS sbls 0 dc {{vdd}} ac 1
+{read_path("s", "bls", "sbls")}
 * write of a 0 into cell 15 with the kick's clamp open; the plate carries the signal
 VWL wl15 0 {{vdd}}
 {''.join(f'VWL{i} wl{i} 0 0' + chr(10) for i in range(15))}VPLATE plate 0 dc 0 ac 1
@@ -235,38 +295,21 @@ VSBLBK sblbk 0 {{vdd}}
 XKICK {word_lines} vdd vdd vdd 0 vdd vdd sblk sblbk blk blbk negk vdd 0 plate column_probe
 .nodeset v(xkick.xcell15_q)=0 v(xkick.xcell15_qb)={{vdd}}
 
-* the lowest level that the read mux passes to the sense line: the bitline is pulled to
-* ground in 0.2 ns, and the sense line read 1 ns later
-VBLF blf 0 PWL(0 {{vdd}} 0.2n {{vdd}} 0.4n 0)
-VBLBF blbf 0 {{vdd}}
-XFLOOR {word_lines_read} vdd 0 0 0 0 0 sblf sblbf blf blbf negf vdd 0 column
-XSENSEF sblf sblbf 0 vdd onef zerof vdd 0 sense_amp
-
-* the mux's time constant: a 100 mV step on the bitline, and the sense line at 63% of it
-VBLT blt 0 PWL(0 {{vdd}} 0.2n {{vdd}} 0.21n {{vdd - 0.1}})
-VBLBT blbt 0 {{vdd}}
-XTAU {word_lines_read} vdd 0 0 0 0 0 sblt sblbt blt blbt negt vdd 0 column
-XSENSET sblt sblbt 0 vdd onet zerot vdd 0 sense_amp
-
 .control
 ac lin 1 100meg 100meg
 let c_bl = abs(imag(i(vbl))) / (2 * pi * 100e6)
+let c_bitline = abs(imag(i(vbla))) / (2 * pi * 100e6)
+let c_sense = abs(imag(i(vsbls))) / (2 * pi * 100e6)
 let kick_ratio = real(v(negk))
-print c_bl kick_ratio
-tran 10p 1.4n
-meas tran floor find v(sblf) at=1.4n
-let settled = {corner.vdd} - 0.0632
-meas tran lagged when v(sblt)=$&settled fall=1
-let tau = lagged - 0.205e-9
-print tau
+print c_bl c_bitline c_sense kick_ratio
 .endc
 .end
 """
     figures = run(corner.folder, "column", deck)
-    c_bl, kick_ratio, floor, tau = need(figures, "c_bl", "kick_ratio", "floor", "tau")
+    c_bl, c_bitline, c_sense, kick_ratio = need(figures, "c_bl", "c_bitline", "c_sense", "kick_ratio")
     if not (0 < kick_ratio < 1):
         raise BenchError(f"the kick ratio {kick_ratio:g} is not between 0 and 1")
-    return c_bl, kick_ratio, floor, tau
+    return {"c_bl": c_bl, "c_bitline": c_bitline, "c_sense": c_sense, "kick_ratio": kick_ratio}
 
 
 # Bitcell: read current, leakage, trip point, write current and node capacitance
@@ -276,9 +319,9 @@ def open_cell(shifts=None):
                    shifts or {}, ports=("Q", "QB"))
 
 
-def cell(corner, boost):
-    vdd = corner.vdd
-    deck = corner.preamble("Ullvar model: bitcell currents", periphery=False) + open_cell() + f"""
+def cell_circuit(vdd, shifts=None):
+    """The open bitcell holding 0 on BL, with Q and QB free until the sweeps force them."""
+    return open_cell(shifts) + f"""
 
 VDD vdd 0 {{vdd}}
 VWL wl 0 {{vdd}}
@@ -290,17 +333,53 @@ RQ force q 1T
 RQB forceb qb 1T
 XCELL bl blb wl vdd 0 q qb bitcell_open
 .nodeset v(q)=0 v(qb)={{vdd}}
+"""
 
-.control
-* read current into the cell holding 0 on BL, bitline from VDD down
-dc vbl {vdd} 0.05 -0.005
-wrdata read_current.txt i(vbl)
+
+def read_sweeps(vdd, name):
+    return f"""* read current into the cell holding 0 on BL, bitline from VDD down
+dc vbl {vdd} 0 -0.005
+wrdata {name}_read_current.txt i(vbl)
 
 * the same against the word line, bitline at VDD
 alter vbl dc = {vdd}
 dc vwl 0 {vdd} 0.005
-wrdata gate_current.txt i(vbl)
+wrdata {name}_gate_current.txt i(vbl)
+"""
 
+
+def read_curves(folder, name):
+    """Read current against the bitline and against the word line, as the model's bitline takes them."""
+    read = table(folder, f"{name}_read_current.txt", 1)
+    gate = table(folder, f"{name}_gate_current.txt", 1)
+    return {"voltage": read[:, 0], "current": -read[:, 1], "gate_voltage": gate[:, 0], "gate_current": -gate[:, 1]}
+
+
+def read_cell(corner, device):
+    """Read currents of the cell with one device's threshold raised by SHIFT."""
+    name = f"read_{device}".lower()
+    deck = corner.preamble("Ullvar model: read current with a threshold shifted", periphery=False) + \
+        cell_circuit(corner.vdd, {device: SHIFT}) + f"""
+.control
+{read_sweeps(corner.vdd, name)}.endc
+.end
+"""
+    run(corner.folder, name, deck)
+    return read_curves(corner.folder, name)
+
+
+def split_sensitivities(timing, bitline, shifted_curves):
+    """Split that one volt of each device's threshold moves, from the model's read with the read
+    currents of the cell whose threshold was raised by SHIFT."""
+    split = model.read_split(timing, bitline)
+    return [(model.read_split(timing, {**bitline, **curves}) - split) / SHIFT for curves in shifted_curves]
+
+
+def cell(corner, boost):
+    vdd = corner.vdd
+    deck = corner.preamble("Ullvar model: bitcell currents", periphery=False) + cell_circuit(vdd) + f"""
+.control
+{read_sweeps(vdd, "cell")}
 * leakage of an unselected cell holding 0 on BL
 alter vwl dc = 0
 alter vbl dc = {vdd}
@@ -334,14 +413,11 @@ print c_node
 """
     figures = run(corner.folder, "cell", deck)
     leakage, c_node = need(figures, "leakage", "c_node")
-    read = table(corner.folder, "read_current.txt", 1)
     inverter = table(corner.folder, "inverter.txt", 1)
     write = table(corner.folder, "write_current.txt", 1)
     write_boost = table(corner.folder, "write_current_boost.txt", 1)
-    gate = table(corner.folder, "gate_current.txt", 1)
-    current = -read[:, 1]
     return {
-        "voltage": read[:, 0], "current": current, "gate_voltage": gate[:, 0], "gate_current": -gate[:, 1],
+        **read_curves(corner.folder, "cell"),
         "leakage": max(leakage, 0.0), "c_node": c_node,
         "trip": model.switching_threshold(inverter[:, 0], inverter[:, 1]),
         "write": (write[:, 0], -write[:, 1]), "write_boost": (write_boost[:, 0], -write_boost[:, 1]),
@@ -514,6 +590,11 @@ wrdata {name}_wl_ground.txt v(q) v(qb) v(vdd)
 alter vbl dc = {boost:.5f}
 dc vwl 0 {vdd + write_margin.OVERDRIVE:.4f} 0.001
 wrdata {name}_wl_boost.txt v(q) v(qb) v(vdd)
+
+* and at the write-margin testbench's level
+alter vbl dc = {write_margin.NBL_LEVEL:.5f}
+dc vwl 0 {vdd + write_margin.OVERDRIVE:.4f} 0.001
+wrdata {name}_wl_nbl.txt v(q) v(qb) v(vdd)
 .endc
 .nodeset v(q)={{vdd}} v(qb)=0
 .end
@@ -526,9 +607,10 @@ wrdata {name}_wl_boost.txt v(q) v(qb) v(vdd)
         read_margin = snm.snm(q_forced, qb_answer, qb_forced, q_answer)
         write = write_margin.word_line_margin(folder / f"{name}_wl_ground.txt")
         write_boost = write_margin.word_line_margin(folder / f"{name}_wl_boost.txt")
+        write_nbl = write_margin.word_line_margin(folder / f"{name}_wl_nbl.txt")
     except (snm.CurveError, write_margin.SweepError) as exc:
         raise BenchError(f"{name}: {exc}") from exc
-    return np.array([read_margin, write, write_boost])
+    return np.array([read_margin, write, write_boost, write_nbl])
 
 
 # Transistor read: the macro's read testbench at this corner
@@ -556,8 +638,9 @@ def main(transistors=True):
 
     # block testbenches
     timing = taps(corner)
-    c_bl, kick_ratio, floor, tau = column(corner)
-    boost = -kick_ratio * vdd
+    lines = column(corner)
+    c_bl = lines["c_bl"]
+    boost = -lines["kick_ratio"] * vdd
     bitcell = cell(corner, boost)
     sense = regeneration(corner, c_bl)
     sigma = threshold_sigmas(corner)
@@ -569,12 +652,15 @@ def main(transistors=True):
     cell_sigmas = np.array([sigma[device] for device in CELL_DEVICES])
 
     # the model
-    bitline = {"c_bl": c_bl, "voltage": bitcell["voltage"], "current": bitcell["current"],
-               "leakage": bitcell["leakage"], "vdd": vdd, "floor": floor, "tau": tau,
+    bitline = {"c_bitline": lines["c_bitline"], "c_sense": lines["c_sense"], "mux": model.mux_current(*mux(corner)),
+               "voltage": bitcell["voltage"], "current": bitcell["current"], "leakage": bitcell["leakage"], "vdd": vdd,
                "gate_voltage": bitcell["gate_voltage"], "gate_current": bitcell["gate_current"]}
     access, split, failed = model.read_access(
         timing, bitline, {value: fit for value, (fit, _) in sense.items()},
         {value: out for value, (_, out) in sense.items()}, offset_sigma)
+    split_slopes = split_sensitivities(timing, bitline, [read_cell(corner, device) for device in CELL_DEVICES])
+    split_sigma = model.read_split_sigma(split_slopes, cell_sigmas)
+    read_distance, _, read_fail = model.read_failure_probability(split, split_sigma, nominal_offset, offset_sigma)
     flips = {}
     for label, key, margin in (("write_ns", "write", nominal_margins[1]),
                                ("write_boost_ns", "write_boost", nominal_margins[2])):
@@ -586,17 +672,24 @@ def main(transistors=True):
     print(f"boost_mv = {1000 * boost:.2f}")
     print(f"clock_to_word_line_ns = {1e9 * 0.5 * sum(timing['rise']):.4f}")
     print(f"clock_to_sae_ns = {1e9 * timing['sae']:.4f}")
-    print(f"mux_floor_v = {floor:.4f}")
-    print(f"mux_tau_ps = {1e12 * tau:.2f}")
+    print(f"c_bitline_ff = {1e15 * lines['c_bitline']:.3f}")
+    print(f"c_sense_ff = {1e15 * lines['c_sense']:.3f}")
+    print(f"mux_ua = {1e6 * float(bitline['mux']((vdd, 0.0))):.3f}")
     print(f"split_mv = {1000 * split:.2f}")
     print(f"offset_mv = {1000 * offset_sigma:.3f}")
     print(f"split_sigmas = {split / offset_sigma:.2f}")
+    print(f"offset_mean_mv = {1000 * nominal_offset:.3f}")
+    for device, slope in zip(CELL_DEVICES, split_slopes):
+        print(f"read_split_slope_{device.lower()} = {slope:.4f}")
+    print(f"read_split_sigma_mv = {1000 * split_sigma:.2f}")
+    print(f"read_margin_sigmas = {read_distance:.2f}")
+    print(f"read_fail_log10 = {read_fail:.2f}")
     for label, figure in flips.items():
         if figure is None:
             print(f"model: {label}: the pull-up holds the node above the trip point", file=sys.stderr)
         else:
             print(f"{label} = {1e9 * figure:.4f}")
-    for index, label in enumerate(("snm", "write_margin", "write_margin_boost")):
+    for index, label in enumerate(("snm", "write_margin", "write_margin_boost", "write_margin_nbl")):
         spread = model.margin_sigma(margin_slopes[:, index], cell_sigmas)
         distance, _, log_macro = model.failure_probability(nominal_margins[index], spread)
         print(f"{label}_mv = {1000 * nominal_margins[index]:.2f}")

@@ -19,8 +19,11 @@ COLUMNS = [("access_ns", "access (ns)"), ("write_ns", "write (ns)"), ("write_boo
            ("split_mv", "split (mV)"), ("offset_mv", "offset (mV)"),
            ("snm_sigmas", "SNM (sigmas)"), ("write_margin_sigmas", "write margin (sigmas)"),
            ("write_margin_boost_sigmas", "with boost (sigmas)"),
+           ("write_margin_nbl_sigmas", "bitline at -120 mV (sigmas)"),
+           ("read_split_sigma_mv", "split sigma, read cell (mV)"), ("read_margin_sigmas", "read margin (sigmas)"),
            ("snm_fail_log10", "log10 P(SNM < 0), 256 cells"),
-           ("write_margin_fail_log10", "log10 P(no write), 256 cells")]
+           ("write_margin_fail_log10", "log10 P(no write), 256 cells"),
+           ("read_fail_log10", "log10 P(read fails), 256 cells")]
 
 
 def read_runs(folder):

@@ -7,6 +7,8 @@ are in seconds, voltages in volts, currents in amperes and capacitances in farad
 import math
 
 import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.interpolate import RegularGridInterpolator
 from scipy.stats import norm
 
 # A read counts as failed when the split at SAE is under this many offset sigmas.
@@ -41,32 +43,6 @@ def _positive(value, name):
 
 # Bitline split
 
-def discharge_curve(c_bl, voltage, current, start):
-    """Time for a bitline that starts at `start`, discharged by a cell whose current at each
-    bitline voltage is given, to fall to each level: C_BL times the integral of dV / I(V)."""
-    c_bl = _positive(c_bl, "the bitline capacitance")
-    voltage, current = _curve(voltage, current, "the cell current")
-    if not voltage[0] <= start <= voltage[-1] + 1e-9:
-        raise ModelError(f"the bitline starts at {start:.3f} V, outside the cell's sweep")
-    if np.any(current <= 0):
-        raise ModelError("the cell current must be positive over its sweep")
-    levels = np.concatenate(([start], voltage[voltage < start][::-1]))
-    amps = np.interp(levels, voltage, current)
-    steps = -np.diff(levels)
-    times = np.concatenate(([0.0], np.cumsum(c_bl * steps * 0.5 * (1 / amps[1:] + 1 / amps[:-1]))))
-    return times, levels
-
-
-def discharge(c_bl, voltage, current, start, duration):
-    """Drop of the bitline after `duration` at the cell's full current."""
-    times, levels = discharge_curve(c_bl, voltage, current, start)
-    if duration <= 0:
-        return 0.0
-    if duration > times[-1]:
-        raise ModelError("the bitline falls below the cell current's sweep")
-    return start - float(np.interp(duration, times, levels))
-
-
 def word_line(time, rise, fall, vdd):
     """Word-line voltage as straight edges through the measured 10% and 90% points."""
     (up_10, up_90), (down_90, down_10) = rise, fall
@@ -79,53 +55,70 @@ def word_line(time, rise, fall, vdd):
     return np.clip(np.minimum(rising, falling), 0.0, vdd)
 
 
-def _charge_times(rise, fall, end, vdd, gate_voltage, gate_current, points):
-    """Time grid from the word line's start to `end`, and at each point the time that the cell
-    at its full current would need for the charge drawn so far: the integral of
-    I(V_WL(t)) / I(VDD)."""
+def mux_current(sense_voltage, bitline_voltage, current):
+    """The read mux's current from the sense line into the bitline, as a function of both."""
+    sense_voltage = np.asarray(sense_voltage, dtype=float)
+    bitline_voltage = np.asarray(bitline_voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    for axis, name in ((sense_voltage, "sense-line"), (bitline_voltage, "bitline")):
+        if axis.ndim != 1 or axis.size < 2 or not np.all(np.diff(axis) > 0):
+            raise ModelError(f"the mux table's {name} voltages must rise, two or more of them")
+    if current.shape != (sense_voltage.size, bitline_voltage.size) or not np.all(np.isfinite(current)):
+        raise ModelError("the mux table needs a finite current for every pair of voltages")
+    return RegularGridInterpolator((sense_voltage, bitline_voltage), current, bounds_error=False, fill_value=None)
+
+
+def read_transient(c_bitline, c_sense, voltage, current, mux, vdd, rise, fall, end, gate_voltage, gate_current):
+    """Bitline and sense line of the read side from the word line's rise until `end`.
+
+    The cell draws w(t) I_cell(V_b) from the bitline, where w is its current at the word line's
+    voltage over its current at VDD, and the read mux passes I_mux(V_s, V_b) from the sense
+    line into the bitline:
+
+        C_b dV_b/dt = I_mux(V_s, V_b) - w(t) I_cell(V_b)
+        C_s dV_s/dt = -I_mux(V_s, V_b)
+
+    Returns the time points, V_b and V_s.
+    """
+    c_bitline = _positive(c_bitline, "the bitline capacitance")
+    c_sense = _positive(c_sense, "the sense-line capacitance")
+    voltage, current = _curve(voltage, current, "the cell current")
     gate_voltage, gate_current = _curve(gate_voltage, gate_current, "the cell current against the word line")
     full = float(np.interp(vdd, gate_voltage, gate_current))
     if full <= 0:
         raise ModelError("the cell draws no current with the word line at VDD")
-    up_10, up_90 = rise
+    (up_10, up_90), (down_90, down_10) = rise, fall
+    if not up_10 < up_90 <= down_90 < down_10:
+        raise ModelError("the word line's edges are out of order")
     start = up_10 - (up_90 - up_10) / 8
-    time = np.linspace(start, max(end, start), points)
-    share = np.clip(np.interp(word_line(time, rise, fall, vdd), gate_voltage, gate_current) / full, 0.0, None)
-    charge = np.concatenate(([0.0], np.cumsum(0.5 * (share[1:] + share[:-1]) * np.diff(time))))
-    return time, charge
+    if end <= start:
+        return np.array([start]), np.array([vdd]), np.array([vdd])
 
+    def slope(time, state):
+        bitline, sense = state
+        share = max(float(np.interp(word_line(time, rise, fall, vdd), gate_voltage, gate_current)) / full, 0.0)
+        passed = float(mux((sense, bitline)))
+        return [(passed - share * float(np.interp(bitline, voltage, current))) / c_bitline, -passed / c_sense]
 
-def effective_time(rise, fall, sae, vdd, gate_voltage, gate_current, points=4001):
-    """Charge the cell draws through the word line's edges until SAE, as time at full current."""
-    return float(_charge_times(rise, fall, sae, vdd, gate_voltage, gate_current, points)[1][-1])
-
-
-def split_at_sae(c_bl, voltage, current, leakage, vdd, rise, fall, sae, gate_voltage, gate_current,
-                 tau=0.0, floor=0.0, points=4001):
-    """Split at the sense amplifier when SAE rises.
-
-    The read cell discharges its bitline while the word line is open (through its edges, and
-    only until SAE if SAE comes first). The sense line follows the bitline through the read
-    mux with the time constant tau, and no lower than the mux's floor, where its PMOS turns
-    off. The other side loses the leakage of the 15 unselected cells, which hold the
-    opposite value.
-    """
-    if tau < 0 or not floor < vdd:
-        raise ModelError("the mux's time constant must not be negative, nor its floor above VDD")
-    time, charge = _charge_times(rise, fall, sae, vdd, gate_voltage, gate_current, points)
-    if charge[-1] <= 0:
-        return 0.0
-    times, levels = discharge_curve(c_bl, voltage, current, vdd)
-    if charge[-1] > times[-1]:
+    # a step longer than the word line's edges can jump over the cell's turn-on
+    longest = min(up_90 - up_10, down_10 - down_90, end - start) / 4
+    solution = solve_ivp(slope, (start, end), [vdd, vdd], method="LSODA", max_step=longest, rtol=1e-6, atol=1e-6)
+    if not solution.success:
+        raise ModelError(f"the read transient did not converge: {solution.message}")
+    bitline, sense = solution.y
+    if bitline.min() < voltage[0] - 1e-3:
         raise ModelError("the bitline falls below the cell current's sweep")
-    bitline = np.interp(charge, times, levels)
+    return solution.t, bitline, sense
 
-    sense = np.empty_like(bitline)
-    sense[0] = bitline[0]
-    decay = np.exp(-np.diff(time) / tau) if tau > 0 else np.zeros(time.size - 1)
-    for i, factor in enumerate(decay):
-        sense[i + 1] = max(bitline[i + 1] + (sense[i] - bitline[i + 1]) * factor, floor)
-    return vdd - sense[-1] - 15 * leakage * max(sae - rise[0], 0.0) / c_bl
+
+def split_at_sae(c_bitline, c_sense, voltage, current, mux, leakage, vdd, rise, fall, sae, gate_voltage,
+                 gate_current):
+    """Split at the sense amplifier when SAE rises: the read side's sense line from
+    read_transient, against the other side, which loses only the leakage of the 15 unselected
+    cells that hold the opposite value."""
+    _, _, sense = read_transient(c_bitline, c_sense, voltage, current, mux, vdd, rise, fall, sae,
+                                 gate_voltage, gate_current)
+    return vdd - sense[-1] - 15 * leakage * max(sae - rise[0], 0.0) / (c_bitline + c_sense)
 
 
 # Sense amplifier
@@ -185,19 +178,25 @@ def threshold_spread(gate_voltage, currents, target):
 
 # Read access
 
+def read_split(taps, bitline):
+    """Split at SAE of the read that `taps` and `bitline` describe (as for read_access)."""
+    return split_at_sae(bitline["c_bitline"], bitline["c_sense"], bitline["voltage"], bitline["current"],
+                        bitline["mux"], bitline["leakage"], bitline["vdd"], taps["rise"], taps["fall"], taps["sae"],
+                        bitline["gate_voltage"], bitline["gate_current"])
+
+
 def read_access(taps, bitline, sense, output, offset):
     """Clock to Q of a read, and the split at SAE.
 
     taps: clock to the word line's 10% and 90% points, rising and falling, and to SAE (s)
-    bitline: c_bl, voltage, current, leakage, vdd, the cell current against the word line, and
-        the read mux's time constant (tau) and the lowest level that it passes (floor)
+    bitline: the bitline's and sense line's capacitances (c_bitline, c_sense), the cell current
+        against the bitline (voltage, current) and against the word line, the mux table from
+        mux_current (mux), leakage and vdd
     sense: t0 and tau of the regeneration, for each data value
     output: SA output to Q, for each data value
     Returns (access, split, failed); a read fails when its split is under six offset sigmas.
     """
-    split = split_at_sae(bitline["c_bl"], bitline["voltage"], bitline["current"], bitline["leakage"],
-                         bitline["vdd"], taps["rise"], taps["fall"], taps["sae"],
-                         bitline["gate_voltage"], bitline["gate_current"], bitline["tau"], bitline["floor"])
+    split = read_split(taps, bitline)
     if split < SENSE_SIGMAS * offset:
         return None, split, True
     latest = max(regeneration(split, *sense[value]) + output[value] for value in sorted(sense))
@@ -255,6 +254,16 @@ def margin_sigma(sensitivities, vth_sigmas):
     return offset_sigma(sensitivities, vth_sigmas)
 
 
+def any_cell(log_cell, cells=CELLS):
+    """log10 of the probability that any of `cells` independent cells fails, 1 - (1 - p)^n,
+    from one cell's log10 p."""
+    p_cell = 10.0 ** log_cell
+    # kept in logs for small p
+    p_macro = -math.expm1(cells * math.log1p(-p_cell)) if p_cell < 1 else 1.0
+    # below the smallest float, n p is exact enough
+    return math.log10(p_macro) if p_macro > 0 else log_cell + math.log10(cells)
+
+
 def failure_probability(mean, sigma, cells=CELLS):
     """Distance in sigmas, one cell's probability of a margin below zero, and the probability
     that any of the macro's cells has one (log10, so that deep tails stay readable)."""
@@ -262,9 +271,35 @@ def failure_probability(mean, sigma, cells=CELLS):
     sigma = _positive(sigma, "the margin sigma")
     distance = mean / sigma
     log_cell = norm.logsf(distance) / math.log(10)
-    # 1 - (1 - p)^n, kept in logs for small p
-    p_cell = 10.0 ** log_cell
-    p_macro = -math.expm1(cells * math.log1p(-p_cell)) if p_cell < 1 else 1.0
-    # below the smallest float, n p is exact enough
-    log_macro = math.log10(p_macro) if p_macro > 0 else log_cell + math.log10(cells)
-    return distance, log_cell, log_macro
+    return distance, log_cell, any_cell(log_cell, cells)
+
+
+# Read margin
+
+def read_split_sigma(sensitivities, vth_sigmas):
+    """Sigma of the split at SAE from the read cell alone: each device's threshold sigma times
+    the split that one volt of its shift moves, added in power."""
+    return offset_sigma(sensitivities, vth_sigmas)
+
+
+def read_failure_probability(split, split_sigma, offset_mean, offset_sigma, cells=CELLS):
+    """Read margin of the worse data value in sigmas, and the log10 probability that one cell,
+    and any of the macro's cells, fails a read of either value.
+
+    A read fails when the amplifier's offset, counted against the data, exceeds the split. With
+    split and offset normal and independent, the distance is the split less the offset's mean,
+    over the root of the sum of both variances. The offset's mean hurts one data value and helps
+    the other, and every cell must read both.
+    """
+    split, split_sigma, offset_mean = float(split), float(split_sigma), abs(float(offset_mean))
+    if not (math.isfinite(split) and math.isfinite(offset_mean) and math.isfinite(split_sigma) and split_sigma >= 0):
+        raise ModelError("the split and the offset's mean must be numbers, and the split sigma not negative")
+    spread = math.hypot(split_sigma, _positive(offset_sigma, "the offset sigma"))
+    worse = (split - offset_mean) / spread
+    better = (split + offset_mean) / spread
+    # a cell's two reads fail on offsets of opposite sign, so their probabilities add
+    log_cell = float(np.logaddexp(norm.logsf(worse), norm.logsf(better))) / math.log(10)
+    # The 32 cells of a bit share their amplifier and its offset, so they are not independent.
+    # Deep in the tail a macro fails by one cell at a time, where n p holds. Nearer the mean the
+    # figure is an estimate.
+    return worse, log_cell, any_cell(log_cell, cells)

@@ -27,6 +27,18 @@ def test_table_shows_figures_and_failed_runs_with_their_reason(tmp_path):
     assert "tt 1.30 V: model: the model calls the read failed" in text
 
 
+def test_read_margin_columns_are_tabled(tmp_path):
+    make_run(tmp_path, "fs_hot_vdd_1.4", "access_ns = 2.5\nread_split_sigma_mv = 21.5\nread_margin_sigmas = 13.2\n"
+             "read_fail_log10 = -37.1\nwrite_margin_nbl_sigmas = 9.1\n")
+    blocks = {block.splitlines()[0]: block.splitlines()[2].split() for block in
+              sweep_table.tables(sweep_table.read_runs(tmp_path)).split("\n\n") if block.strip()}
+    assert blocks["split sigma, read cell (mV)"] == ["fs_hot", "21.5"]
+    assert blocks["read margin (sigmas)"] == ["fs_hot", "13.2"]
+    assert blocks["log10 P(read fails), 256 cells"] == ["fs_hot", "-37.1"]
+    assert blocks["bitline at -120 mV (sigmas)"] == ["fs_hot", "9.1"]
+    assert blocks["SNM (sigmas)"] == ["fs_hot", "failed"]
+
+
 def test_a_run_without_its_log_fails(tmp_path):
     (tmp_path / "tt_vdd_1.4").mkdir()
     with pytest.raises(ValueError):
