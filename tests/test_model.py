@@ -253,7 +253,7 @@ def test_read_margin_far_out_stays_finite():
     assert log_cell < -300 and log_macro == pytest.approx(log_cell + math.log10(256), abs=1e-6)
 
 
-def test_read_margin_of_a_split_under_the_offset_is_negative():
+def test_a_split_near_the_offset_fails_the_macro():
     distance, log_cell, log_macro = model.read_failure_probability(0.01, 0.0, 0.0, 0.02)
     assert distance == pytest.approx(0.5)
     assert 10 ** log_cell == pytest.approx(2 * 0.3085375, rel=1e-6)
