@@ -23,14 +23,6 @@ XN3 W WB VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.
 XP3 W WB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends delay_line_window
 
-* slow inverter, a falling edge between taps
-* The long NMOS puts the fall of OUT_N about half a stage after IN rises, where a tap's own
-* falling edge would come a whole stage later.
-.subckt delay_line_late IN OUT_N VDD VSS
-XN1 OUT_N IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1 OUT_N IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends delay_line_late
-
 .subckt delay_line GO RST PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W VDD VSS
 
 * taps
@@ -57,25 +49,25 @@ XS15 T14 T15_N RST VDD VSS delay_line_stage
 *   PRE_W        T0 to T14_N
 *   WR_W         T1 to T13_N
 *   RD_W         T1 to T8_N, the read mux, shut soon after SAE
-*   WLE_W        T3 to T4L_N, about two stages, the word line of every access
+*   WLE_W        T3 to T6_N, the word line of every access
 *   WLX_W        T4 to T8_N, which holds it open on a write
 *   BST_W        T5 to T11_N
-*   SAE_W        T8 to T13_N
+*   SAE_W        T7 to T13_N
 *   RST          T15
-* A read opens the word line for about two stages, the narrowest window that still reaches the
-* word line whole at ff, 1.40 V, 125 C, because every bitline of the open row discharges for as
-* long as it is open. SAE fires once the word line has closed and the sense lines have caught
-* up with the floating bitlines, and the read mux shuts right after it, so that the latch's
-* kickback stays off the bitlines. The kick comes four stages after the write driver starts, so
-* that the low bitline is at ground, and the write's word line closes two and a half stages
-* later.
+* A read opens the word line for two and a half stages, because every bitline of the open row
+* discharges for as long as it is open. The decoder passes the window with its rising and
+* falling delays matched, so the word line closes soon after SAE. Two stages were enough for
+* the sense amplifier but not for the whole-macro testbenches, whose 1 ns step limit leaves
+* a pulse that short too few solver points at ss, 1.40 V, -40 C. The read mux shuts right
+* after SAE, so that the latch's kickback stays off the bitlines. The kick comes four stages
+* after the write driver starts, so that the low bitline is at ground, and the write's word
+* line closes two and a half stages later.
 XPRE GO T14_N PRE_W VDD VSS delay_line_window
 XWR T1 T13_N WR_W VDD VSS delay_line_window
 XRD T1 T8_N RD_W VDD VSS delay_line_window
-XT4L T4 T4L_N VDD VSS delay_line_late
-XWLE T3 T4L_N WLE_W VDD VSS delay_line_window
+XWLE T3 T6_N WLE_W VDD VSS delay_line_window
 XWLX T4 T8_N WLX_W VDD VSS delay_line_window
 XBST T5 T11_N BST_W VDD VSS delay_line_window
-XSAE T8 T13_N SAE_W VDD VSS delay_line_window
+XSAE T7 T13_N SAE_W VDD VSS delay_line_window
 
 .ends delay_line
