@@ -16,8 +16,9 @@ XN2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3
 VDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}
 
-* clock: one rising edge at 5 ns; static pins: CEN 0, WEN 0, A 30, D0 0, NBL_EN 1
-VCLKIN clk_in 0 PWL(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0)
+* clock: the write's edge at 5 ns and the next one at 25 ns (50 MHz); static pins: CEN 0,
+* WEN 0, A 30, D0 0, NBL_EN 1
+VCLKIN clk_in 0 PWL(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd})
 XBUFCLK clk_in clk vdrv 0 bench_buffer
 XBUFCEN 0 cen vdrv 0 bench_buffer
 XBUFWEN 0 wen vdrv 0 bench_buffer
@@ -69,8 +70,8 @@ CQ0 q0 0 15f
 .ic v(xslice.xcolumn1.xcell15_q)=0 v(xslice.xcolumn1.xcell15_qb)={vdd}
 
 .control
-save v(vdd) v(xslice.bl0) v(xslice.neg0) v(xslice.boost) v(xslice.wl15) v(xslice.xcolumn0.xboost_plate) v(xslice.xcolumn0.xboost_clamp) v(xslice.xdelay.t2) v(xslice.xdelay.t6)
-tran 20p 15n
+save v(vdd) v(clk) v(xslice.bl0) v(xslice.neg0) v(xslice.boost) v(xslice.wl15) v(xslice.xcolumn0.xboost_plate) v(xslice.xcolumn0.xboost_clamp) v(xslice.xdelay.t2) v(xslice.xdelay.t6)
+tran 20p 25.5n
 wrdata boost_wave.txt v(xslice.bl0) v(xslice.neg0) v(xslice.boost) v(xslice.wl15)
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
@@ -114,5 +115,20 @@ print assist_ps
 print stage_ps
 print assist_stages
 print release_ps
+
+* NEG at the kick's start: its highest level from the clamp gate starting to fall (90% of VDD)
+* to the plate starting to fall (90%). Read at the plate's crossing alone, NEG would already
+* carry a tenth of the kick, k VDD / 10, and a settled NEG would read below -10 mV.
+meas tran clamp_open when v(xslice.xcolumn0.xboost_clamp)=$&ninetenths fall=1
+meas tran plate_start when v(xslice.xcolumn0.xboost_plate)=$&ninetenths fall=1 td=$&clamp_open
+meas tran neg_start max v(xslice.neg0) from=$&clamp_open to=$&plate_start
+let neg_start_mv = 1000 * neg_start
+print neg_start_mv
+
+* the written bitline's restore at the next clock edge, about 1 ns before its word line opens
+meas tran next_edge when v(clk)=$&half rise=2
+meas tran restored find v(xslice.bl0) at=$&next_edge
+let restore_mv = 1000 * abs(supply - restored)
+print restore_mv
 .endc
 .end

@@ -19,11 +19,12 @@ VDRV vdrv 0 {vdd}
 * WD low, WL15 0.3 ns later, BOOST 0.3 ns after that, while the written cell may still be
 * settling; the release brings WL15, BOOST, WSEL and PRE_N down in that order, 0.3 ns apart.
 * RSEL_N and WD_N stay high. WL15 falls 0.5 ns after BOOST rises, so that at ss, 1.40 V, -40 C
-* the plate is down before the word line falls.
+* the plate is down before the word line falls. BOOST pulses once more with WSEL low, as in a
+* column that is not written.
 VPRE pre_in 0 PWL(0 0 1n 0 1.1n {vdd} 3.5n {vdd} 3.6n 0)
 VWSEL wsel_in 0 PWL(0 0 1.5n 0 1.6n {vdd} 3.2n {vdd} 3.3n 0)
 VWL wl_in 0 PWL(0 0 1.8n 0 1.9n {vdd} 2.6n {vdd} 2.7n 0)
-VBOOST boost_in 0 PWL(0 0 2.1n 0 2.2n {vdd} 2.9n {vdd} 3n 0)
+VBOOST boost_in 0 PWL(0 0 2.1n 0 2.2n {vdd} 2.9n {vdd} 3n 0 4n 0 4.1n {vdd} 4.5n {vdd} 4.6n 0)
 VRSEL rsel_in 0 {vdd}
 VWD wd_in 0 0
 VWDN wd_n_in 0 {vdd}
@@ -51,8 +52,14 @@ XBUFWL13 0 wl13 vdrv 0 bench_buffer
 XBUFWL14 0 wl14 vdrv 0 bench_buffer
 XBUFSAE 0 sae vdrv 0 bench_buffer
 
-XCOLUMN wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n rsel_n wsel wd wd_n boost sbl sblb bl blb neg vdd 0 column
-XSENSE sbl sblb sae pre_n one_n zero_n vdd 0 sense_amp
+* the input charge of the column's PRE_N, WSEL and BOOST and of the amplifier's PRE_N, through
+* sources of 0 V
+VQPRE pre_n pre_n_column 0
+VQWSEL wsel wsel_column 0
+VQBOOST boost boost_column 0
+VQSENSE pre_n pre_n_sense 0
+XCOLUMN wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n_column rsel_n wsel_column wd wd_n boost_column sbl sblb bl blb neg vdd 0 column
+XSENSE sbl sblb sae pre_n_sense one_n zero_n vdd 0 sense_amp
 
 * every cell holds 1 on the boosted side, the worst for droop
 .ic v(xcolumn.xcell0.q)={vdd} v(xcolumn.xcell0.qb)=0
@@ -73,7 +80,7 @@ XSENSE sbl sblb sae pre_n one_n zero_n vdd 0 sense_amp
 .ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
 
 .control
-save v(vdd) v(bl) v(neg) v(boost) v(wl15)
+save v(vdd) v(bl) v(neg) v(boost) v(wl15) v(xcolumn.xboost_clamp) v(xcolumn.xboost_plate) i(vqpre) i(vqwsel) i(vqboost) i(vqsense)
 tran 10p 5n
 meas tran supply find v(vdd) at=0.5n
 let half = supply / 2
@@ -96,5 +103,33 @@ let level_mv = 1000 * lowest
 print level_mv
 let level_mv = 1000 * highest
 print level_mv
+
+* NEG at the kick's start: its highest level from the clamp gate starting to fall (90% of VDD)
+* to the plate starting to fall (90%). Read at the plate's crossing alone, NEG would already
+* carry a tenth of the kick, k VDD / 10, and a settled NEG would read below -10 mV.
+let ninetenths = 0.9 * supply
+meas tran clamp_open when v(xcolumn.xboost_clamp)=$&ninetenths fall=1
+meas tran plate_start when v(xcolumn.xboost_plate)=$&ninetenths fall=1 td=$&clamp_open
+meas tran neg_start max v(neg) from=$&clamp_open to=$&plate_start
+let neg_start_mv = 1000 * neg_start
+print neg_start_mv
+
+* input charge on each rising edge over the supply, in fF, for the lumped loads of the macro's
+* block testbenches
+meas tran q_pre integ i(vqpre) from=0.9n to=1.45n
+meas tran q_wsel integ i(vqwsel) from=1.45n to=1.78n
+meas tran q_boost integ i(vqboost) from=2.05n to=2.55n
+meas tran q_boost_idle integ i(vqboost) from=3.95n to=4.45n
+meas tran q_sense integ i(vqsense) from=0.9n to=1.45n
+let pre_n_ff = 1e15 * q_pre / supply
+let wsel_ff = 1e15 * q_wsel / supply
+let boost_ff = 1e15 * q_boost / supply
+let boost_idle_ff = 1e15 * q_boost_idle / supply
+let sense_pre_n_ff = 1e15 * q_sense / supply
+print pre_n_ff
+print wsel_ff
+print boost_ff
+print boost_idle_ff
+print sense_pre_n_ff
 .endc
 .end
