@@ -10,17 +10,19 @@ import klayout.db as db
 PASS_GATE = (0.42, 0.15)
 PULL_DOWN = (0.64, 0.15)
 PULL_UP = (0.42, 0.20)
-PRECHARGE = (0.84, 0.15)
+PRECHARGE = (0.42, 0.15)
 EQUALIZER = (0.42, 0.15)
 READ_MUX = (0.84, 0.15)
-SELECT_P = (0.84, 0.18)
-SELECT_N = (0.42, 0.15)
+SELECT_P = (0.42, 0.18)
+SELECT_N = (1.26, 0.15)
+BUFFER_P = (0.42, 0.18)
+BUFFER_N = (0.42, 0.15)
 GATE_P = (1.26, 0.18)
 GATE_N = (0.42, 0.15)
 DRIVER = (1.5, 0.15)
 NAND_P = (0.84, 0.15)
-NAND_N = (0.84, 0.15)
-CLAMP_HALF = (1.0, 0.15)        # two in parallel make the 2.0 um clamp
+NAND_N = (1.26, 0.15)           # BOOST on top, and three fingers on WSEL_B below it
+CLAMP_FINGER = (1.0, 0.15)      # eight in parallel make the 8 um clamp
 PULSE_P = (1.26, 0.18)
 PULSE_N = (0.42, 0.15)
 KICK_P = (1.0, 0.18)            # drawn as two fingers, as is KICK_N
@@ -28,7 +30,7 @@ KICK_N = (3.0, 0.15)
 
 # Boost capacitors: identical MIM units, kick units first, at one pitch
 KICK_UNITS = 3
-BALLAST_UNITS = 15
+BALLAST_UNITS = 17
 MIM_SIDE = 3.0
 MIM_GAP = 1.5                   # capm to capm: 1.34 to a foreign plate plus its 0.14 enclosure
 MIM_PITCH = MIM_SIDE + MIM_GAP
@@ -47,7 +49,7 @@ GATE_Y = 0.93                   # inverter gates; NODE_Y + GATE_Y = CELL_HEIGHT 
 JOG_Y = 0.58                    # pass-gate width to pull-down width
 
 # Vertical met2 tracks below the array, 0.34 apart around the middle. The outer two carry BL and BLB
-# next to the array, the driver gates lower down, and the kick plate and WSEL at the bottom.
+# next to the array, the driver gates lower down, and the kick plate, WSEL and WSEL_B at the bottom.
 TRACK = {name: MIDDLE + 0.34 * step for name, step in (
     ("bl", -5), ("sbl", -4), ("clamp", -2), ("neg", -1), ("vdd", 0),
     ("rsel_n", 2), ("wsel_n", 3), ("sblb", 4), ("blb", 5))}
@@ -275,9 +277,10 @@ WELL_LEFT = P_LEFT - 0.18
 class Band:
     """A row of logic with horizontal gates: an NMOS and a PMOS diffusion side by side, contact rows and
     gates alternating upwards from y0. rows gives for each contact row whether the NMOS and the PMOS
-    have contacts there; lengths gives the NMOS and PMOS gate length of each gate between two rows."""
+    have contacts there; lengths gives the NMOS and PMOS gate length of each gate between two rows. The
+    PMOS diffusion starts at row p_from, so the gates below it are NMOS only."""
 
-    def __init__(self, pen, y0, n_width, p_width, rows, lengths):
+    def __init__(self, pen, y0, n_width, p_width, rows, lengths, p_from=0):
         self.pen, self.y0 = pen, y0
         self.n = (N_LEFT, N_LEFT + n_width)
         self.p = (P_LEFT, P_LEFT + p_width)
@@ -289,7 +292,7 @@ class Band:
         self.top = self.rows[-1] + 0.145
         self.lengths = lengths
         pen.box("diff", self.n[0], y0, self.n[1], self.top)
-        pen.box("diff", self.p[0], y0, self.p[1], self.top)
+        pen.box("diff", self.p[0], self.rows[p_from] - 0.145, self.p[1], self.top)
         self.li = {}
         for index, (n_contact, p_contact) in enumerate(rows):
             if n_contact:
@@ -346,8 +349,8 @@ def mim_middle(unit):
 
 
 def draw_logic(pen):
-    """Tap row, kick inverter, pulse inverter, NAND, select inverter and the two NOR gates of the
-    write driver. Returns the heights that the rest of the periphery needs."""
+    """Tap row, kick inverter, pulse inverter, select inverter, WSEL_B buffer, NAND and the two NOR
+    gates of the write driver. Returns the heights that the rest of the periphery needs."""
     w = CELL_WIDTH
     heights = {}
 
@@ -392,32 +395,12 @@ def draw_logic(pen):
     pulse.to_vss(1)
     pulse.to_vdd(1, via=False)
 
-    # NAND: WSEL and BOOST in on the right, CLAMP out on its track
-    nand = Band(pen, pulse.top + 0.4, NAND_N[0], NAND_P[0], [(1, 1), (0, 1), (1, 1)], [(NAND_N[1], NAND_P[1])] * 2)
-    nand.to_vss(0)
-    nand.to_vdd(0, via=False)
-    between = (pulse.rows[1] + nand.rows[0]) / 2
-    pen.box("li", MIDDLE - 0.085, pulse.rows[1], MIDDLE + 0.085, nand.rows[0])
-    pen.to_met2(MIDDLE, between)
-    pad = nand.p[1] + 0.34
-    nand.gate(0, right=pad + 0.165)
-    right_input(pen, nand.gates[0], TRACK["blb"], pad)
-    boost_pad = pad + 0.485
-    nand.gate(1, right=boost_pad + 0.165)
-    pen.poly_contact(boost_pad, nand.gates[1])
-    pen.box("npc", pad - 0.185, nand.gates[0] - 0.185, boost_pad + 0.185, nand.gates[1] + 0.185)
-    boost_y = nand.top + 0.305
-    pen.box("li", boost_pad - 0.085, nand.gates[1], boost_pad + 0.085, boost_y + 0.085)
-    pen.mcon(boost_pad, boost_y)
-    pen.box("met1", 0.0, boost_y - 0.115, w, boost_y + 0.115)
-    heights["boost"] = boost_y
-    nand.join(2, 1, MIDDLE - 0.4)
-    pen.to_met2(TRACK["clamp"], nand.rows[2])
-    nand.to_vdd(2)
-
     # select inverter: WSEL in on the right, WSEL_N out
-    select = Band(pen, boost_y + 0.395, SELECT_N[0], SELECT_P[0], [(1, 1), (1, 1)], [(SELECT_N[1], SELECT_P[1])])
-    pad = select.p[1] + 0.5
+    select = Band(pen, pulse.top + 0.4, SELECT_N[0], SELECT_P[0], [(1, 1), (1, 1)], [(SELECT_N[1], SELECT_P[1])])
+    between = (pulse.rows[1] + select.rows[0]) / 2
+    pen.box("li", MIDDLE - 0.085, pulse.rows[1], MIDDLE + 0.085, between)
+    pen.to_met2(MIDDLE, between)
+    pad = TRACK["wsel_n"] + 0.42
     select.gate(0, right=pad + 0.165)
     right_input(pen, select.gates[0], TRACK["blb"], pad, along="y")
     select.li_row(0, select.li["n", 0][0], TRACK["wsel_n"] + 0.085)
@@ -426,10 +409,58 @@ def draw_logic(pen):
     select.to_vss(1)
     select.to_vdd(1)
 
+    # WSEL_B buffer: WSEL_N in on the right, WSEL_B out above it to the BLB track, which WSEL
+    # has left at the select inverter
+    buffer = Band(pen, select.top + 0.35, BUFFER_N[0], BUFFER_P[0], [(1, 1), (1, 1)], [(BUFFER_N[1], BUFFER_P[1])])
+    pad = buffer.p[1] + 0.34
+    buffer.gate(0, right=pad + 0.165)
+    right_input(pen, buffer.gates[0], TRACK["wsel_n"], pad)
+    buffer.to_vss(0)
+    buffer.to_vdd(0)
+    buffer.li_row(1, buffer.li["n", 1][0], buffer.li["p", 1][1])
+    out_x = buffer.li["p", 1][1] - 0.085
+    out_y = buffer.top + 0.2
+    pen.box("li", out_x - 0.085, buffer.rows[1], out_x + 0.085, out_y + 0.085)
+    pen.box("li", out_x - 0.085, out_y - 0.085, TRACK["blb"] + 0.085, out_y + 0.085)
+    pen.to_met2(TRACK["blb"], out_y)
+    heights["wsel_b_out"] = out_y
+
+    # NAND: three WSEL_B fingers below (NMOS only), then WSEL_B and BOOST across both devices as
+    # a plain NAND2. NMOS rows VSS, MID, VSS, MID, CLAMP; PMOS rows VDD, CLAMP, VDD from the third.
+    nand = Band(pen, buffer.top + 0.4, NAND_N[0], NAND_P[0], [(1, 0), (1, 0), (1, 1), (1, 1), (1, 1)],
+                [(NAND_N[1], NAND_P[1])] * 4, p_from=2)
+    nand.to_vss(0)
+    nand.to_vss(2)
+    nand.to_vdd(2)
+    for index in (0, 1):
+        y = nand.gates[index]
+        pen.box("poly", 0.175, y - NAND_N[1] / 2, nand.n[1] + 0.13, y + NAND_N[1] / 2)
+    pad = nand.p[1] + 0.34
+    nand.gate(2, left=0.175, right=pad + 0.165)
+    pen.box("poly", 0.175, nand.gates[0], 0.505, nand.gates[2])
+    right_input(pen, nand.gates[2], TRACK["blb"], pad)
+    heights["wsel_b"] = nand.gates[2]
+    # the two MID rows through met1, over the VSS row between them
+    for index in (1, 3):
+        pen.mcon(0.9, nand.rows[index], along="y")
+    pen.box("met1", 0.785, nand.rows[1] - 0.145, 1.015, nand.rows[3] + 0.145)
+    boost_pad = pad + 0.485
+    nand.gate(3, right=boost_pad + 0.165)
+    pen.poly_contact(boost_pad, nand.gates[3])
+    pen.box("npc", pad - 0.185, nand.gates[2] - 0.185, boost_pad + 0.185, nand.gates[3] + 0.185)
+    boost_y = nand.top + 0.305
+    pen.box("li", boost_pad - 0.085, nand.gates[3], boost_pad + 0.085, boost_y + 0.085)
+    pen.mcon(boost_pad, boost_y)
+    pen.box("met1", 0.0, boost_y - 0.115, w, boost_y + 0.115)
+    heights["boost"] = boost_y
+    nand.join(4, 3, MIDDLE - 0.4)
+    pen.to_met2(TRACK["clamp"], nand.rows[4])
+    nand.to_vdd(4)
+
     # NOR gates: WSEL_N and the data in on the right, the driver gate out
     # the BLGATE via on the BL track must clear the via of the last kick plate
     middle_row = 0.145 + 0.28 + max(GATE_N[1], GATE_P[1])
-    y0 = max(select.top + 0.35, mim_middle(KICK_UNITS - 1) + 0.485 - middle_row)
+    y0 = max(boost_y + 0.395, mim_middle(KICK_UNITS - 1) + 0.485 - middle_row)
     nors = []
     for data in ("WD", "WD_N"):
         nor = Band(pen, y0, GATE_N[0], GATE_P[0], [(1, 1), (1, 0), (1, 1)], [(GATE_N[1], GATE_P[1])] * 2)
@@ -451,7 +482,7 @@ def draw_logic(pen):
         nors.append(nor)
         y0 = nor.top + 0.35
     bl_nor, blb_nor = nors
-    bands = [kick, pulse, nand, select, bl_nor, blb_nor]
+    bands = [kick, pulse, select, buffer, nand, bl_nor, blb_nor]
     pen.to_met2(TRACK["bl"], bl_nor.rows[1])
     heights["blgate"] = bl_nor.rows[1]
     blb_nor.li_row(2, blb_nor.li["p", 2][0], TRACK["blb"] + 0.085)
@@ -469,25 +500,53 @@ def draw_logic(pen):
     return heights
 
 
-def draw_driver(pen, ys):
-    """Write drivers and clamp, vertical gates: BL, driver, NEG, clamp half, VSS on each side."""
+def draw_clamp(pen, yc):
+    """NEG clamp as eight vertical fingers across the slice, NEG and VSS columns alternating from NEG in
+    the middle. VSS columns join below the diffusion and go to the edge straps, NEG columns join above it,
+    and the gates join in a poly bar above that. Returns the height of the gate contact."""
     w = CELL_WIDTH
-    bl, driver, neg, clamp, vss = 0.835, 1.05, 1.265, 1.54, 1.755
+    height = CLAMP_FINGER[0]
+    columns = [MIDDLE + 0.43 * step for step in range(-4, 5)]
+    gates = [x + 0.215 for x in columns[:-1]]
+    pen.box("diff", columns[0] - 0.145, yc, columns[-1] + 0.145, yc + height)
+    pen.box("nsdm", columns[0] - 0.27, yc - 0.125, columns[-1] + 0.27, yc + height + 0.125)
+    bar = yc + height + 0.65
+    for x in gates:
+        pen.box("poly", x - 0.075, yc - 0.13, x + 0.075, bar)
+    pen.box("poly", gates[0] - 0.075, bar - 0.075, gates[-1] + 0.075, bar + 0.075)
+    contact = bar + 0.21
+    pen.poly_contact(TRACK["clamp"], contact)
+    pen.to_met2(TRACK["clamp"], contact)
+
+    vss_y, neg_y = yc - 0.4, yc + height + 0.3
+    for step, x in enumerate(columns):
+        bottom, top = pen.contact_column(x, yc, yc + height)
+        if step % 2:
+            pen.box("li", x - 0.085, vss_y, x + 0.085, bottom)
+        else:
+            pen.box("li", x - 0.085, top, x + 0.085, neg_y)
+    pen.box("li", 0.085, vss_y - 0.085, w - 0.085, vss_y + 0.085)
+    for strap in (0.17, w - 0.17):
+        pen.to_met2(strap, vss_y)
+    pen.box("li", columns[0] - 0.085, neg_y - 0.085, columns[-1] + 0.085, neg_y + 0.085)
+    pen.to_met2(TRACK["neg"], neg_y)
+    return contact
+
+
+def draw_driver(pen, ys):
+    """Write drivers, vertical gates: BL, driver, NEG on each side."""
+    w = CELL_WIDTH
+    bl, driver, neg = 0.835, 1.05, 1.265
     half = [
         ("diff", bl - 0.145, ys, 1.39, ys + DRIVER[0]),
-        ("diff", 1.39, ys, vss + 0.145, ys + CLAMP_HALF[0]),
         ("poly", driver - 0.075, ys - 0.685, driver + 0.075, ys + DRIVER[0] + 0.13),
-        ("poly", clamp - 0.075, ys - 0.28, clamp + 0.075, ys + CLAMP_HALF[0] + 0.13),
     ]
     for layer, x1, y1, x2, y2 in half:
         pen.box(layer, x1, y1, x2, y2)
         pen.box(layer, w - x2, y1, w - x1, y2)
-    pen.box("poly", clamp - 0.075, ys - 0.28, w - clamp + 0.075, ys - 0.13)
     pen.box("nsdm", bl - 0.27, ys - 0.125, w - bl + 0.27, ys + DRIVER[0] + 0.125)
     for x in (bl, neg, w - neg, w - bl):
         pen.contact_column(x, ys, ys + DRIVER[0])
-    for x in (vss, w - vss):
-        pen.contact_column(x, ys, ys + CLAMP_HALF[0])
 
     # gate contacts below the diffusion
     for x, track in ((driver, TRACK["bl"]), (w - driver, TRACK["blb"])):
@@ -496,24 +555,16 @@ def draw_driver(pen, ys):
         pen.mcon(x, y)
         pen.via1(track, y)
         pen.box("met1", min(x, track) - 0.145, y - 0.16, max(x, track) + 0.145, y + 0.16)
-    y = ys - 0.415
-    pen.poly_contact(TRACK["clamp"], y)
-    pen.to_met2(TRACK["clamp"], y)
 
-    # NEG: both driver sources joined above the clamp, down to its track
+    # NEG: both driver sources joined, down to its track
     y = ys + 1.285
     pen.box("li", neg - 0.085, y - 0.085, w - neg + 0.085, y + 0.085)
     pen.mcon(TRACK["neg"], y)
     pen.via1(TRACK["neg"], y)
 
-    # BL and BLB from their tracks, VSS to the edge straps
+    # BL and BLB from their tracks
     for x in (bl, w - bl):
         pen.to_met2(x, ys + 1.2)
-    y = ys + 0.3
-    for x, strap in ((vss, 0.17), (w - vss, w - 0.17)):
-        pen.mcon(x, y)
-        pen.box("met1", min(x, strap) - 0.145, y - 0.16, max(x, strap) + 0.145, y + 0.16)
-        pen.via1(strap, y)
 
 
 def draw_mux(pen, yr, top):
@@ -587,7 +638,9 @@ def build(path):
     w = CELL_WIDTH
 
     heights = draw_logic(pen)
-    driver_y = heights["top"] + 0.98
+    clamp_y = heights["top"] + 0.75
+    clamp_gate = draw_clamp(pen, clamp_y)
+    driver_y = clamp_y + CLAMP_FINGER[0] + 1.65
     mux_y = driver_y + DRIVER[0] + 0.8
     array_bottom = mux_y + 2.45
     array_top = array_bottom + ROWS * CELL_HEIGHT
@@ -614,7 +667,8 @@ def build(path):
     pen.box("met2", TRACK["blb"] - 0.07, 0.0, TRACK["blb"] + 0.07, heights["wsel"])
     pen.box("met2", TRACK["blb"] - 0.07, heights["bbgate"], TRACK["blb"] + 0.07, driver_y - 0.55)
     pen.box("met2", TRACK["wsel_n"] - 0.07, heights["wsel"] - 0.23, TRACK["wsel_n"] + 0.07, heights["wsel_n"])
-    pen.box("met2", TRACK["clamp"] - 0.07, heights["pulse"], TRACK["clamp"] + 0.07, driver_y - 0.415)
+    pen.box("met2", TRACK["clamp"] - 0.07, heights["pulse"], TRACK["clamp"] + 0.07, clamp_gate)
+    pen.box("met2", TRACK["blb"] - 0.07, heights["wsel_b_out"], TRACK["blb"] + 0.07, heights["wsel_b"])
     pen.box("met2", TRACK["rsel_n"] - 0.07, 0.0, TRACK["rsel_n"] + 0.07, mux_y - 0.45)
     pen.box("met2", TRACK["neg"] - 0.07, 0.35, TRACK["neg"] + 0.07, driver_y + 1.285)
     for x1, x2 in ((0.0, 0.34), (w - 0.34, w)):

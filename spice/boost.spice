@@ -4,15 +4,24 @@
 
 * Only the written column kicks: its WSEL gates the pulse. A column whose drivers are
 * off holds little but the MIMs on NEG, so a kick there would go far below ground.
+* WSEL comes in through the write driver's local buffer (WSEL_B), which takes the wide
+* lower NMOS off the WSEL line.
 XNANDP1 CLAMP BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNANDP2 CLAMP WSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNANDN1 CLAMP BOOST NAND_MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNANDN2 NAND_MID WSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* 1.26 um on BOOST: the clamp gate falls about as fast as it did with a 2 um clamp, for a
+* little more load on BOOST
+XNANDN1 CLAMP BOOST NAND_MID VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* three 1.26 um fingers on WSEL, which is there four stages before BOOST
+XNANDN2 NAND_MID WSEL VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XNANDN3 NAND_MID WSEL VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XNANDN4 NAND_MID WSEL VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
 * The clamp opens on the NAND's own edge and the plate falls one inverter later, so the
 * fighting cell has only one local gate delay to charge the floating NEG.
-* 2 um: about 1.5 kOhm, holds NEG at VSS while the driver discharges a full bitline
-XCLAMP NEG CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 8 um: at ff, 1.98 V the driver dumps the bitline's charge into NEG only about 100 ps
+* before the clamp opens, while the cell still fights, and NEG must be back within 10 mV of
+* VSS when the plate falls
+XCLAMP NEG CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pulse inverter, L = 0.18: off in standby
 * 1.26 p: KICK rises on the kick's own path
@@ -28,13 +37,14 @@ XKICKP PLATE KICK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=
 
 * MIMs, all one 3 x 3 um unit (20 fF), so the kick ratio is a ratio of like capacitors
 * and moves with the cap corner only through the bitline, junctions and wiring (about 50 fF
-* on the drawn slice). The
-* 360 fF on NEG also sets how fast the written cell, once flipped, drains the boost.
+* on the drawn slice). The 400 fF on NEG also sets how fast the written cell, once flipped,
+* drains the boost.
 * kick: three units, top plate on NEG
 XCKICK1 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCKICK2 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCKICK3 NEG PLATE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* ballast: fifteen units to VSS, for k = 0.15
+* ballast: seventeen units to VSS, for k = 0.13. NEG now starts the kick from VSS, which
+* deepens the boost at 1.98 V most, and fifteen units would take it past -280 mV there.
 XCBAL1 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCBAL2 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCBAL3 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -50,5 +60,7 @@ XCBAL12 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCBAL13 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCBAL14 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCBAL15 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBAL16 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBAL17 NEG VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .ends boost

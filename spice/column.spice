@@ -26,7 +26,7 @@ XPRECHARGE BL BLB PRE_N VDD precharge
 XMUXL SBL RSEL_N BL VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMUXR SBLB RSEL_N BLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-XDRIVER BL BLB NEG WSEL WD WD_N VDD VSS write_driver
-XBOOST NEG BOOST WSEL VDD VSS boost
+XDRIVER BL BLB NEG WSEL WD WD_N WSEL_B VDD VSS write_driver
+XBOOST NEG BOOST WSEL_B VDD VSS boost
 
 .ends column
