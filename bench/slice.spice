@@ -36,12 +36,17 @@ XLOADCELL12 VDD VDD WL15 VDD VSS bitcell
 XLOADCELL13 VDD VDD WL15 VDD VSS bitcell
 CLOADWL15 WL15 VSS 7f
 
-* the other 14 columns and 7 sense amplifiers, from the column's measured input charge
-* (PRE_N 2.3 fF, WSEL 3.6 fF, RSEL_N 1.8 fF, BOOST 2.2 fF, WD 2.1 fF) plus wire
-CLOADPRE PRE_N VSS 60f
-CLOADBOOST BOOST VSS 40f
-CLOADWSEL0 WSEL0 VSS 29f
-CLOADWSEL1 WSEL1 VSS 29f
+* the other 14 columns and 7 sense amplifiers, from their measured input charge
+* PRE_N, WSEL and BOOST come from the drawn column's extraction, with its wiring across the
+* slice, on a rising edge: PRE_N 2.73 fF, WSEL 4.02 fF, BOOST 4.61 fF in a written column and
+* 3.05 fF in the other column of the pair, and 1.31 fF on the amplifier's PRE_N (signoff sim
+* signoff/column.toml slice_boost --corner tt --at vdd=1.8, commit 709d363). Seven of the 14
+* columns are written with column 0.
+* RSEL_N 1.8 fF and WD 2.1 fF from the schematic, plus wire
+CLOADPRE PRE_N VSS 47f
+CLOADBOOST BOOST VSS 54f
+CLOADWSEL0 WSEL0 VSS 28f
+CLOADWSEL1 WSEL1 VSS 28f
 CLOADRSEL0 RSEL0_N VSS 16f
 CLOADRSEL1 RSEL1_N VSS 16f
 CLOADSAE SAE VSS 27f
