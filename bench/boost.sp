@@ -120,10 +120,15 @@ print release_ps
 * to the plate starting to fall (90%). Read at the plate's crossing alone, NEG would already
 * carry a tenth of the kick, k VDD / 10, and a settled NEG would read below -10 mV.
 meas tran clamp_open when v(xslice.xcolumn0.xboost_clamp)=$&ninetenths fall=1
+* A plate that never falls (the kick-polarity fault) prints no figure here, and the level is
+* still judged.
+let plate_start = 0
 meas tran plate_start when v(xslice.xcolumn0.xboost_plate)=$&ninetenths fall=1 td=$&clamp_open
-meas tran neg_start max v(xslice.neg0) from=$&clamp_open to=$&plate_start
-let neg_start_mv = 1000 * neg_start
-print neg_start_mv
+if plate_start gt 0
+  meas tran neg_start max v(xslice.neg0) from=$&clamp_open to=$&plate_start
+  let neg_start_mv = 1000 * neg_start
+  print neg_start_mv
+end
 
 * the written bitline's restore at the next clock edge, about 1 ns before its word line opens
 meas tran next_edge when v(clk)=$&half rise=2

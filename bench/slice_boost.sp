@@ -109,10 +109,15 @@ print level_mv
 * carry a tenth of the kick, k VDD / 10, and a settled NEG would read below -10 mV.
 let ninetenths = 0.9 * supply
 meas tran clamp_open when v(xcolumn.xboost_clamp)=$&ninetenths fall=1
+* A plate that never falls (the kick-polarity fault) prints no figure here, and the level is
+* still judged.
+let plate_start = 0
 meas tran plate_start when v(xcolumn.xboost_plate)=$&ninetenths fall=1 td=$&clamp_open
-meas tran neg_start max v(neg) from=$&clamp_open to=$&plate_start
-let neg_start_mv = 1000 * neg_start
-print neg_start_mv
+if plate_start gt 0
+  meas tran neg_start max v(neg) from=$&clamp_open to=$&plate_start
+  let neg_start_mv = 1000 * neg_start
+  print neg_start_mv
+end
 
 * input charge on each rising edge over the supply, in fF, for the lumped loads of the macro's
 * block testbenches
