@@ -18,9 +18,9 @@ XNANDN4 NAND_MID WSEL VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=
 
 * The clamp opens on the NAND's own edge and the plate falls one inverter later, so the
 * fighting cell has only one local gate delay to charge the floating NEG.
-* 8 um: at ff, 1.98 V the driver dumps the bitline's charge into NEG only about 100 ps
-* before the clamp opens, while the cell still fights, and NEG must be back within 10 mV of
-* VSS when the plate falls
+* 8 um: at ff, 1.98 V the driver dumps the bitline's charge into NEG only a little before
+* the clamp opens, while the cell still fights, and NEG must be back within 10 mV of VSS
+* when the plate falls
 XCLAMP NEG CLAMP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pulse inverter, L = 0.18: off in standby
