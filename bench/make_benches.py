@@ -196,10 +196,10 @@ def write_deck(name, text, expectations=None):
         (HERE / f"{name}.json").write_text(json.dumps(expectations, indent=1) + "\n")
 
 
-def sampled_control(names, tran):
+def sampled_control(names, tran, interp=True):
     """A .control block that runs `tran` and writes the named vectors to samples.txt."""
     return "\n".join([
-        ".options interp",
+        ".options interp" if interp else "* the solver's own points are written",
         ".control",
         "save " + " ".join(names),
         tran,
@@ -240,7 +240,10 @@ def function_bench():
             deselected.append(dict(cycle=index, start=sequence.edge(index), stop=sequence.edge(index + 1)))
     text = header("function testbench: four writes, five reads and a deselected cycle, 30% duty", sequence)
     text += initial_conditions(values) + "\n\n"
-    text += sampled_control(names, f"tran {step * 1e12:.0f}p {sequence.stop * 1e9:.0f}n")
+    # The solver's step is capped at 200 ps, which resolves the read word line at every corner,
+    # and its own points are written: with interpolated output and a cap above the output
+    # step, ngspice 45 stops writing points part of the way through the run.
+    text += sampled_control(names, f"tran {step * 1e12:.0f}p {sequence.stop * 1e9:.0f}n 0 0.2n", interp=False)
     write_deck("function", text, dict(step=step, vectors=names, bits=BITS, rows=ROWS,
                                       reads=reads, deselected=deselected))
 
