@@ -133,9 +133,9 @@ XREG_D7 D7 CK CKB WD7 WD7_N VDD VSS control_dff
 * precharge release
 XPB1_N PREB PRE_W VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XPB1_P PREB PRE_W VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* 2.52 n, 6.3 p: 60 fF of precharge gates, sense amplifiers and wire
-XPB2_N PRE_N PREB VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XPB2_P PRE_N PREB VDD VDD sky130_fd_pr__pfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+* 2 n, 5 p: 57 fF of precharge gates, sense amplifiers and wire
+XPB2_N PRE_N PREB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB2_P PRE_N PREB VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * word-line enable
 * WLE = WLE_W or (WRITE and WLX_W). A read closes the word line one and a half stages after it
@@ -149,7 +149,10 @@ XWX_PB WXB WLX_W VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.1856 as=0.18
 * 1.0/3.0: the WLE NAND's input (about 14 fF)
 XWI_N WLEB WLE_W VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XWI_P WLEB WLE_W VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 3 n in series against 5 p: 30 fF of predecoder gates and wire
+* 3 n in series against 5 p: 30 fF of predecoder gates and wire. The read window of two and a
+* half stages must still reach the word line whole at ff, 1.40 V, 125 C under mismatch: with
+* 2.4 n and 4.2 p (and a 0.64/2.0 inverter before) the weakest of 30 samples kept 179 mV at SAE
+* against 218 mV with these.
 XWL_NA WLE WLEB WL1 VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XWL_NB WL1 WXB VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XWL_PA WLE WLEB VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
