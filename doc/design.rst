@@ -26,12 +26,12 @@ Block          Content and main sizes
 =============  ======================================================================
 bitcell        6T cell under logic rules: pull-down 0.64/0.15, pass gate 0.42/0.15,
                pull-up 0.42/0.20 um
-precharge      two 0.84 um PMOS to VDD and a 0.42 um equalizer, gate PRE_N
+precharge      two 0.42 um PMOS to VDD and a 0.42 um equalizer, gate PRE_N
 write_driver   1.5 um NMOS from BL and BLB to the column's NEG node, gated by
                WSEL and the data through two NOR2 gates
-boost          NAND2 of BOOST and WSEL (the clamp gate), pulse inverter, kick
-               inverter (3 um NMOS), 2 um clamp NMOS, 3 kick and 15 ballast MIM
-               units of 3 x 3 um
+boost          NAND2 of BOOST and a local WSEL_B buffer (the clamp gate), pulse
+               inverter, kick inverter (3 um NMOS), 8 um clamp NMOS, 3 kick and
+               17 ballast MIM units of 3 x 3 um
 read mux       0.84 um PMOS pair to the bit's sense lines, gate RSEL_N
 =============  ======================================================================
 
@@ -53,33 +53,49 @@ Window   Taps            Becomes
 =======  ==============  ======================================================
 PRE_W    GO to T14_N     PRE_N (precharge off)
 WR_W     T1 to T13_N     WSEL0 and WSEL1 (writes, by A0)
-RD_W     T1 to T13_N     RSEL0_N and RSEL1_N (reads, by A0)
+RD_W     T1 to T8_N      RSEL0_N and RSEL1_N (reads, by A0)
 WLE_W    T3 to T6_N      WLE to the predecoder, every access
-WLX_W    T5 to T8_N      holds WLE on a write
-BST_W    T5 to T11_N     BOOST (writes with NBL_EN high)
+WLX_W    T4 to T8_N      holds WLE on a write
+BST_W    T5 to T11_N     BOOST0 and BOOST1 (writes with NBL_EN high, by WSEL)
 SAE_W    T7 to T13_N     SAE (reads)
 RST      T15             clears the set flop
 =======  ==============  ======================================================
 
-A read opens the word line for two and a half stages and fires SAE a stage and a half after
-the window closes. The split is held on the floating bitlines, so the late SAE costs access time but no
-split, and the word line does not keep discharging every bitline of the open row while the
-sense amplifiers resolve. A narrower window, one and a half stages, was tried for energy and
-lost 4 of 30 reads at sf, 1.40 V, -40 C, because the decoder filtered it (design failures).
+A read opens the word line for two and a half stages. Every bitline of the open row discharges
+for as long as it is open, so the decoder passes the window with its rising and falling delays
+matched. They agree within 5 to 75 ps in probe reruns of the sense testbench, where the closing
+edge used to arrive 100 to 320 ps late, and the word line now closes soon after SAE fires instead
+of staying open 210 to 430 ps past it. The read mux shuts at T8_N, right after SAE, which keeps most of the latch's kickback off
+the bitlines. A two-stage window was tried and passed the sense testbench, but the whole-macro
+testbenches, whose solver step is capped at 1 ns, could not resolve it at ss, 1.40 V, -40 C
+(design failures).
 
 A write opens the same word line and holds it to T8_N. WSEL rises at T1, so the driver has four
-stages to bring the low bitline to ground before the clamp opens at T5. The release runs in the
-order that the plan asks for: the word line falls, the clamp closes three stages later (BST_W),
-the plate rises one local gate after the clamp, WSEL falls two stages after that, and PRE_N
-falls last.
+stages to bring the low bitline to ground, and the clamp to bring NEG back to VSS, before the
+clamp opens at T5. The word line leads the clamp by 2.4 stages at ss, 1.40 V, -40 C, more than the
+stage and a half that the plan aims for, because opening it later shortened the boost's shallow
+end (design failures). The release runs in the order that the plan asks for: the word line falls,
+the clamp closes three stages later (BST_W), the plate rises one local gate after the clamp, the
+write driver's gates fall about a nanosecond after that, and PRE_N falls last.
 
 Write and the negative bitline
 ------------------------------
 
 In the written column alone the NAND of BOOST and WSEL falls and opens the clamp, and one
 local gate later the kick inverter pulls the plate of the three kick units to VSS. NEG and the
-low bitline go negative by roughly VDD times 3/(3 + 15 + 2.5), the last term being the
-bitline, junctions and wiring of the drawn slice (about 50 fF) in units of the MIM.
+low bitline go negative by roughly VDD times 3/(3 + 17 + 2.5), the last term being the bitline,
+junctions and wiring of the drawn slice in units of the MIM. BOOST is decoded per column of the
+pair in the control block (BOOST0 and BOOST1, each from its own WSEL), so the half-selected
+columns' boost gates never switch, and the column still gates its kick with its own WSEL.
+
+When WSEL rises, the write driver dumps the low bitline's charge (about 42 fC at 1.40 V) into NEG,
+and the clamp must return NEG to VSS before the kick, or the shallow end of the boost loses what
+is left. With a 2 um clamp NEG was still 18 to 61 mV up when the plate fell. The clamp is now
+8 um, drawn as eight 1 um fingers below the write drivers, and the boost NAND has 1.26 um on
+BOOST and three fingers on a local WSEL_B buffer, so the wide NMOS never loads WSEL. The boost
+testbench prints NEG at the kick's start as its highest level from the clamp gate at 90% of VDD
+to the plate at 90%, held to within 10 mV of VSS (boost_neg_start). Starting from VSS deepens the
+boost most at 1.98 V, so NEG carries seventeen ballast units where it had fifteen.
 
 The kick has a slot of its own. The boost bench measures it in every run: ``assist_ps`` runs
 from the plate at 10% of VDD to the word line starting to fall (90%), ``assist_stages`` is the
@@ -89,19 +105,28 @@ and the release to at least 25 ps (a third of the shortest stage).
 
 Once the written cell has flipped, its pull-down and pass gate conduct from VSS into the
 negative bitline, about 30 uA at -150 mV and -40 C, so the boost droops for as long as the word
-line stays open after the kick. A stage-long assist at ss, 1.40 V, -40 C is 230 ps, and with the
-190 fF of the first cut the highest level rose to -109 mV. NEG now carries about 360 fF of MIM
-(3 x 3 um units), which holds the droop between the kick and the word line's fall to 15 to
-35 mV (CI run of commit 42c236f).
+line stays open after the kick. That is why NEG carries about 400 fF of MIM.
 
-The boost bench prints the lowest bitline level over the boost and its release, and the highest
-level from the end of the kick (where NEG bottoms out) to the word line's fall. Figures per
-corner are in the datasheet. The levels stay inside the specification's -120 to -280 mV at every
-corner and both supplies, but not 25 mV inside both ends, which was the aim for the extracted
-slice: the shallowest level is -139 mV (ss, 1.40 V, -40 C, macro boost bench) and the deepest
--266 mV (ff, 1.98 V, 125 C, the slice bench alone), 19 and 14 mV inside. The spread comes from
-the supply itself (the kick scales with VDD, a factor of 1.41 between 1.40 and 1.98 V) and from
-the droop at the cold corners, which grows with the stage-long assist.
+Over both supplies and every corner the boost testbench gives, in mV (boost testbench, signoff
+sim outside CI on 2026-12-25 at commit bf18fda; lowest over the boost and release, highest
+from the kick to the word line's fall, NEG at the kick's start, assist in stages):
+
+=========  ================  ================  ======  ======  ======  ======
+Corner     1.40 V level      1.98 V level      NEG     NEG     assist  assist
+                                               1.40 V  1.98 V  1.40 V  1.98 V
+=========  ================  ================  ======  ======  ======  ======
+tt         -178.8 / -160.4   -252.6 / -229.0   -0.8    5.0     1.7     2.2
+ss_cold    -170.2 / -143.1   -243.0 / -213.5   -2.4    -2.6    2.0     2.6
+ff_hot     -186.7 / -165.5   -261.1 / -235.2   6.6     9.6     1.4     1.8
+sf_cold    -169.2 / -151.3   -248.6 / -226.5   -1.3    -1.0    1.7     2.3
+fs_hot     -176.8 / -158.8   -251.1 / -226.8   5.1     8.0     1.9     2.2
+=========  ================  ================  ======  ======  ======  ======
+
+The levels stay inside the specification's -120 to -280 mV, but not 25 mV inside both ends, the
+aim for the extracted slice: the shallowest level is -143.1 mV (ss, 1.40 V, -40 C) and the deepest
+-261.1 mV (ff, 1.98 V, 125 C), 23 and 19 mV inside. With NEG settled the deepest over the
+shallowest is 1.82, where the aim needs 1.76 or less. The supply alone gives a factor of 1.41, and
+the droop over the assist, longest at ss, 1.40 V, adds the rest.
 
 What the assist buys
 --------------------
@@ -113,26 +138,27 @@ the write-margin bench shows how much.
 
 That bench (``bench/write_margin.py``, a command bench on the bitcell) raises the word line
 with the low bitline held at a fixed level and BLB at VDD, and takes the margin as VDD less the
-word-line voltage at which the cell flips. It does this with the bitline at 0 V and at the
-shallower of the two levels that the boost bench gives at that corner and 1.40 V, over 50
-mismatch samples. The levels are a table in the command, taken from a boost run that it names.
+word-line voltage at which the cell flips. It does this with the bitline at 0 V and at -120 mV,
+the specification's shallowest boost level, so the figure needs no boost run and exists at every
+corner and supply. Over 50 mismatch samples at 1.40 V (write-margin testbench at commit 5aebae4,
+whose cell is the one built here), in mV:
 
-Over 50 samples at 1.40 V and each corner's temperature (CI run of commit 42c236f), in mV:
+============  ========================  ============================
+Corner        bitline at 0 V            bitline at -120 mV
+              (mean, sigma)             (mean, sigma)
+============  ========================  ============================
+tt            487, 52.5                 619, 53.7
+ss_cold       432, 52.9                 568, 54.4
+ff_hot        531, 52.3                 661, 54.2
+sf_cold       643, 52.9                 779, 54.2
+fs_hot        346, 53.2                 475, 55.1
+sf, -40 C     643, 52.9                 779, 54.2
+fs, -40 C     343, 52.2                 473, 53.2
+============  ========================  ============================
 
-=======  ========================  ============================  ========================
-Corner   margin, bitline at 0 V    margin, bitline at the boost  boost level used
-         (mean, sigma)             (mean, sigma)
-=======  ========================  ============================  ========================
-tt       488, 53                   654, 54                       -150
-ss_cold  432, 53                   590, 55                       -139
-ff_hot   531, 52                   701, 55                       -155
-sf_cold  643, 53                   814, 55                       -150
-fs_hot   346, 53                   497, 56                       -140
-=======  ========================  ============================  ========================
-
-The boost adds 150 to 170 mV of margin at every corner. At fs, 1.40 V (125 C here) the unassisted
-margin is 346 - 4 x 53 = 134 mV at mean minus 4 sigma, and 275 mV with the boost. The sigmas are
-nearly equal because every corner draws the same seeds.
+At fs, 1.40 V, -40 C the cell keeps 134 mV at mean minus 4 sigma without the assist and 260 mV
+with the bitline at -120 mV. The sigmas are nearly equal because every corner draws the same
+seeds.
 
 The supply sweep (``make supply-sweep``) runs the write bench at fs, -40 C from 1.40 V down in
 50 mV steps with the assist on and off, and prints the lowest supply at which the cell still
@@ -173,9 +199,13 @@ sigma at its smallest. The read access at ss, 1.40 V, -40 C is 3.83 ns in the sa
 Decoder
 -------
 
-The predecoder (``predecoder``) decodes A[2:1] with NAND2 and a line driver (PA) and A[4:3]
-with a NAND3 that also takes WLE (PB), so every word line is low between accesses. The row
-decoder (``row_decoder``) is a NAND2 and a word-line driver per row. Both files are typed out by
+The predecoder (``predecoder``) decodes A[2:1] with NAND2 and a line driver (PA). A[4:3] is
+decoded by a static NAND2 and inverter while WLE is low, and a NAND2 of that decode and WLE drives
+the PB line, so every word line is low between accesses and the WLE path has two NMOS in series,
+not three. The row decoder (``row_decoder``) is a NAND2 and a word-line driver per row. The
+pull-ups that carry the closing edge (the predecoder's 2 um WLE PMOS, the row NAND's 2.5 um PB
+PMOS) are sized so that the word line's rising and falling delays from WLE_W agree, which lets
+the read window reach the word line whole at ff, 1.40 V, 125 C. Both files are typed out by
 ``spice/make_decoder.py`` from its size table.
 
 Control and pin timing
@@ -209,7 +239,8 @@ block testbenches it writes and runs are:
   level, and the written node's capacitance (from its admittance at 100 MHz);
 * the extracted column, for the bitline's capacitance through the read mux to the sense
   amplifier (admittance at 100 MHz), the kick ratio (the plate driven by a small signal, NEG
-  floating), the mux's time constant and the lowest level that the mux passes;
+  floating), and a table of the read mux's current against the bitline and sense-line voltages
+  on one read path;
 * the sense amplifier and output stage fed as in the offset bench, for the regeneration time
   against the split and the output delay of each data value;
 * 100 mismatched copies of each device shape, for its threshold sigma (the gate voltage at
@@ -218,40 +249,60 @@ block testbenches it writes and runs are:
   write-margin sweeps with each of its six devices shifted, for the sensitivities.
 
 Read access is then clock to SAE, plus the regeneration from the split at SAE, plus the output
-stage, for the slower data value. The split is the read cell's discharge of C_BL (the time to
-fall by dV is C_BL times the integral of dV / I(V)), with the cell's current following the
-word line's edges, then seen through the mux's time constant and no lower than its floor,
-less the leakage of the fifteen unselected cells on the other bitline. A read whose split is
-under six offset sigmas counts as failed, and the testbench then gives no access time. The
-offset sigma and the margins' sigmas are the devices' threshold sigmas times their
+stage, for the slower data value. The split is the read side's sense line at SAE, from two nodes
+taken from the extracted column, the bitline and the sense line (about 14 fF each). The cell draws
+w(t) I_cell(V_b) from the bitline, where w follows the word line's edges, and the read mux passes
+I_mux(V_s, V_b) from the sense line into the bitline, from a table swept on one read path with
+the other column's mux and the amplifier's input attached. At the cold corners the cell empties
+the bitline within about 0.4 ns, and the sense line then falls at the mux's current (46 uA at sf,
+1.40 V, -40 C), so the mux and not the cell sets the split there. The other side loses only the
+leakage of the 15 unselected cells. A read whose split is under six offset sigmas counts as
+failed, and the testbench then gives no access time.
+
+The offset sigma and the margins' sigmas are the devices' threshold sigmas times their
 sensitivities, added in power, and a margin's failure probability over the macro's 256 cells
-follows from its distance in sigmas.
+follows from its distance in sigmas. For reads, the split's sigma comes from the read cell's
+sensitivity to its devices' thresholds through the same transient, and a read fails when the
+offset, counted against the data, exceeds the split: the distance is (split - |offset mean|) over
+the split's and the offset's sigmas added in power, for the worse data value, and a cell fails
+if either of its two reads fails. The model prints read_split_sigma_mv, read_margin_sigmas and
+read_fail_log10 beside the write-margin and SNM figures.
 
-The model agrees with the transistor read to 3.2% or better at every corner (model testbench in
-the CI run of commit 4febeb5):
+The model agreed with the transistor read within 3.2% at every corner (model testbench at
+commit c349d4d, on the circuits of commit 7652641):
 
-=======  ===========  ================  ======  ==========  ===========  =============
-Corner   model (ns)   transistor (ns)   error   split (mV)  offset (mV)  split/offset
-=======  ===========  ================  ======  ==========  ===========  =============
-tt       1.517        1.548             2.0%    555         10.2         54
-ss_cold  3.880        3.827             1.4%    474         11.5         41
-ff_hot   1.153        1.192             3.2%    433         12.5         35
-sf_cold  3.403        3.353             1.5%    446         11.1         40
-fs_hot   1.404        1.445             2.8%    447         11.3         40
-=======  ===========  ================  ======  ==========  ===========  =============
+=======  ===========  ================  ======  ==========  ===========  ===========  =======  ==========
+Corner   model (ns)   transistor (ns)   error   split (mV)  offset (mV)  cell split   read     log10 P,
+                                                                         sigma (mV)   margin   256 cells
+=======  ===========  ================  ======  ==========  ===========  ===========  =======  ==========
+tt       1.521        1.548             1.8%    469         10.2         19.7         21.1     -95.6
+ss_cold  3.907        3.827             2.1%    330         11.5         11.0         20.5     -90.3
+ff_hot   1.153        1.192             3.2%    423         12.5         19.7         18.1     -70.1
+sf_cold  3.432        3.353             2.3%    310         11.1         6.5          24.0     -124.1
+fs_hot   1.405        1.445             2.8%    430         11.3         23.1         16.7     -59.7
+=======  ===========  ================  ======  ==========  ===========  ===========  =======  ==========
 
-Two first versions missed. The split from the cell current alone came to 850 mV at ss, 1.40 V,
--40 C, where the sense bench measures 313 mV on the sense lines: the read-mux PMOS stops
-passing the bitline's fall about a PMOS threshold above ground (0.93 V there), and the sense
-lines lag the bitline by 80 ps. And the threshold sigmas from each copy's current over its
-transconductance gave 186 mV for the pass gate at that corner, where the copies sit near
-threshold and the linear estimate fails; the constant-current threshold gives 53 mV.
+The sense testbench's own spread under mismatch moves every device, the one-shot and decoder
+that place the word line and SAE as well as the cell, so its sample sigma is larger than the
+model's, which is the cell alone. On the same circuits, split by rerunning the sense
+testbench's sample decks with extra probes (per read, 1 read / 0 read, in mV):
 
-The model's offset sigma is 10.2 to 12.5 mV, against 7.9 to 8.3 mV from the Monte Carlo offset
-bench, so it errs on the safe side. Its write-margin sigma at ss, 1.40 V, -40 C is 50.6 mV with
-a mean of 426 mV, against 53 and 432 mV from 50 mismatch samples of the write-margin bench. Its kick
-ratio counts capacitance alone, so its boost level (-131 to -194 mV at the corners' supplies)
-lacks the clamp's charge injection and the droop that the boost bench sees.
+=================  ============  ==========================  =========  ==========
+Condition          bench sigma   explained by SAE - WL       remainder  model, cell
+                                 timing
+=================  ============  ==========================  =========  ==========
+sf, 1.40 V, -40 C  20.8 / 23.8   15.3 / 20.6 (sigma 44 ps)   14.1/12.0  6.5
+fs, 1.40 V, -40 C  35.1 / 43.7   26.9 / 32.0 (sigma 41 ps)   22.5/29.8  21.9
+ff, 1.40 V, 125 C  41.8 / 47.8   35.5 / 37.3 (sigma 21 ps)   22.1/29.9  20.7
+=================  ============  ==========================  =========  ==========
+
+The periphery's timing is 54 to 75% of the bench's variance, the cell 7 to 39%, and the read
+mux's PMOS up to 28% (at sf). The timing is shared by all 256 cells of a macro, so it shifts them
+together rather than adding to each; taken as a 3-sigma shift of the whole macro it leaves 6.0
+sigmas (log10 P = -6.3) at ff, 1.40 V, 125 C. The model does not have the 22 to 29 mV droop of
+the held sense line on the 0 read, which accounts for most of the gap between the bench's two
+reads. The sense testbench's split sigma is printed by the project's rows sense_split_sigma and
+sense_split_sigma_ff, from the runs of sense_mismatch.
 
 ``make model-sweep`` runs the blocks and the model alone at every corner from 1.30 to 1.98 V
 (``model/sweep.toml``) and prints the tables that the datasheet quotes.
@@ -317,20 +368,21 @@ the ranges allow, with ``make crossings`` (corners in ``bench/crossings.toml``):
 MIMs high, ff with the MIMs low, ff at 1.40 V and 125 C, fs at 1.40 V, -40 C, and sf at 1.98 V,
 125 C.
 
-Every crossing held (``make crossings`` at commit 4febeb5, 2026-12-25, rerun for the sense
-amplifier of power round 4):
+Every crossing held (``make crossings`` at commit c5ff62d, 2026-12-25, rerun for the read
+window, the decoder, the clamp and the ballast):
 
 =================  ===============  ===============  ======  ===========  =======
 Crossing           boost at 1.40 V  boost at 1.98 V  assist  split (mV)   write
                    (mV)             (mV)             (st.)
 =================  ===============  ===============  ======  ===========  =======
-ss, cap high       -174 to -153     -244 to -222     1.9     310          yes
-ff, cap low        -160 to -143     -224 to -204     1.7     419          yes
-ff, 1.40 V, 125 C  -174 to -155     -244 to -220     1.4     251          yes
-fs, -40 C          -163 to -142     -225 to -203     1.9     346          yes
-sf, 125 C          -175 to -156     -247 to -222     1.5     455          yes
+ss, cap high       -173 to -155     -252 to -228     1.8     314          yes
+ff, cap low        -179 to -160     -250 to -227     1.7     443          yes
+ff, 1.40 V, 125 C  -187 to -166     -261 to -235     1.4     278          yes
+fs, -40 C          -171 to -154     -242 to -220     1.8     344          yes
+sf, 125 C          -186 to -165     -260 to -235     1.5     493          yes
 =================  ===============  ===============  ======  ===========  =======
 
+NEG at the kick's start stayed between -2.5 and 9.5 mV at every crossing and both supplies.
 The split and write columns are at the crossing's own supply and temperature; the boost runs at
 both supplies. The write at 1.30 V (the stretch row) also took at every crossing. No block
 stopped working, so no crossing became a row of its own.

@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before any circuit was drawn, and a second reading of the plan and the
 specification added four cases (S1 to S4). Working through the first circuits added four more
 (D1 to D4), and a review of the first cut, with its CI run and benches run on a copy with extra
-probes, added L1 and W1 to W5. The model and the sequencer added M1 to M3. This table keeps each finding with its fix and the check that
+probes, added L1 and W1 to W5. The model and the sequencer added M1 to M3. A review of the built specification added B1 to
+B6, and the review of the plan's energy revision V1, V3, V4 and V6. This table keeps each finding with its fix and the check that
 covers it. Figures quoted here come from the runs named in the last column.
 
 .. list-table::
@@ -219,3 +220,69 @@ covers it. Figures quoted here come from the runs named in the last column.
      - tests/faults/march_ascending.patch (element r0,w1 descending run ascending). Case 20 of
        the March testbench is built so that only that element catches it.
      - march_bench (fault entry)
+   * - B1
+     - The write-margin command kept a typed table of boost levels from an earlier run, which
+       went stale as the boost moved and gave no figure at a corner outside it (fs, 1.40 V,
+       -40 C gave none).
+     - serious
+     - The assisted margin holds the low bitline at the specification's shallowest boost,
+       -120 mV, and needs no other bench; the rows say so.
+     - write_margin_nbl rows; tests/test_write_margin.py
+   * - B2
+     - The write margin ran at each corner's own temperature, so fs, the hard write, was seen
+       only at 125 C (346 mV, sigma 53 mV there against 343 mV, 52 mV at -40 C).
+     - minor
+     - Rows at sf and fs at 1.40 V, -40 C, with the bitline at 0 V and at -120 mV.
+     - write_margin_cold and write_margin_nbl_cold rows
+   * - B3
+     - The power row lies below this organization's floor.
+     - serious
+     - supply_power is marked out of reach in the lock, and the energy revision brings the
+       groups towards their budgets (design failures, Supply power over the limit).
+     - supply_power, energy rows, make energy-detail
+   * - B4
+     - CI took 281 CPU-minutes, about 140 minutes on 2 cores.
+     - serious
+     - The separate energy testbench is folded into the power testbench, the function
+       testbench caps its step at 200 ps, and the planted early-SAE fault is judged on one
+       run. The CI time by bench is in the design notes; it is still over the plan's
+       200 CPU-minutes, which is in the open items.
+     - CI's own run time
+   * - B5
+     - make sim failed in a fresh clone, because the bench targets did not build the slice.
+     - serious
+     - Every target that simulates the macro depends on gds.
+     - make sim in a fresh clone of commit 472cbf4 (0 errors at tt)
+   * - B6
+     - NEG had not settled when the kick started: 18 to 61 mV above VSS (42 mV at fs, 1.40 V,
+       125 C), which the shallow end of the boost lost.
+     - serious
+     - An 8 um clamp with a faster NAND and driver enable, seventeen ballast units for the
+       deeper boost that follows; the boost testbench prints NEG at the kick's start.
+     - boost_neg_start (-2.6 to 9.6 mV), boost_level
+   * - V1
+     - Halving NEG's units breaks the shallow end, because the flipped cell drains NEG for the
+       whole assist.
+     - serious
+     - NEG keeps three kick units. With NEG settled the deep end needed more ballast, so it
+       carries seventeen ballast units in place of fifteen.
+     - boost_level at five corners and both supplies
+   * - V3
+     - The read window was timed at the wrong corner: the least split is at ff, 1.40 V, 125 C.
+     - serious
+     - The window and SAE are placed for the weakest sample there, and sense_mismatch and
+       sense_split run there with 30 samples.
+     - sense_mismatch_hot, sense_split_hot, sense_split_hot_nominal
+   * - V4
+     - The energy budget does not close: this organization's floor is 3.7 to 4.1 pJ a cycle.
+     - serious
+     - Budget restated by group; make energy-detail prints each group against it.
+     - energy rows, supply_power
+   * - V6
+     - A write word line that opens late brings back the fight against the clamp.
+     - minor
+     - The word line opens with the read's, 2.4 stages ahead of the clamp at ss, 1.40 V,
+       -40 C. Opening it later for energy cost 7 to 13 mV at the shallow end of the boost
+       (design failures).
+     - write_mismatch, boost_level
+

@@ -268,6 +268,130 @@ away. The lobe that holds a stored value lies between the stored state and the s
 it, 233 mV at 1.40 V. The measurement now takes that lobe, and a known answer with five
 crossings is in its tests.
 
+SAE fired while the word line was open
+--------------------------------------
+On the design as landed the read word line stayed open 210 ps (tt, 1.8 V) to 430 ps (ss, 1.40 V,
+-40 C) after SAE had fired, so every bitline of the open row went on discharging after the split
+had been taken. At tt the read cell empties its bitline almost to ground in that time (probe
+reruns of the sense testbench at commit 7652641).
+
+Cause: the word line's falling edge came through the decoder 100 to 320 ps later than its rising
+edge, because every node that rises on the closing edge (the AOI of WLE, the NAND3 of the
+predecoder, the row NAND) was pulled up by one or two small PMOS.
+
+Fix: the WLE gate is a NAND whose closing edge runs through NMOS in series, the predecoder's
+WLE gate a NAND2 behind a static decode of A[4:3], and the NAND pull-ups are wider. The rising
+and falling delays from WLE_W to the word line now agree within 5 to 75 ps.
+
+A read window of one and a half stages lost at ff, 1.40 V, 125 C
+----------------------------------------------------------------
+With the window cut to T3 to T5_N, the word line at ff, 1.40 V, 125 C reached only 1.32 V
+without mismatch, and 8 of 30 mismatch samples read no split at all (sense testbench, 30 samples,
+signoff sim outside CI on 2026-12-25). An earlier try, with the window's NAND driving the WLE gate
+directly, left WLE at 1.0 V at ff and 0.86 V at sf, 1.40 V, -40 C, and no word line opened.
+
+Cause: against the delay line's lightly loaded stages, the decoder's loaded gates are slowest at
+ff, 1.40 V, 125 C, and a pulse of about 190 ps there does not survive three NMOS in series or a
+weak first stage.
+
+Fix: the NAND2 predecoder above and a stronger first stage (the window's output drives a
+1.0/3.0 um inverter into a 3/5 um WLE NAND).
+
+A two-stage read window too short for the macro testbenches
+-----------------------------------------------------------
+A window of two stages (T3 to a slow inverter's fall between T4_N and T5_N) passed the sense
+testbench everywhere, with 204 to 380 mV at SAE over 30 samples at ff, 1.40 V, 125 C, and cut the
+read cycle's bitline energy at tt from 0.80 to 0.43 pJ. The function testbench at ss, 1.40 V,
+-40 C then read word 0 wrong (10 bits), and the checkerboard there failed 24 bits. With the
+solver's step capped at 50 ps the function testbench passed, and with a 200 ps cap the
+checkerboard passed, in 35% more time (reruns of the failing decks outside CI).
+
+Cause: the macro testbenches cap the solver's step at 1 ns and let its error control choose the
+rest. It took 100 to 150 ps steps across a word-line pulse of about 400 ps whose edges are 150 ps
+long, and the pulse came out as a runt of 1.0 V.
+
+Fix: the read window is two and a half stages (T3 to T6_N), which reads right at the 1 ns cap
+(checkerboard at ss, 1.40 V, -40 C: 0 errors), and the function testbench caps its step at 200 ps.
+A finer cap on the checkerboards would cost about 40 CPU-minutes of CI.
+
+Read mux shut before SAE
+------------------------
+Shutting the read mux at T7_N, half a stage before SAE's window opens, cut the split at ff,
+1.40 V, 125 C from 247 to 184 mV and at sf, 1.40 V, -40 C from 286 to 174 mV (sense testbench
+without mismatch), because the sense lines were cut off from bitlines that were still falling.
+
+Fix: the mux shuts at T8_N, soon after SAE, which still keeps most of the latch's kickback off the
+bitlines.
+
+The write word line leads the clamp by 2.4 stages
+-------------------------------------------------
+The plan asks the write word line to lead the clamp by a stage and a half at ss, 1.40 V, -40 C and
+no more, so that the half-selected bitlines swing less. It leads by 2.4 stages (575 ps against a
+238 ps stage, boost testbench probe), and three tries to shorten it were rejected (boost
+testbench at ss, sf, ff and fs, both supplies, outside CI on 2026-12-25):
+
+- a faster boost path (a stronger BST_W window and 2 um boost NAND, or a 1.26/4.2 um BOOST
+  driver) brought the lead to 1.6 stages, but the longer assist lets the flipped cell drain NEG
+  for longer, and the shallowest level fell from -139.7 to -129.5 mV, and later from -143.1 to
+  -130.3 mV;
+- the write word line opened from WLX_W at T4 through the small WXB NAND led by only 0.34 stage,
+  and the level fell to -134.9 mV, because the cell was still fighting at the kick;
+- the same with a 2 um WXB pull-down led by 1.40 stages, but the shallowest level fell to
+  -136.0 mV.
+
+The half-selected bitlines take 0.17 pJ a cycle, within their budget, while the shallow end of the
+boost is where its 25 mV aim is short, so the word line keeps its early opening.
+
+NEG not settled before the kick
+-------------------------------
+The boost testbench read NEG 18 to 61 mV above VSS when the kick started (commit 7652641), at fs,
+1.40 V, 125 C 42 mV.
+
+Cause: the 2 um clamp (about 1.4 kOhm) sank the bitline's dumped charge (about 42 fC into 440 fF)
+and the fighting cell's current only a stage or less before the kick.
+
+Fix: an 8 um clamp, drawn as eight 1 um fingers below the write drivers, a boost NAND with 1.26 um
+on BOOST and three fingers on a local WSEL_B buffer, and a 1.26 um select NMOS so that the driver
+turns on early. NEG at the kick's start is now -2.6 to 9.6 mV (boost_neg_start). The cost is
+0.28 pJ a cycle more in the boost logic and write drivers (Supply power over the limit).
+
+A wider clamp slowed the kick
+-----------------------------
+On the old NAND a 12 um clamp cut the assist at fs, 1.40 V, 125 C to 0.6 stage. A NAND with its
+wide lower NMOS on WSEL loaded WSEL with 9.2 fF a column and left NEG 20 mV up at ff, 1.40 V, and a
+0.42 um BOOST PMOS closed the clamp after the driver had turned off at sf, 1.40 V, -40 C (scratch
+copies of the extraction of commit 7652641).
+
+Fix: the lower NMOS moved to the local WSEL_B buffer, and the BOOST PMOS stays at 0.84 um.
+
+Boost too deep with NEG settled
+-------------------------------
+Once the kick started from VSS, the deep end moved most, to -287.6 mV at ff, 1.98 V, 125 C with
+fifteen ballast units and -275.6 mV with sixteen (scratch copies of the extraction).
+
+Fix: seventeen ballast units, three kick units as before (k about 0.13, about 400 fF on NEG).
+
+The model's split sat at the mux floor
+--------------------------------------
+The model's split at sf, 1.40 V, -40 C was 446 mV, VDD less the read mux's static floor, where the
+sense testbench gives 286 to 323 mV. Since the split was clamped, no threshold moved it, and the
+cell's split sigma came out as zero.
+
+Cause: the bitline is empty 0.4 ns after the word line rises, and the sense line is then pulled
+down by the mux PMOS in saturation, still 0.1 V above the floor at SAE. A first-order lag fitted
+to a 100 mV step cannot show this.
+
+Fix: a table of the mux's current against both voltages, with the bitline and the sense line as
+separate capacitances. The table has its own deck for one read path (5 s), after a sweep inside
+the column deck ran past the model testbench's 20 minutes.
+
+Solver tolerances tried for CI time
+-----------------------------------
+The checkerboard at ss, 1.40 V, -40 C was run with looser tolerances (outside CI): reltol = 0.002
+took as long and changed cell levels, method = gear took longer, and chgtol = 1e-13 halved the
+time points and ran 27% faster but left eight cells unwritten on every write. The testbenches
+keep the simulator's defaults.
+
 Testbench issues
 ----------------
 These were faults of the testbenches, not of the design, and are kept here because they hid
@@ -284,3 +408,17 @@ or faked results.
 - The boost bench's fallback for a kick that ends after the word line falls took a maximum over
   a 1 ps window, which ngspice returns as 0. Both boost benches now read the bitline at the word
   line's fall with find.
+- A sample deck rerun by hand must use signoff's start-up file (SPICE_USERINIT_DIR, with
+  ngbehavior=hsa). Without it the same seed draws other samples (splits up to 68 mV off), the
+  kick ratio at ff, 1.40 V, 125 C reads 0.118 instead of 0.158, and a narrow word-line pulse
+  survived that failed under signoff.
+- With interpolated output (.options interp) and a step cap above the output step, ngspice 45
+  stopped writing points after 56 ns of a 240 ns run. The function testbench writes the solver's
+  own points.
+- NEG read at the plate's 90% crossing already carries a tenth of the kick, so a settled NEG read
+  below -10 mV. neg_start_mv is the highest NEG from the clamp gate at 90% to the plate at 90%.
+- Under the planted kick-polarity fault the plate never falls, and that measure voided the run.
+  It is printed only when the plate falls, so the fault is caught by its level.
+- The bit-0 slice's lumped loads of the other columns came from the schematic. On the extraction
+  the column measured 49 fF (BOOST) and 45 fF (WSEL) where 40 and 29 fF were lumped. They now come
+  from the slice testbench's input-charge figures.
