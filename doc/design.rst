@@ -390,52 +390,49 @@ stopped working, so no crossing became a row of its own.
 Energy
 ------
 
-The power bench measures 282 uW at tt, 1.8 V, 50 MHz (CI run of commit 4febeb5), against 150 uW,
-and the row stands in the open items. The energy bench splits the same sequence by block group,
-in pJ a cycle (same run):
+The power testbench measures 291.5 uW at tt, 1.8 V, 50 MHz (signoff sim at commit eb7607c), against
+150 uW, and the row stands in the open items; the lock marks it out of reach. The testbench feeds
+each block group from a supply of its own, which together are the macro's supply, and prints
+the groups as the energy rows, in pJ a cycle (same run):
 
 =========================================  =====
 Block group                                pJ
 =========================================  =====
-Clock buffer, registers, control drivers   1.53
-One-shot delay line and windows            0.69
-Predecoder, row decoder, word lines        0.38
-16 columns (extracted)                     2.37
-8 sense amplifiers and output stages       0.70
-Total                                      5.67
+Clock buffer, registers, control drivers   1.42
+One-shot delay line and windows            0.70
+Predecoder, row decoder, word lines        0.37
+16 columns (extracted)                     2.67
+8 sense amplifiers and output stages       0.68
+Total                                      5.83
 =========================================  =====
 
-``make energy-detail`` runs the same deck again with a supply for each sub-block (commit
-da7f851). The largest, in pJ a cycle and for the write and the read cycle alone:
+``make energy-detail`` runs the same deck again with a supply for each sub-block, and adds them
+up by the groups of the revised energy budget (commit eb7607c, pJ a cycle; the bitline rows are
+half of the write and of the read cycle's bitline precharge):
 
-==========================================  =====  =====  =====
-Sub-block                                   cycle  write  read
-==========================================  =====  =====  =====
-Bitline precharge, 16 columns               0.99   1.18   0.80
-Kick plate drivers, 8 written columns       0.88   1.77   0
-Delay line stages                           0.38   0.38   0.38
-PRE_N driver                                0.33   0.33   0.33
-Sense amplifier reset                       0.29   0.01   0.58
-Boost logic                                 0.25   0.51   0
-Data registers                              0.23   0.26   0.22
-Write drivers                               0.22   0.42   0.01
-Row decoder and word lines                  0.20   0.22   0.19
-Output stages, 15 fF on each Q              0.20   0      0.43
-Clock buffer                                0.20   0.19   0.21
-Seven delay-line windows                    0.31   0.32   0.32
-The other 15 groups                         1.17   1.30   1.20
-Total                                       5.67   6.87   4.70
-==========================================  =====  =====  =====
+==============================================  =====  ======
+Budget group                                    pJ     budget
+==============================================  =====  ======
+Bitlines on writes, written and half-selected   0.62   0.57
+Bitlines on reads                               0.35   0.15
+Kick plates                                     0.93   0.88
+Boost logic and write drivers                   0.75   0.25
+Precharge line (PRE_N)                          0.26   0.18
+Clock buffer and registers                      0.64   0.50
+WLE, SAE, BOOST, WSEL and RSEL drivers          0.51   0.35
+One-shot stages and windows                     0.70   0.35
+Decoder and word line                           0.37   0.32
+Sense amplifiers and outputs                    0.69   0.50
+Other (cells, read mux, wiring)                 0.02
+Total                                           5.84   4.05
+==============================================  =====  ======
 
-The bitlines and the kick take a third. On a read all sixteen bitlines of the open row lose
-about 1 V at tt, because the cell's 100 uA empties a bitline within the two and a half stages
-that the decoder needs to pass the window at sf, 1.40 V, -40 C. On a write the eight written
-bitlines go below ground and the eight half-selected ones discharge. Every write recharges the
-60 fF kick MIM and 11 fF of plate wiring of eight columns by VDD, and that plate cannot shrink,
-because the written cell drains NEG for the whole assist (two trials with two kick units are in
-the design failures). The kick and the control, delay line and decoder alone take more than the
-limit's 3.0 pJ, which is why the row is out of reach with this plan. The rounds of rework and
-the levers that are left are in the design failures.
+A write cycle takes 7.36 pJ and a read 4.53 pJ. The read window through the matched decoder
+took the read bitlines from 0.40 to 0.35 pJ, BOOST decoded per column of the pair took 0.04 pJ
+off its driver, and the minimum precharge with a smaller PRE_N driver 0.07 pJ off the precharge
+line. The settled NEG costs 0.28 pJ in the clamp and its logic, and the extra ballast 0.05 pJ in
+the kick, so the cycle is 0.17 pJ above the last round's. Every group is over its budget. The
+design failures (Supply power over the limit) give each group's cause and the tries.
 
 CPU time
 --------

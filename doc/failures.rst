@@ -72,6 +72,7 @@ First cut  1.79     0.92   0.32     1.50     0.95   5.49
 3          1.35     0.70   0.32     1.88     0.59   4.85
 As built   1.54     0.70   0.38     2.37     0.81   5.79
 4          1.53     0.69   0.38     2.37     0.70   5.67
+5          1.42     0.70   0.37     2.67     0.68   5.83
 =========  =======  =====  =======  =======  =====  =====
 
 - First cut: 19 skewed delay stages, SAE at T5, the word line open from T2 to T14.
@@ -84,6 +85,10 @@ As built   1.54     0.70   0.38     2.37     0.81   5.79
   288 uW from the power bench).
 - Round 4: the sense amplifier without the reset devices on its drain nodes, with a 3.33/0.3 um
   latch in place of 5/0.2 um and smaller buffers (sense amplifier, below).
+- Round 5, the plan's energy revision (``make energy-detail`` at commit eb7607c): the read window
+  through a matched decoder with SAE after it, BOOST per column of the pair, minimum precharge
+  and a smaller PRE_N driver, and the 8 um NEG clamp with seventeen ballast units that the
+  settled NEG needs. The power testbench gives 291.5 uW, 9 uW more than round 4.
 
 Cause: the energy testbench split by sub-block (``bench/energy_detail.py`` of commit 0ee0407 on
 the energy testbench's run of the design as built, as ``make energy-detail`` runs it) shows
@@ -135,6 +140,58 @@ closes the read window at the split the sense amplifier needs would save perhaps
 tt. With both, the cycle would still be near 5.0 pJ (250 uW).
 
 Fix: none within the plan. The row stands in the open items with the best figure, round 4's.
+
+Round 5 worked the groups of the revised budget, which ``make energy-detail`` now prints beside
+the sub-blocks. At commit eb7607c, in pJ a cycle (the bitline rows are half of the write and of
+the read cycle's bitline precharge):
+
+==============================================  ========  ========  ======
+Budget group                                    round 4   round 5   budget
+==============================================  ========  ========  ======
+Bitlines on writes, written and half-selected   0.59      0.62      0.57
+Bitlines on reads                               0.40      0.35      0.15
+Kick plates                                     0.88      0.93      0.88
+Boost logic and write drivers                   0.47      0.75      0.25
+Precharge line (PRE_N)                          0.33      0.26      0.18
+Clock buffer and registers                      0.66      0.64      0.50
+WLE, SAE, BOOST, WSEL and RSEL drivers          0.54      0.51      0.35
+One-shot stages and windows                     0.69      0.70      0.35
+Decoder and word line                           0.38      0.37      0.32
+Sense amplifiers and outputs                    0.70      0.69      0.50
+Other                                           0.02      0.02
+Total                                           5.67      5.84      4.05
+==============================================  ========  ========  ======
+
+Every group misses its budget. The causes, group by group:
+
+- Bitlines on reads. Three windows were tried (design failures above): one and a half stages
+  was lost in the decoder at ff, 1.40 V, 125 C; two stages read right in the sense testbench and
+  took the group to 0.21 pJ, but the macro testbenches at their 1 ns step limit read it wrong at
+  ss, 1.40 V, -40 C; two and a half stages through the matched decoder, closing soon after SAE,
+  give 0.35 pJ. A delay-line window cannot follow the cell: at tt the cell's current is about
+  1.8 times that at ff, 1.40 V, 125 C, where the window is placed, while the stage is only a
+  few percent shorter, so at tt the window still empties most of a bitline. The replica column that the plan
+  allows as the alternative was not built.
+- Boost logic and write drivers. The settled NEG costs 0.28 pJ: the 8 um clamp's gate, the WSEL_B
+  buffer and the wider select NMOS switch in every written column. Three clamp variants are in
+  the design failures (NEG not settled before the kick, A wider clamp slowed the kick); none
+  settled NEG with less gate.
+- Kick plates. Seventeen ballast units for the deep end raised it by 0.05 pJ. V1 keeps the three
+  kick units.
+- Bitlines on writes. The write word line opens with the read's, 2.4 stages ahead of the clamp.
+  Three later openings are in the design failures; each cost 7 to 13 mV at the shallow end of the
+  boost.
+- PRE_N. The precharge devices went to minimum and the driver to 2/5 um (0.33 to 0.26 pJ). The
+  rest is the 57 fF of the line itself, sixteen columns and eight amplifiers, every cycle.
+- Drivers. BOOST decoded per column saved 0.04 pJ, and the WLE path gained 0.02 pJ in the
+  stronger first stages that the read window needs; a lighter WLE path kept only 179 mV at SAE
+  in the weakest sample at ff, 1.40 V, 125 C, against 218 mV.
+- Clock and registers, one-shot, decoder, sense amplifiers. Not reworked in this round beyond
+  the decoder's read path. The fifteen registers' clock gates and the fifteen stages and seven
+  windows of the one-shot are near-minimum gates that switch on every access; clocked keepers
+  replaced by weak feedback would trade clock load for the same capacitance on the toggling
+  latch nodes, so that was not tried. A sense amplifier and output stage with fewer switching
+  nodes were being tried in a separate branch and are not in this design.
 
 The kick's window was 40 ps
 ---------------------------
