@@ -275,4 +275,4 @@ temperature (``make model-sweep``). The dashed line is the specification's 6 ns.
 
 .. image:: column_layout.png
 
-The drawn column slice, 5.07 x 82.04 um, lying on its side with the bottom edge on the right.
+The drawn column slice, 5.07 x 91.04 um, lying on its side with the bottom edge on the right.

@@ -349,9 +349,9 @@ Column layout
 
 ``layout/column.py`` draws the slice in one klayout.db script: the cells as point-symmetric thin
 cells with rows mirrored in pairs, the precharge above the array, the read mux, write drivers,
-clamp and logic below it, and the eighteen MIM units in one column at one pitch over the array
+clamp and logic below it, and the twenty MIM units in one column at one pitch over the array
 and the logic. BL and BLB are mirror-image tracks with the same neighbours (8.1 fF of wiring
-each in the extraction). The slice is 5.07 x 82.04 um. ``signoff/column.toml`` checks it alone:
+each in the extraction). The slice is 5.07 x 91.04 um (461.6 um2). ``signoff/column.toml`` checks it alone:
 DRC in KLayout's deck and Magic's full rules, LVS, and the slice bench, which drives the
 column's pins from bench buffers in the macro's order and loads the sense lines with an
 amplifier's input.

@@ -2,8 +2,8 @@
 
 Ullvar is a 256-bit (32 words x 8 bits) 6T SRAM hard macro on SKY130 for an automotive
 microcontroller. It runs from one supply of 1.40 to 1.98 V over -40 to 125 C. The column being
-written gets a negative bitline: a cap_mim_m3_1 capacitor kicks the low bitline about 140 to
-245 mV below ground while the word line is open, so that the cell writes at 1.40 V. A static
+written gets a negative bitline: a cap_mim_m3_1 capacitor kicks the low bitline about 145 to
+260 mV below ground while the word line is open, so that the cell writes at 1.40 V. A static
 pin (NBL_EN) turns the assist off for the production tester, which then writes at 1.62 V.
 
 The macro is a set of SPICE subcircuits on nfet_01v8 and pfet_01v8, one block a file in
@@ -105,15 +105,16 @@ The column slice alone (`signoff/column.toml`):
 
 ![column slice](doc/column_layout.png)
 
-The slice above lies on its side, with the bottom edge on the right. It is 5.07 x 82.04 um
-(416 um2). The 16 cells are point-symmetric thin cells, rows mirrored in pairs so that BL, VDD
+The slice above lies on its side, with the bottom edge on the right. It is 5.07 x 91.04 um
+(461.6 um2). The 16 cells are point-symmetric thin cells, rows mirrored in pairs so that BL, VDD
 and VSS contacts are shared, with a tap row at each end of the array. The precharge and
 equalizer sit above the array; the read mux, the write drivers with the clamp, and the write and
-boost logic sit below it. The kick inverter is drawn as two fingers, because its 3 um NMOS would
-not fit beside the well in one. The eighteen MIM units (three kick, fifteen ballast) stand in one
+boost logic sit below it, with the 8 um NEG clamp as a row of eight 1 um fingers under the write
+drivers. The kick inverter is drawn as two fingers, because its 3 um NMOS would not fit beside
+the well in one. The twenty MIM units (three kick, seventeen ballast) stand in one
 column at one pitch over the logic and the array, with NEG on met4 over all of them. The column
-runs on well past the precharge, so it sets the slice's height. Word lines, PRE_N and BOOST
-cross the slice in met1; WSEL, RSEL_N, SBL and SBLB leave through the bottom edge in met2, and
+runs on well past the precharge, so it sets the slice's height. Word lines, PRE_N and BOOST0 or
+BOOST1 cross the slice in met1; WSEL, RSEL_N, SBL and SBLB leave through the bottom edge in met2, and
 WD and WD_N leave through the right edge, where the other column of the bit is mirrored.
 
 ## Tools
