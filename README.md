@@ -22,7 +22,7 @@ stock OpenROAD flow on sky130hd.
  CLK ─► clock buffer ─► CEN register (GO) ─► delay line ─┬─ PRE_N ──────────► precharge
  CEN ─┘                     ▲                             ├─ WLE ─► predecoder ─► row decoder ─► WL[15:0]
                             └──────── RST (last tap) ─────┤
- WEN, A[4:0], D[7:0] ─► input registers ─► control ───────┼─ WSEL, RSEL_N, BOOST, SAE
+ WEN, A[4:0], D[7:0] ─► input registers ─► control ───────┼─ WSEL, RSEL_N, BOOST0/1, SAE
  NBL_EN ──────────────────────────────────► control       │
                                                            ▼
                        16 columns: 16 bitcells, precharge and equalizer, read mux,
