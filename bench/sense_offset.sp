@@ -49,7 +49,7 @@ XSENSE sbl sblb sae pre_n one_n zero_n vdd 0 sense_amp
 XOUTPUT one_n zero_n q vdd 0 output
 CQ q 0 15f
 * the other seven sense amplifiers and the SAE wire
-CSAE sae 0 43f
+CSAE sae 0 38f
 
 * Bisection on the source split over +-128 mV: 9 halvings leave a 0.5 mV bracket. Both ends
 * are run first, and an offset outside them voids the run. The middle of the bracket is then

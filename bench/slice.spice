@@ -44,7 +44,8 @@ CLOADWSEL0 WSEL0 VSS 29f
 CLOADWSEL1 WSEL1 VSS 29f
 CLOADRSEL0 RSEL0_N VSS 16f
 CLOADRSEL1 RSEL1_N VSS 16f
-CLOADSAE SAE VSS 27f
+* 7 sense amplifiers on SAE at 2.4 fF each, plus wire
+CLOADSAE SAE VSS 22f
 CLOADWD1 WD1 VSS 5f
 CLOADWD1N WD1_N VSS 5f
 CLOADWD2 WD2 VSS 5f

@@ -383,7 +383,7 @@ let sense{i} = decided{i} - strobe{i}
 let output{i} = shown{i} - decided{i}
 print split{i} sense{i} output{i}""" for i, split in enumerate(REGENERATION_SPLITS))
         deck = corner.preamble("Ullvar model: sense amplifier regeneration and output") + body + f"""
-.ic v(q)={state} v(xoutput.state)={state} v(xoutput.state_n)={other}
+.ic v(q)={state} v(xoutput.q_n)={other}
 .control
 save v(sae) v({node}) v(q) v(sbl) v(sblb) v(vdd)
 let half = {corner.vdd} / 2
