@@ -390,7 +390,7 @@ stopped working, so no crossing became a row of its own.
 Energy
 ------
 
-The power testbench measures 291.5 uW at tt, 1.8 V, 50 MHz (signoff sim at commit eb7607c), against
+The power testbench measures 281.5 uW at tt, 1.8 V, 50 MHz (signoff sim at commit 69bfab9), against
 150 uW, and the row stands in the open items; the lock marks it out of reach. The testbench feeds
 each block group from a supply of its own, which together are the macro's supply, and prints
 the groups as the energy rows, in pJ a cycle (same run):
@@ -398,16 +398,16 @@ the groups as the energy rows, in pJ a cycle (same run):
 =========================================  =====
 Block group                                pJ
 =========================================  =====
-Clock buffer, registers, control drivers   1.42
+Clock buffer, registers, control drivers   1.41
 One-shot delay line and windows            0.70
 Predecoder, row decoder, word lines        0.37
 16 columns (extracted)                     2.67
-8 sense amplifiers and output stages       0.68
-Total                                      5.83
+8 sense amplifiers and output stages       0.49
+Total                                      5.63
 =========================================  =====
 
 ``make energy-detail`` runs the same deck again with a supply for each sub-block, and adds them
-up by the groups of the revised energy budget (commit eb7607c, pJ a cycle; the bitline rows are
+up by the groups of the revised energy budget (commit 69bfab9, pJ a cycle; the bitline rows are
 half of the write and of the read cycle's bitline precharge):
 
 ==============================================  =====  ======
@@ -419,20 +419,21 @@ Kick plates                                     0.93   0.88
 Boost logic and write drivers                   0.75   0.25
 Precharge line (PRE_N)                          0.26   0.18
 Clock buffer and registers                      0.64   0.50
-WLE, SAE, BOOST, WSEL and RSEL drivers          0.51   0.35
+WLE, SAE, BOOST, WSEL and RSEL drivers          0.50   0.35
 One-shot stages and windows                     0.70   0.35
 Decoder and word line                           0.37   0.32
-Sense amplifiers and outputs                    0.69   0.50
+Sense amplifiers and outputs                    0.49   0.50
 Other (cells, read mux, wiring)                 0.02
-Total                                           5.84   4.05
+Total                                           5.63   4.05
 ==============================================  =====  ======
 
-A write cycle takes 7.36 pJ and a read 4.53 pJ. The read window through the matched decoder
-took the read bitlines from 0.40 to 0.35 pJ, BOOST decoded per column of the pair took 0.04 pJ
-off its driver, and the minimum precharge with a smaller PRE_N driver 0.07 pJ off the precharge
-line. The settled NEG costs 0.28 pJ in the clamp and its logic, and the extra ballast 0.05 pJ in
-the kick, so the cycle is 0.17 pJ above the last round's. Every group is over its budget. The
-design failures (Supply power over the limit) give each group's cause and the tries.
+A write cycle takes 7.36 pJ and a read 4.07 pJ. The sense amplifier and output stage of the
+read path (above) took their group from 0.69 to 0.49 pJ, inside its budget. Before them, the
+read window through the matched decoder took the read bitlines from 0.40 to 0.35 pJ, BOOST
+decoded per column of the pair took 0.04 pJ off its driver, and the minimum precharge with a
+smaller PRE_N driver 0.07 pJ off the precharge line. The settled NEG costs 0.28 pJ in the clamp and its logic, and the extra ballast 0.05 pJ in
+the kick. Every group but the sense amplifiers' is over its budget. The design failures (Supply
+power over the limit) give each group's cause and the tries.
 
 CPU time
 --------

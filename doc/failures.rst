@@ -58,7 +58,7 @@ Fix: the Q driver repeats the set gate, so a 1 reaches Q in one stage and a 0 in
 Supply power over the limit
 ---------------------------
 The power bench (alternating write and read at 50 MHz, tt, 1.8 V) measured 274 uW on the first
-cut, 5.5 pJ a cycle against 3.0. Four rounds of rework have not brought it under the limit. Each
+cut, 5.5 pJ a cycle against 3.0. Six rounds of rework have not brought it under the limit. Each
 was measured with the block groups of the energy testbench (``bench/energy.sp``, one supply source
 a group), run in ngspice at tt outside CI (rounds 1 to 3 on 2026-12-24, round 4 by
 ``make energy-detail`` at commit da7f851); the figures are pJ a cycle.
@@ -73,6 +73,7 @@ First cut  1.79     0.92   0.32     1.50     0.95   5.49
 As built   1.54     0.70   0.38     2.37     0.81   5.79
 4          1.53     0.69   0.38     2.37     0.70   5.67
 5          1.42     0.70   0.37     2.67     0.68   5.83
+6          1.41     0.70   0.37     2.67     0.49   5.63
 =========  =======  =====  =======  =======  =====  =====
 
 - First cut: 19 skewed delay stages, SAE at T5, the word line open from T2 to T14.
@@ -89,6 +90,10 @@ As built   1.54     0.70   0.38     2.37     0.81   5.79
   through a matched decoder with SAE after it, BOOST per column of the pair, minimum precharge
   and a smaller PRE_N driver, and the 8 um NEG clamp with seventeen ballast units that the
   settled NEG needs. The power testbench gives 291.5 uW, 9 uW more than round 4.
+- Round 6 (``make energy-detail`` at commit 69bfab9): the sense amplifier with a 1 um tail,
+  2/0.15 um latch NMOS and 0.5/0.15 um latch PMOS and minimum buffers and drivers, and an output
+  stage that drives Q straight from the amplifier's pulses and holds it with a keeper that the
+  driving pulse cuts. The power testbench gives 281.5 uW, the best so far.
 
 Cause: the energy testbench split by sub-block (``bench/energy_detail.py`` of commit 0ee0407 on
 the energy testbench's run of the design as built, as ``make energy-detail`` runs it) shows
@@ -139,30 +144,31 @@ has its word line on met1 and the MIMs over the array on met3 and met4. A replic
 closes the read window at the split the sense amplifier needs would save perhaps 0.2 pJ more at
 tt. With both, the cycle would still be near 5.0 pJ (250 uW).
 
-Fix: none within the plan. The row stands in the open items with the best figure, round 4's.
+Fix: none within the plan. The row stands in the open items with the best figure, round 6's.
 
-Round 5 worked the groups of the revised budget, which ``make energy-detail`` now prints beside
-the sub-blocks. At commit eb7607c, in pJ a cycle (the bitline rows are half of the write and of
-the read cycle's bitline precharge):
+Rounds 5 and 6 worked the groups of the revised budget, which ``make energy-detail`` now prints
+beside the sub-blocks. Round 5 at commit eb7607c and round 6 at commit 69bfab9, in pJ a cycle
+(the bitline rows are half of the write and of the read cycle's bitline precharge):
 
-==============================================  ========  ========  ======
-Budget group                                    round 4   round 5   budget
-==============================================  ========  ========  ======
-Bitlines on writes, written and half-selected   0.59      0.62      0.57
-Bitlines on reads                               0.40      0.35      0.15
-Kick plates                                     0.88      0.93      0.88
-Boost logic and write drivers                   0.47      0.75      0.25
-Precharge line (PRE_N)                          0.33      0.26      0.18
-Clock buffer and registers                      0.66      0.64      0.50
-WLE, SAE, BOOST, WSEL and RSEL drivers          0.54      0.51      0.35
-One-shot stages and windows                     0.69      0.70      0.35
-Decoder and word line                           0.38      0.37      0.32
-Sense amplifiers and outputs                    0.70      0.69      0.50
-Other                                           0.02      0.02
-Total                                           5.67      5.84      4.05
-==============================================  ========  ========  ======
+==============================================  ========  ========  ========  ======
+Budget group                                    round 4   round 5   round 6   budget
+==============================================  ========  ========  ========  ======
+Bitlines on writes, written and half-selected   0.59      0.62      0.62      0.57
+Bitlines on reads                               0.40      0.35      0.35      0.15
+Kick plates                                     0.88      0.93      0.93      0.88
+Boost logic and write drivers                   0.47      0.75      0.75      0.25
+Precharge line (PRE_N)                          0.33      0.26      0.26      0.18
+Clock buffer and registers                      0.66      0.64      0.64      0.50
+WLE, SAE, BOOST, WSEL and RSEL drivers          0.54      0.51      0.50      0.35
+One-shot stages and windows                     0.69      0.70      0.70      0.35
+Decoder and word line                           0.38      0.37      0.37      0.32
+Sense amplifiers and outputs                    0.70      0.69      0.49      0.50
+Other                                           0.02      0.02      0.02
+Total                                           5.67      5.84      5.63      4.05
+==============================================  ========  ========  ========  ======
 
-Every group misses its budget. The causes, group by group:
+The sense amplifiers and outputs are at their budget since round 6; every other group misses
+its budget. The causes, group by group:
 
 - Bitlines on reads. Three windows were tried (design failures above): one and a half stages
   was lost in the decoder at ff, 1.40 V, 125 C; two stages read right in the sense testbench and
@@ -186,12 +192,17 @@ Every group misses its budget. The causes, group by group:
 - Drivers. BOOST decoded per column saved 0.04 pJ, and the WLE path gained 0.02 pJ in the
   stronger first stages that the read window needs; a lighter WLE path kept only 179 mV at SAE
   in the weakest sample at ff, 1.40 V, 125 C, against 218 mV.
-- Clock and registers, one-shot, decoder, sense amplifiers. Not reworked in this round beyond
-  the decoder's read path. The fifteen registers' clock gates and the fifteen stages and seven
-  windows of the one-shot are near-minimum gates that switch on every access; clocked keepers
-  replaced by weak feedback would trade clock load for the same capacitance on the toggling
-  latch nodes, so that was not tried. A sense amplifier and output stage with fewer switching
-  nodes were being tried in a separate branch and are not in this design.
+- Clock and registers, one-shot, decoder. Not reworked beyond the decoder's read path. The
+  fifteen registers' clock gates and the fifteen stages and seven windows of the one-shot are
+  near-minimum gates that switch on every access; clocked keepers replaced by weak feedback
+  would trade clock load for the same capacitance on the toggling latch nodes, so that was not
+  tried.
+- Sense amplifiers and outputs, met in round 6 (0.69 to 0.49 pJ). The amplifier's reset, which
+  recharges the latch's and the tail's nodes after every read, fell from 0.39 pJ in the
+  sub-block table above to 0.23 pJ with the smaller latch (2/0.15 um NMOS, 0.5/0.15 um PMOS)
+  and the 1 um tail, and the output stage now switches only its driving pulse when the data do
+  not change. The offset sigma stays at 8.4 mV at tt, 1.40 V, -40 C (``signoff sim`` at commit
+  69bfab9).
 
 The kick's window was 40 ps
 ---------------------------
