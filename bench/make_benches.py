@@ -156,11 +156,14 @@ def macro_instance(split=False):
 
 def initial_conditions(values):
     """values[(row, column)] = 0 or 1, the level of node q."""
-    lines = ["* every cell starts from a set state, and the one-shot idle (its set flop cleared)",
+    lines = ["* every cell starts from a set state, and the one-shot idle (its set flop cleared).",
+             "* One node a cell is enough to set it; ngspice's operating point scans the matrix row",
+             "* of every forced node at each iteration, so forcing qb as well doubles its cost. The",
+             "* direct Newton attempt never converges on the array and is skipped (gmin stepping).",
+             ".options noopiter",
              ".ic v(xmacro.xcontrol.xreg_go.s)=0"]
     for (row, column), value in sorted(values.items()):
-        q, qb = ("{vdd}", "0") if value else ("0", "{vdd}")
-        lines.append(f".ic v({cell_node(row, column)})={q} v({cell_node(row, column, 'qb')})={qb}")
+        lines.append(f".ic v({cell_node(row, column)})={'{vdd}' if value else '0'}")
     return "\n".join(lines)
 
 

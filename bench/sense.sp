@@ -35,23 +35,26 @@ CQ0 q0 0 15f
 
 * each cell read holds the opposite of the other 15 cells on its bitlines, the worst for
 * the split; the one-shot starts idle (its set flop cleared)
+* one node a cell sets it (each forced node costs the operating point a matrix-row scan
+* at every iteration); the direct Newton attempt does not converge here and is skipped
+.options noopiter
 .ic v(xslice.xcontrol.xreg_go.s)=0
-.ic v(xslice.xcolumn0.xcell0_q)=0 v(xslice.xcolumn0.xcell0_qb)={vdd}
-.ic v(xslice.xcolumn0.xcell1_q)=0 v(xslice.xcolumn0.xcell1_qb)={vdd}
-.ic v(xslice.xcolumn0.xcell2_q)=0 v(xslice.xcolumn0.xcell2_qb)={vdd}
-.ic v(xslice.xcolumn0.xcell3_q)=0 v(xslice.xcolumn0.xcell3_qb)={vdd}
-.ic v(xslice.xcolumn0.xcell4_q)=0 v(xslice.xcolumn0.xcell4_qb)={vdd}
-.ic v(xslice.xcolumn0.xcell5_q)=0 v(xslice.xcolumn0.xcell5_qb)={vdd}
-.ic v(xslice.xcolumn0.xcell6_q)=0 v(xslice.xcolumn0.xcell6_qb)={vdd}
-.ic v(xslice.xcolumn0.xcell7_q)=0 v(xslice.xcolumn0.xcell7_qb)={vdd}
-.ic v(xslice.xcolumn0.xcell8_q)=0 v(xslice.xcolumn0.xcell8_qb)={vdd}
-.ic v(xslice.xcolumn0.xcell9_q)=0 v(xslice.xcolumn0.xcell9_qb)={vdd}
-.ic v(xslice.xcolumn0.xcell10_q)=0 v(xslice.xcolumn0.xcell10_qb)={vdd}
-.ic v(xslice.xcolumn0.xcell11_q)=0 v(xslice.xcolumn0.xcell11_qb)={vdd}
-.ic v(xslice.xcolumn0.xcell12_q)=0 v(xslice.xcolumn0.xcell12_qb)={vdd}
-.ic v(xslice.xcolumn0.xcell13_q)=0 v(xslice.xcolumn0.xcell13_qb)={vdd}
-.ic v(xslice.xcolumn0.xcell14_q)=0 v(xslice.xcolumn0.xcell14_qb)={vdd}
-.ic v(xslice.xcolumn0.xcell15_q)={vdd} v(xslice.xcolumn0.xcell15_qb)=0
+.ic v(xslice.xcolumn0.xcell0_q)=0
+.ic v(xslice.xcolumn0.xcell1_q)=0
+.ic v(xslice.xcolumn0.xcell2_q)=0
+.ic v(xslice.xcolumn0.xcell3_q)=0
+.ic v(xslice.xcolumn0.xcell4_q)=0
+.ic v(xslice.xcolumn0.xcell5_q)=0
+.ic v(xslice.xcolumn0.xcell6_q)=0
+.ic v(xslice.xcolumn0.xcell7_q)=0
+.ic v(xslice.xcolumn0.xcell8_q)=0
+.ic v(xslice.xcolumn0.xcell9_q)=0
+.ic v(xslice.xcolumn0.xcell10_q)=0
+.ic v(xslice.xcolumn0.xcell11_q)=0
+.ic v(xslice.xcolumn0.xcell12_q)=0
+.ic v(xslice.xcolumn0.xcell13_q)=0
+.ic v(xslice.xcolumn0.xcell14_q)=0
+.ic v(xslice.xcolumn0.xcell15_q)={vdd}
 .ic v(xslice.xcolumn1.xcell0_q)={vdd} v(xslice.xcolumn1.xcell0_qb)=0
 .ic v(xslice.xcolumn1.xcell1_q)={vdd} v(xslice.xcolumn1.xcell1_qb)=0
 .ic v(xslice.xcolumn1.xcell2_q)={vdd} v(xslice.xcolumn1.xcell2_qb)=0

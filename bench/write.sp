@@ -37,23 +37,26 @@ CQ0 q0 0 15f
 
 * every cell of column 0 holds 1 on the boosted side, the worst for droop, and the
 * one-shot starts idle (its set flop cleared)
+* one node a cell sets it (each forced node costs the operating point a matrix-row scan
+* at every iteration); the direct Newton attempt does not converge here and is skipped
+.options noopiter
 .ic v(xslice.xcontrol.xreg_go.s)=0
-.ic v(xslice.xcolumn0.xcell0_q)={vdd} v(xslice.xcolumn0.xcell0_qb)=0
-.ic v(xslice.xcolumn0.xcell1_q)={vdd} v(xslice.xcolumn0.xcell1_qb)=0
-.ic v(xslice.xcolumn0.xcell2_q)={vdd} v(xslice.xcolumn0.xcell2_qb)=0
-.ic v(xslice.xcolumn0.xcell3_q)={vdd} v(xslice.xcolumn0.xcell3_qb)=0
-.ic v(xslice.xcolumn0.xcell4_q)={vdd} v(xslice.xcolumn0.xcell4_qb)=0
-.ic v(xslice.xcolumn0.xcell5_q)={vdd} v(xslice.xcolumn0.xcell5_qb)=0
-.ic v(xslice.xcolumn0.xcell6_q)={vdd} v(xslice.xcolumn0.xcell6_qb)=0
-.ic v(xslice.xcolumn0.xcell7_q)={vdd} v(xslice.xcolumn0.xcell7_qb)=0
-.ic v(xslice.xcolumn0.xcell8_q)={vdd} v(xslice.xcolumn0.xcell8_qb)=0
-.ic v(xslice.xcolumn0.xcell9_q)={vdd} v(xslice.xcolumn0.xcell9_qb)=0
-.ic v(xslice.xcolumn0.xcell10_q)={vdd} v(xslice.xcolumn0.xcell10_qb)=0
-.ic v(xslice.xcolumn0.xcell11_q)={vdd} v(xslice.xcolumn0.xcell11_qb)=0
-.ic v(xslice.xcolumn0.xcell12_q)={vdd} v(xslice.xcolumn0.xcell12_qb)=0
-.ic v(xslice.xcolumn0.xcell13_q)={vdd} v(xslice.xcolumn0.xcell13_qb)=0
-.ic v(xslice.xcolumn0.xcell14_q)={vdd} v(xslice.xcolumn0.xcell14_qb)=0
-.ic v(xslice.xcolumn0.xcell15_q)={vdd} v(xslice.xcolumn0.xcell15_qb)=0
+.ic v(xslice.xcolumn0.xcell0_q)={vdd}
+.ic v(xslice.xcolumn0.xcell1_q)={vdd}
+.ic v(xslice.xcolumn0.xcell2_q)={vdd}
+.ic v(xslice.xcolumn0.xcell3_q)={vdd}
+.ic v(xslice.xcolumn0.xcell4_q)={vdd}
+.ic v(xslice.xcolumn0.xcell5_q)={vdd}
+.ic v(xslice.xcolumn0.xcell6_q)={vdd}
+.ic v(xslice.xcolumn0.xcell7_q)={vdd}
+.ic v(xslice.xcolumn0.xcell8_q)={vdd}
+.ic v(xslice.xcolumn0.xcell9_q)={vdd}
+.ic v(xslice.xcolumn0.xcell10_q)={vdd}
+.ic v(xslice.xcolumn0.xcell11_q)={vdd}
+.ic v(xslice.xcolumn0.xcell12_q)={vdd}
+.ic v(xslice.xcolumn0.xcell13_q)={vdd}
+.ic v(xslice.xcolumn0.xcell14_q)={vdd}
+.ic v(xslice.xcolumn0.xcell15_q)={vdd}
 .ic v(xslice.xcolumn1.xcell0_q)=0 v(xslice.xcolumn1.xcell0_qb)={vdd}
 .ic v(xslice.xcolumn1.xcell1_q)=0 v(xslice.xcolumn1.xcell1_qb)={vdd}
 .ic v(xslice.xcolumn1.xcell2_q)=0 v(xslice.xcolumn1.xcell2_qb)={vdd}
