@@ -177,14 +177,20 @@ Read path
 
 The read mux of the addressed column is on from T1. The word line discharges one bitline, and
 SAE fires at T7. The sense amplifier (``sense_amp``) is a StrongARM latch: input pair 4/0.25 um
-and cross-coupled NMOS 3.33/0.3 um, 1 um2 each (narrower and longer shapes of the same area
-gave more offset, see the design failures). It also precharges and equalizes its own sense
-lines, so a stale split from the last read never reaches the next one. Its drain nodes have no
-reset devices. They come back to about VDD - Vtn through the latch NMOS when OUT and OUTB
-reset, which takes less charge, and since both discharge fully in every read, the level they
-start from does not depend on the last data. The output stage (``output``) is a NAND
-set/clear latch whose Q driver repeats the set gate, so a 1 reaches Q in one gate and a 0 in
-two. Q holds through writes and deselected cycles.
+(1 um2, 4.5 mV of threshold sigma a device), cross-coupled NMOS 2/0.15 um and PMOS 0.5/0.15 um,
+and a 1 um tail. The latch NMOS start from VDD - Vtn on the drain nodes and decide as much as
+the inputs; at minimum length they carry the most current for the charge they put on OUT, and
+less charge is recharged on every reset than with the former 3.33/0.3 um shape (the design
+failures, Supply power over the limit). The amplifier
+also precharges and equalizes its own sense lines, so a stale split from the last read never
+reaches the next one. Its drain nodes have no reset devices. They come back to about VDD - Vtn
+through the latch NMOS when OUT and OUTB reset, which takes less charge, and since both
+discharge fully in every read, the level they start from does not depend on the last data.
+The output stage (``output``) drives Q straight from the amplifier's pulses, a PMOS from ONE_N
+and an NMOS from ZERO (ZERO_N inverted), so a 1 reaches Q in one stage and a 0 in two; a minimum
+keeper holds Q through writes and deselected cycles, and the pulse that drives Q the other way
+cuts the keeper's feedback first, so the driver never fights it. A read that leaves the data
+unchanged switches only the pulse.
 
 The offset bench (``bench/sense_offset.sp``) feeds the amplifier as in the macro, through the
 read-mux PMOS from 20 fF bitlines, and finds each mismatch sample's offset by a bisection of
