@@ -37,7 +37,7 @@ Setup of CEN, WEN, A, D         0.5 ns     before CLK rises, every corner
 Hold of CEN, WEN, A, D          0.5 ns     after CLK rises, every corner
 Clock period                    20 ns      the only period tested; the one-shot
                                            re-arms inside it at every corner
-Read access, CLK to Q           3.83 ns    ss, 1.40 V, -40 C, Q loaded with 15 fF
+Read access, CLK to Q           3.80 ns    ss, 1.40 V, -40 C, Q loaded with 15 fF
 ==============================  =========  =======================================
 
 The register bench finds at most 232 ps of setup (ss, 1.40 V, -40 C, CEN) and 15 ps of hold
@@ -46,7 +46,7 @@ The register bench finds at most 232 ps of setup (ss, 1.40 V, -40 C, CEN) and 15
 Results
 -------
 
-All figures are from the CI run of commit 4febeb5 on 2026-12-25. The corners are tt (1.8 V,
+All figures are from the CI run of commit 5182328 on 2026-12-25. The corners are tt (1.8 V,
 25 C), ss_cold (1.40 V, -40 C, cap low), ff_hot (1.98 V, 125 C, cap high), sf_cold (1.40 V,
 -40 C, cap high) and fs_hot (1.98 V, 125 C, cap low); a supply or temperature given with a row
 overrides the corner's own.
@@ -56,28 +56,33 @@ Figure                                       Limit           Result
 ===========================================  ==============  ===================================
 Write then read back, 30% duty cycle,        0 errors        0 at every corner
 setup and hold windows of 0.5 ns
-Read access, CLK to Q, ss, 1.40 V, -40 C     6 ns max        3.83 ns
+Read access, CLK to Q, ss, 1.40 V, -40 C     6 ns max        3.80 ns
 Checkerboard, 32 writes and 32 reads,        0 errors        0 errors, 0 flips at every corner,
 assist on, 1.40 and 1.98 V                                   both supplies
 Checkerboard with the assist off, 1.62 V     0 errors        0 at every corner
-Boost level on the low bitline, 1.40 V       -120 to -280    -139 to -174 mV
-Boost level on the low bitline, 1.98 V       -120 to -280    -201 to -244 mV
-Boost level, column slice alone, 1.40 and    -120 to -280    -152 to -266 mV
+Boost level on the low bitline, 1.40 V       -120 to -280    -143 to -187 mV
+Boost level on the low bitline, 1.98 V       -120 to -280    -213 to -261 mV
+Boost level, column slice alone, 1.40 and    -120 to -280    -170 to -259 mV
 1.98 V
+NEG at the kick's start, 1.40 and 1.98 V     -10 to 10 mV    -2.3 to 9.8 mV
 Half-selected read SNM, 1.98 V, 125 C,       60 mV min       116 (sf) to 260 (fs) mV
 mean - 4 sigma of 50 samples
-Assisted write, sf and fs, 1.40 V, -40 C,    every sample    60 of 60, in 0.099 to 0.290 ns
+Assisted write, sf and fs, 1.40 V, -40 C,    every sample    60 of 60, in 0.088 to 0.217 ns
 30 samples each
-Sense path reads, sf and fs, 1.40 V, -40 C,  0 errors        0, split at SAE 229 to 423 mV
+Sense path reads, sf and fs, 1.40 V, -40 C,  0 errors        0, split at SAE 222 to 383 mV
 30 samples each
-Standby leakage, ff, 1.98 V, 125 C           12 uA max       1.90 uA
-Supply power, 50 MHz, alternating write      150 uW max      282 uW (missed)
+Sense path reads, ff, 1.40 V, 125 C,         0 errors,       0, split at SAE 167 to 327 mV
+30 samples                                   150 mV split
+Standby leakage, ff, 1.98 V, 125 C           12 uA max       1.91 uA
+Supply power, 50 MHz, alternating write      150 uW max      281 uW (missed)
 and read, tt, 1.8 V
-Assisted write at 1.30 V, tt (stretch)       written         written, in 0.154 ns
-Write time, ss, 1.40 V, mean + 4 sigma of    under 1.5 ns    0.185 + 4 x 0.032 = 0.31 ns
+Assisted write at 1.30 V, tt (stretch)       written         written, in 0.137 ns
+Write time, ss, 1.40 V, mean + 4 sigma of    under 1.5 ns    0.156 + 4 x 0.016 = 0.22 ns
 30 samples (stretch)
-Split at SAE, fs, 1.40 V, -40 C              150 mV min      346 mV
-Model read access against the transistors    10% max         1.4 to 3.2%
+Split at SAE, fs, 1.40 V, -40 C              150 mV min      328 mV
+Sense amplifier offset sigma, 1.40 V,        12 mV max       8.4 (tt), 8.1 (sf), 8.8 (fs) mV
+-40 C, 30 samples
+Model read access against the transistors    10% max         1.2 to 3.9%
 March C- testbench, wrong verdicts           0               0
 Sequencer outputs unknown after reset        0 bits          0
 Sequencer slack, slow and fast, 5% derate    0 ns min        setup 7.48 and 13.19, hold 1.11
@@ -95,47 +100,53 @@ of the kick to the word line's fall, in mV, with the kick's margins:
 =======  ==============  ==============  ==================  ==================
 Corner   1.40 V          1.98 V          assist (stages)     release (ps)
 =======  ==============  ==============  ==================  ==================
-tt       -167 / -150     -237 / -215     1.75 / 2.09         227 / 123
-ss_cold  -171 / -139     -233 / -205     2.06 / 2.40         382 / 169
-ff_hot   -174 / -155     -244 / -220     1.37 / 1.76         122 / 80
-sf_cold  -173 / -150     -244 / -222     1.80 / 2.13         314 / 140
-fs_hot   -156 / -140     -222 / -201     1.75 / 2.14         200 / 111
+tt       -179 / -160     -253 / -229     1.68 / 2.21         285 / 156
+ss_cold  -170 / -143     -243 / -213     1.96 / 2.64         416 / 188
+ff_hot   -187 / -166     -261 / -235     1.39 / 1.81         182 / 122
+sf_cold  -169 / -151     -249 / -227     1.66 / 2.35         278 / 147
+fs_hot   -177 / -159     -251 / -227     1.85 / 2.18         308 / 174
 =======  ==============  ==============  ==================  ==================
 
 The assist runs from the plate being down to the word line starting to fall, the release from
-the word line being low to the clamp closing (values at 1.40 / 1.98 V).
+the word line being low to the clamp closing (values at 1.40 / 1.98 V). NEG is within 10 mV of
+VSS when the plate starts to fall at every corner and both supplies: from -2.3 mV (ss, -40 C)
+to 9.8 mV (ff, 1.98 V, 125 C).
 
 Write margin
 ------------
 
 The margin is VDD less the word-line voltage at which the cell flips, with the low bitline held
-at 0 V or at the corner's boost level, over 50 mismatch samples at 1.40 V (mean, sigma in mV):
+at 0 V or at -120 mV, the specification's shallowest boost level, over 50 mismatch samples at
+1.40 V and each corner's own temperature (mean, sigma in mV):
 
-=======  ====================  ====================
-Corner   bitline at 0 V        bitline at the boost
-=======  ====================  ====================
-tt       488, 53               654, 54
-ss_cold  432, 53               590, 55
-ff_hot   531, 52               701, 55
-sf_cold  643, 53               814, 55
-fs_hot   346, 53               497, 56
-=======  ====================  ====================
+============  ====================  ====================
+Corner        bitline at 0 V        bitline at -120 mV
+============  ====================  ====================
+tt            487, 53               619, 54
+ss_cold       432, 53               568, 54
+ff_hot        531, 52               661, 54
+sf_cold       643, 53               779, 54
+fs_hot        346, 53               475, 55
+fs, -40 C     343, 52               473, 53
+============  ====================  ====================
+
+sf_cold is at -40 C already, and its -40 C rows repeat the figures above.
 
 Model
 -----
 
 The Python model (``model/``) takes its parameters from block testbenches at each corner and
-gives read access within 3.2% of the transistor read (model testbench in the CI run of commit
-4febeb5):
+gives read access within 3.9% of the transistor read (model testbench in the CI run of commit
+5182328):
 
 =======  ===========  ================  ======  ===================  ===================
 Corner   model (ns)   transistor (ns)   error   write, 0 V BL (ns)   write, boost (ns)
 =======  ===========  ================  ======  ===================  ===================
-tt       1.517        1.548             2.0%    0.027                0.015
-ss_cold  3.880        3.827             1.4%    0.070                0.038
-ff_hot   1.153        1.192             3.2%    0.021                0.009
-sf_cold  3.403        3.353             1.5%    0.027                -0.001
-fs_hot   1.404        1.445             2.8%    0.040                0.025
+tt       1.495        1.512             1.2%    0.027                0.015
+ss_cold  3.886        3.805             2.1%    0.069                0.039
+ff_hot   1.121        1.166             3.9%    0.022                0.007
+sf_cold  3.470        3.372             2.9%    0.027                0.000
+fs_hot   1.376        1.413             2.6%    0.040                0.025
 =======  ===========  ================  ======  ===================  ===================
 
 The write time runs from the word line at 50% to the written node at the trip point, with the
@@ -143,24 +154,32 @@ low bitline at 0 V or at the model's boost level for the whole write. A negative
 that the cell flips before the word line is halfway up.
 
 The margins in sigmas at each corner's own supply and temperature, with the probability that
-any of the 256 cells falls below zero (log10):
+any of the 256 cells falls below zero (log10); the read margin is the split at SAE against the
+sense amplifier's offset, both with their mismatch spread, and a cell fails if either of its two
+reads does:
 
-=======  ================  ======================  ======================
-Corner   read SNM          write margin, 0 V BL    write margin, boost
-=======  ================  ======================  ======================
-tt       18.9 (-77)        15.1 (-49)              17.6 (-67)
-ss_cold  13.3 (-38)        8.4 (-14)               10.8 (-24)
-ff_hot   18.7 (-75)        18.6 (-74)              21.9 (-103)
-sf_cold  11.9 (-30)        12.0 (-30)              14.8 (-47)
-fs_hot   22.4 (-108)       13.6 (-39)              17.0 (-62)
-=======  ================  ======================  ======================
+=======  ============  ============  ============  ============  ============
+Corner   read SNM      write, 0 V    write,        write, model  read
+                       BL            -120 mV BL    boost level
+=======  ============  ============  ============  ============  ============
+tt       18.9 (-77)    15.1 (-49)    16.9 (-62)    17.6 (-67)    21.0 (-95)
+ss_cold  13.3 (-38)    8.4 (-14)     10.5 (-23)    10.7 (-24)    21.5 (-100)
+ff_hot   18.7 (-75)    18.6 (-74)    20.1 (-87)    22.6 (-110)   18.1 (-70)
+sf_cold  11.9 (-30)    12.0 (-30)    14.6 (-45)    14.8 (-46)    27.6 (-165)
+fs_hot   22.4 (-108)   13.6 (-39)    16.4 (-58)    16.7 (-60)    16.7 (-59)
+=======  ============  ============  ============  ============  ============
+
+The model's split sigma comes from the read cell alone (6.8 to 23.6 mV); the sense testbench's
+sample sigma, which moves the periphery's timing too, is larger (design notes, Model).
 
 The SNM figures take the lobe next to the stored state. At sf, -40 C the half-selected cell
 also has a weakly stable middle state while the word line is open, which the design notes
 describe.
 
 The model alone over the supply range, each corner at its own temperature (``make
-model-sweep`` on 2026-12-25 at commit 4febeb5). Read access in ns:
+model-sweep`` on 2026-12-25 at commit 4febeb5). The sweep was not rerun after the energy
+revision; the read path has changed since (read window, decoder, sense amplifier), and the
+model's own figures above at each corner's supply are the current ones. Read access in ns:
 
 ::
 
@@ -232,12 +251,13 @@ puts delay cells on CEN, WEN, A and D.
 Energy
 ------
 
-The supply power misses its limit by 88%. The energy bench gives a cycle of the power bench's
-sequence as 1.53 pJ in the clock buffer, registers and control drivers, 0.69 pJ in the one-shot,
-0.38 pJ in the decoder and word lines, 2.37 pJ in the columns and 0.70 pJ in the sense amplifiers
-and outputs (5.67 pJ, 283 uW). A write takes 6.9 pJ and a read 4.7 pJ (``make energy-detail``
-at commit da7f851). Nearly full bitline swings on the open row take 1.0 pJ a cycle and the kick
-plates of the written columns 0.9 pJ. The design notes give the split by sub-block.
+The supply power misses its limit by 88%. The power testbench splits its supply by block group:
+a cycle of its sequence is 1.41 pJ in the clock buffer, registers and control drivers, 0.70 pJ
+in the one-shot, 0.37 pJ in the decoder and word lines, 2.67 pJ in the columns and 0.49 pJ in
+the sense amplifiers and outputs (5.63 pJ, 281 uW, CI run of commit 5182328). A write takes
+7.4 pJ and a read 4.1 pJ (``make energy-detail`` at commit 69bfab9). The bitline precharge
+takes 0.97 pJ a cycle and the kick plates of the written columns 0.93 pJ. The design notes
+give the split by sub-block and by the groups of the energy budget.
 
 Plots
 -----
@@ -275,4 +295,5 @@ temperature (``make model-sweep``). The dashed line is the specification's 6 ns.
 
 .. image:: column_layout.png
 
-The drawn column slice, 5.07 x 91.04 um, lying on its side with the bottom edge on the right.
+The drawn column slice, 5.07 x 91.04 um (461.6 um2, the column configuration's area in the CI run
+of commit 5182328), lying on its side with the bottom edge on the right.

@@ -194,13 +194,14 @@ unchanged switches only the pulse.
 
 The offset bench (``bench/sense_offset.sp``) feeds the amplifier as in the macro, through the
 read-mux PMOS from 20 fF bitlines, and finds each mismatch sample's offset by a bisection of
-the split. Over 30 samples at 1.40 V, -40 C the offset sigma is 8.0 mV at tt, 8.3 mV at sf
-and 7.9 mV at fs, with means under 0.7 mV (CI run of commit 4febeb5), against the plan's 12 mV.
+the split. Over 30 samples at 1.40 V, -40 C the offset sigma is 8.4 mV at tt, 8.1 mV at sf
+and 8.8 mV at fs, with means under 0.6 mV (CI run of commit 5182328), against the plan's 12 mV.
 
-The split at SAE over the 30 mismatch samples of the sense bench at 1.40 V, -40 C is 229 to
-331 mV at sf and 231 to 423 mV at fs (CI run of commit 4febeb5), about 28 times the offset
-sigma at its smallest. The read access at ss, 1.40 V, -40 C is 3.83 ns in the same run, against
-6 ns.
+The split at SAE over the 30 mismatch samples of the sense bench at 1.40 V, -40 C is 222 to
+302 mV at sf and 236 to 383 mV at fs, and at ff, 1.40 V, 125 C, where the window is placed, 167
+to 327 mV, 256 mV without mismatch (CI run of commit 5182328): the weakest sample keeps 17 mV
+over the plan's 150 mV and 19 offset sigmas. The read access at ss, 1.40 V, -40 C is 3.80 ns in
+the same run, against 6 ns.
 
 Decoder
 -------
@@ -269,29 +270,33 @@ The offset sigma and the margins' sigmas are the devices' threshold sigmas times
 sensitivities, added in power, and a margin's failure probability over the macro's 256 cells
 follows from its distance in sigmas. For reads, the split's sigma comes from the read cell's
 sensitivity to its devices' thresholds through the same transient, and a read fails when the
-offset, counted against the data, exceeds the split: the distance is (split - |offset mean|) over
+offset, counted against the data, exceeds the split: the distance is (split less the magnitude of the offset mean) over
 the split's and the offset's sigmas added in power, for the worse data value, and a cell fails
 if either of its two reads fails. The model prints read_split_sigma_mv, read_margin_sigmas and
 read_fail_log10 beside the write-margin and SNM figures.
 
-The model agreed with the transistor read within 3.2% at every corner (model testbench at
-commit c349d4d, on the circuits of commit 7652641):
+The model agreed with the transistor read within 3.9% at every corner (model testbench in the
+CI run of commit 5182328):
 
 =======  ===========  ================  ======  ==========  ===========  ===========  =======  ==========
 Corner   model (ns)   transistor (ns)   error   split (mV)  offset (mV)  cell split   read     log10 P,
                                                                          sigma (mV)   margin   256 cells
 =======  ===========  ================  ======  ==========  ===========  ===========  =======  ==========
-tt       1.521        1.548             1.8%    469         10.2         19.7         21.1     -95.6
-ss_cold  3.907        3.827             2.1%    330         11.5         11.0         20.5     -90.3
-ff_hot   1.153        1.192             3.2%    423         12.5         19.7         18.1     -70.1
-sf_cold  3.432        3.353             2.3%    310         11.1         6.5          24.0     -124.1
-fs_hot   1.405        1.445             2.8%    430         11.3         23.1         16.7     -59.7
+tt       1.495        1.512             1.2%    463         10.9         19.2         21.0     -94.6
+ss_cold  3.886        3.805             2.1%    321         9.9          11.1         21.5     -99.8
+ff_hot   1.121        1.166             3.9%    426         12.8         19.8         18.1     -69.8
+sf_cold  3.470        3.372             2.9%    298         8.4          6.8          27.6     -164.8
+fs_hot   1.376        1.413             2.6%    447         12.8         23.6         16.7     -59.2
 =======  ===========  ================  ======  ==========  ===========  ===========  =======  ==========
 
 The sense testbench's own spread under mismatch moves every device, the one-shot and decoder
 that place the word line and SAE as well as the cell, so its sample sigma is larger than the
-model's, which is the cell alone. On the same circuits, split by rerunning the sense
-testbench's sample decks with extra probes (per read, 1 read / 0 read, in mV):
+model's, which is the cell alone. In the CI run of commit 5182328 the bench's sigma of the
+smaller split is 21.5 mV at sf and 38.4 mV at fs (1.40 V, -40 C) and 36.4 mV at ff, 1.40 V,
+125 C, against the model's 6.8 mV at sf_cold, whose supply and temperature are the same. The
+split below was made on the circuits of commit 7652641, before the present sense amplifier, by
+rerunning the sense testbench's sample decks with extra probes (per read, 1 read / 0 read, in
+mV; the model's column is the cell alone at the same supply and temperature):
 
 =================  ============  ==========================  =========  ==========
 Condition          bench sigma   explained by SAE - WL       remainder  model, cell
@@ -374,21 +379,22 @@ the ranges allow, with ``make crossings`` (corners in ``bench/crossings.toml``):
 MIMs high, ff with the MIMs low, ff at 1.40 V and 125 C, fs at 1.40 V, -40 C, and sf at 1.98 V,
 125 C.
 
-Every crossing held (``make crossings`` at commit c5ff62d, 2026-12-25, rerun for the read
-window, the decoder, the clamp and the ballast):
+Every crossing held (``make crossings`` at commit 5182328, 2026-12-25, rerun for the sense
+amplifier and output stage after the runs at commit c5ff62d for the read window, the decoder,
+the clamp and the ballast):
 
 =================  ===============  ===============  ======  ===========  =======
 Crossing           boost at 1.40 V  boost at 1.98 V  assist  split (mV)   write
                    (mV)             (mV)             (st.)
 =================  ===============  ===============  ======  ===========  =======
-ss, cap high       -173 to -155     -252 to -228     1.8     314          yes
-ff, cap low        -179 to -160     -250 to -227     1.7     443          yes
-ff, 1.40 V, 125 C  -187 to -166     -261 to -235     1.4     278          yes
-fs, -40 C          -171 to -154     -242 to -220     1.8     344          yes
-sf, 125 C          -186 to -165     -260 to -235     1.5     493          yes
+ss, cap high       -173 to -155     -252 to -228     1.8     304          yes
+ff, cap low        -179 to -160     -250 to -227     1.7     416          yes
+ff, 1.40 V, 125 C  -187 to -166     -261 to -235     1.4     256          yes
+fs, -40 C          -171 to -154     -242 to -220     1.8     328          yes
+sf, 125 C          -185 to -165     -260 to -235     1.5     472          yes
 =================  ===============  ===============  ======  ===========  =======
 
-NEG at the kick's start stayed between -2.5 and 9.5 mV at every crossing and both supplies.
+NEG at the kick's start stayed between -2.5 and 9.8 mV at every crossing and both supplies.
 The split and write columns are at the crossing's own supply and temperature; the boost runs at
 both supplies. The write at 1.30 V (the stretch row) also took at every crossing. No block
 stopped working, so no crossing became a row of its own.
@@ -444,31 +450,58 @@ power over the limit) give each group's cause and the tries.
 CPU time
 --------
 
-The CI run of commit 4febeb5 took 39.9 minutes on 8 cores and 268 CPU-minutes in all. signoff
-runs as many benches at once as memory allows (a macro run holds about 2.4 GB). The time by
-bench, as wall time of single-threaded runs from their run folders (so with some contention):
+The CI run of commit 5182328 (``bash .ci/run`` in a clean clone, 2026-12-25) took 34.4 minutes
+on 8 cores and 231 CPU-minutes in all, against the plan's 200; the open items carry the miss.
+signoff runs as many benches at once as memory allows (a macro run holds about 3 GB). The time
+by bench, as wall time of the single-threaded runs from their run folders (so with the
+contention of up to eight runs at once):
 
 =========================================  ======  ============
 Bench                                      Runs    CPU-minutes
 =========================================  ======  ============
-checkerboard (5 corners, 1.40 and 1.98 V)  10      96
-checkerboard_noassist (5 corners)          5       43
-function (5 corners)                       5       32
-write (90 samples, 1.30 V)                 91      21
-model (5 corners, with the transistor      5       19
+checkerboard (5 corners, 1.40 and 1.98 V)  10      85.0
+checkerboard_noassist (5 corners)          5       43.1
+model (5 corners, with the transistor      5       21.7
 read)
-sense (60 samples, and the split row)      61      16
-power, energy                              2       10
-write_margin (5 corners, 50 samples)       250     6
-register_timing, sense_offset              95      9
-read, standby                              2       7
-boost, rsnm                                260     4
-flow (OpenROAD, one run)                   1       2
+sense (90 samples and the nominal runs)    92      16.4
+write (90 samples, 1.30 V)                 91      15.2
+function (5 corners)                       5       14.0
+write_margin (7 conditions, 50 samples)    350     6.8
+register_timing                            5       4.5
+power                                      1       4.3
+sense_offset (90 samples)                  90      4.0
+read, standby                              2       4.5
+boost, rsnm                                260     4.3
+flow (OpenROAD, one run)                   1       2.0
 march, reset (Icarus)                      2       under 0.1
+planted faults                             15      4.9
+column configuration                       11      0.3
 =========================================  ======  ============
 
-The planted faults of the macro configuration took 70 s more, since each reruns only its own
-row at that row's corners.
+From 268 CPU-minutes in the CI run of commit 4febeb5, the run lost the energy testbench's
+macro run (folded into the power testbench), and gained the sense rows at ff, 1.40 V, 125 C,
+the cold write-margin rows and a function testbench capped at 200 ps. What brought the macro
+runs down is the operating point. ngspice's operating point with ``.ic`` looks up every circuit
+node in the matrix row of each forced node at every iteration (ZeroNoncurRow in its load
+routine), so the 513 forced nodes of a macro deck cost 0.3 s an iteration, against about 10 ms
+for a transient iteration, and the operating point took 68 s of the 80 s of a checkerboard deck
+run to 6 ns at ss, 1.40 V, -40 C. The benches now force one node a cell (the other follows
+through the cell's inverter) and skip the direct Newton attempt, which went on to gmin stepping
+in every macro and slice run looked at: 25 s for the same run, and 10.5 to 7.7 s for a slice
+deck. All 256 cells started in their set states at every corner and at 1.40, 1.62 and 1.98 V,
+and the checkerboard at ss, 1.40 V, -40 C and at ff, 1.98 V, 125 C gave 0 errors and 0 flips as
+before (``signoff sim`` on the testbenches of commit d5c989b).
+
+The rest is the macro's transient: about 5,000 time points of 16,100 unknowns for a 66-cycle
+checkerboard, because the kit's MOSFETs carry body-resistance nodes (rbodymod = 1), at about six
+Newton iterations a point. Three ways to shorten it were tried on copies of signoff's run
+folders at ss, 1.40 V, -40 C and rejected:
+
+- ngspice's device bypass: no gain in the transient (69 against 67 s over 300 ns);
+- a truncation-error tolerance twice ngspice's (trtol = 14): the transient 22% shorter, but the
+  full checkerboard then sampled 136 wrong levels on the outputs and cells;
+- the pins changing 1 ns after the clock edge and a 30% duty, so that their edges and the
+  clock's fall land inside the access: 1,349 time points over 300 ns against 1,179.
 
 The column's own configuration (DRC, LVS, extraction, the slice bench and its fault) takes under
 a minute. The supply sweep and the crossings are make targets outside CI.

@@ -227,27 +227,33 @@ covers it. Figures quoted here come from the runs named in the last column.
      - serious
      - The assisted margin holds the low bitline at the specification's shallowest boost,
        -120 mV, and needs no other bench; the rows say so.
-     - write_margin_nbl rows; tests/test_write_margin.py
+     - write_margin_nbl rows (means 475 to 779 mV, CI run of commit 5182328);
+       tests/test_write_margin.py
    * - B2
      - The write margin ran at each corner's own temperature, so fs, the hard write, was seen
        only at 125 C (346 mV, sigma 53 mV there against 343 mV, 52 mV at -40 C).
      - minor
      - Rows at sf and fs at 1.40 V, -40 C, with the bitline at 0 V and at -120 mV.
-     - write_margin_cold and write_margin_nbl_cold rows
+     - write_margin_cold and write_margin_nbl_cold rows (fs, -40 C: 343 and 473 mV, sigma 52
+       and 53 mV, CI run of commit 5182328)
    * - B3
      - The power row lies below this organization's floor.
      - serious
      - supply_power is marked out of reach in the lock, and the energy revision brings the
-       groups towards their budgets (design failures, Supply power over the limit).
-     - supply_power, energy rows, make energy-detail
+       groups towards their budgets (design failures, Supply power over the limit); the
+       sense amplifiers' group is at its budget, the others are not.
+     - supply_power (281.5 uW, CI run of commit 5182328), energy rows, make energy-detail at
+       commit 69bfab9
    * - B4
      - CI took 281 CPU-minutes, about 140 minutes on 2 cores.
      - serious
-     - The separate energy testbench is folded into the power testbench, the function
-       testbench caps its step at 200 ps, and the planted early-SAE fault is judged on one
-       run. The CI time by bench is in the design notes; it is still over the plan's
-       200 CPU-minutes, which is in the open items.
-     - CI's own run time
+     - The separate energy testbench is folded into the power testbench, the planted
+       early-SAE fault is judged on one run, and the testbenches force one node a cell and
+       skip the direct Newton attempt, which takes ngspice's operating point from 68 to 15 s
+       a macro run. The CI time by bench is in the design notes: 231 CPU-minutes, still over
+       the plan's 200, which is in the open items (ci-time) with the three rejected ways to
+       shorten the macro's transient.
+     - CI run of commit 5182328 (34.4 minutes on 8 cores, 231 CPU-minutes)
    * - B5
      - make sim failed in a fresh clone, because the bench targets did not build the slice.
      - serious
@@ -259,30 +265,35 @@ covers it. Figures quoted here come from the runs named in the last column.
      - serious
      - An 8 um clamp with a faster NAND and driver enable, seventeen ballast units for the
        deeper boost that follows; the boost testbench prints NEG at the kick's start.
-     - boost_neg_start (-2.6 to 9.6 mV), boost_level
+     - boost_neg_start (-2.3 to 9.8 mV) and boost_level (-143.1 to -261.5 mV), CI run of
+       commit 5182328
    * - V1
      - Halving NEG's units breaks the shallow end, because the flipped cell drains NEG for the
        whole assist.
      - serious
      - NEG keeps three kick units. With NEG settled the deep end needed more ballast, so it
        carries seventeen ballast units in place of fifteen.
-     - boost_level at five corners and both supplies
+     - boost_level at five corners and both supplies (-143.1 to -261.5 mV, CI run of commit
+       5182328)
    * - V3
      - The read window was timed at the wrong corner: the least split is at ff, 1.40 V, 125 C.
      - serious
      - The window and SAE are placed for the weakest sample there, and sense_mismatch and
        sense_split run there with 30 samples.
-     - sense_mismatch_hot, sense_split_hot, sense_split_hot_nominal
+     - sense_mismatch_hot (0 errors), sense_split_hot (167.5 mV in the weakest of 30
+       samples), sense_split_hot_nominal (256.4 mV), CI run of commit 5182328
    * - V4
      - The energy budget does not close: this organization's floor is 3.7 to 4.1 pJ a cycle.
      - serious
      - Budget restated by group; make energy-detail prints each group against it.
-     - energy rows, supply_power
+     - energy rows and supply_power (281.5 uW), CI run of commit 5182328; make energy-detail
+       at commit 69bfab9 (5.63 pJ against 4.05)
    * - V6
      - A write word line that opens late brings back the fight against the clamp.
      - minor
      - The word line opens with the read's, 2.4 stages ahead of the clamp at ss, 1.40 V,
        -40 C. Opening it later for energy cost 7 to 13 mV at the shallow end of the boost
        (design failures).
-     - write_mismatch, boost_level
+     - boost testbench probe at commit bf18fda (2.4 stages); write_mismatch (60 of 60) and
+       boost_level, CI run of commit 5182328
 

@@ -28,34 +28,35 @@ stock OpenROAD flow on sky130hd.
                        16 columns: 16 bitcells, precharge and equalizer, read mux,
                        write driver, boost (clamp, kick MIM, ballast MIM)
                                                            │ SBL, SBLB (two columns a bit)
- Q[7:0] ◄── output latch and driver ◄── 8 sense amplifiers ◄┘
+ Q[7:0] ◄── output driver, keeper ◄─── 8 sense amplifiers ◄┘
 ```
 
 ## Results
 
 The tables below are `spec/table.md` of the CI run of 2026-12-25 (`bash .ci/run` in a clean
-clone of commit 4febeb5, 39.9 minutes on 8 cores, 268 CPU-minutes), whose verdicts were
+clone of commit 5182328, 34.4 minutes on 8 cores, 231 CPU-minutes), whose verdicts were
 SIGNOFF PASS for the column slice and SIGNOFF OPEN for the macro. Every macro figure comes from
 the extracted column slice with the periphery's schematics and estimated wire loads, which
 signoff's status column calls "on the schematic". The model row compares the Python model with
 the transistor read on the same netlists, and the March, reset and flow rows come from the
 sequencer's logic simulation and its OpenROAD run. Only the power row is missed; it stands in
-`signoff/pending` with its reason, as does the boost level's aim of 25 mV inside its limits.
-The datasheet gives the figures corner by corner.
+`signoff/pending` with its reason, as do the open aims of the design (the boost level 25 mV
+inside its limits, the energy budget by block group, the write word line's lead and CI's
+200 CPU-minutes). The datasheet gives the figures corner by corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Write then read back, typical (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Write then read back, every corner at its own supply (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Read access, clock to data out, slow, 1.40 V, -40 C (extracted slice) | at most 6 | 3.8267 | ns | ss_cold | 3.8267 | 3.8267 | met on the schematic |
+| Read access, clock to data out, slow, 1.40 V, -40 C (extracted slice) | at most 6 | 3.8047 | ns | ss_cold | 3.8047 | 3.8047 | met on the schematic |
 | Checkerboard write then read of all 32 words, assist on, 1.40 and 1.98 V | at most 0 | 0 | bits | tt vdd=1.4 | 0 | 0 | met on the schematic |
 | Cells that flipped during the checkerboard writes, assist on, 1.40 and 1.98 V | at most 0 | 0 | cells | tt vdd=1.4 | 0 | 0 | met on the schematic |
-| Boost level on the low bitline, 1.40 and 1.98 V (extracted slice) | at least -280, at most -120 | -138.88 | mV | ss_cold vdd=1.4 | -243.78 | -138.88 | met on the schematic |
+| Boost level on the low bitline, 1.40 and 1.98 V (extracted slice) | at least -280, at most -120 | -261.46 | mV | ff_hot vdd=1.98 | -261.46 | -143.08 | met on the schematic |
 | Assisted write at 1.40 V, -40 C, sf and fs, every one of 30 mismatch samples | at least 1 | 1 | bit | sf_cold temp=-40 vdd=1.4 sample 1 | 1 | 1 | met on the schematic |
 | Reads of both data values through the sense amplifier, 1.40 V, -40 C, sf and fs, every one of 30 mismatch samples | at most 0 | 0 | bits | sf_cold temp=-40 vdd=1.4 sample 1 | 0 | 0 | met on the schematic |
 | Checkerboard with the assist off, 1.62 V (tester guard band) | at most 0 | 0 | bits | tt vdd=1.62 | 0 | 0 | met on the schematic |
-| Standby leakage, clock stopped, fast, 1.98 V, 125 C | at most 12 | 1.8993 | uA | ff_hot | 1.8993 | 1.8993 | met on the schematic |
-| Average supply power, 50 MHz, alternating write and read, typical, 1.8 V | at most 150 | 282.38 | uW | tt | 282.38 | 282.38 | missed on the schematic |
+| Standby leakage, clock stopped, fast, 1.98 V, 125 C | at most 12 | 1.9055 | uA | ff_hot | 1.9055 | 1.9055 | met on the schematic |
+| Average supply power, 50 MHz, alternating write and read, typical, 1.8 V | at most 150 | 281.49 | uW | tt | 281.49 | 281.49 | missed on the schematic |
 | Half-selected read SNM, mean, tt process, 1.98 V, 125 C | at least 60 | 306.43 | mV | tt temp=125 vdd=1.98, mean of 50 samples | 306.43 | 306.43 | met |
 | Half-selected read SNM, sigma, tt process (term of the goal rsnm_tt_m4s) | no limit | 28.867 | mV | tt temp=125 vdd=1.98, sigma of 50 samples | 28.867 | 28.867 | measured (stretch) |
 | Half-selected read SNM, mean, ss process, 1.98 V, 125 C | at least 60 | 349.02 | mV | ss_cold temp=125 vdd=1.98, mean of 50 samples | 349.02 | 349.02 | met |
@@ -67,9 +68,9 @@ The datasheet gives the figures corner by corner.
 | Half-selected read SNM, mean, fs process, 1.98 V, 125 C | at least 60 | 374.87 | mV | fs_hot temp=125 vdd=1.98, mean of 50 samples | 374.87 | 374.87 | met |
 | Half-selected read SNM, sigma, fs process (term of the goal rsnm_fs_m4s) | no limit | 28.712 | mV | fs_hot temp=125 vdd=1.98, sigma of 50 samples | 28.712 | 28.712 | measured (stretch) |
 | Assisted write at 1.30 V, typical (1 when the cell took the new value) | at least 1 | 1 | bit | tt vdd=1.3 | 1 | 1 | met on the schematic (stretch) |
-| Write time, ss, 1.40 V, mean of 30 mismatch samples (stretch: mean + 4 sigma under 1.5 ns) | no limit | 0.18456 | ns | ss_cold vdd=1.4, mean of 30 samples | 0.18456 | 0.18456 | measured on the schematic (stretch) |
-| Write time, ss, 1.40 V, sigma of 30 mismatch samples | no limit | 0.032355 | ns | ss_cold vdd=1.4, sigma of 30 samples | 0.032355 | 0.032355 | measured on the schematic (stretch) |
-| Model read access time against the transistors, absolute error | at most 10 | 3.23 | % | ff_hot | 1.39 | 3.23 | met |
+| Write time, ss, 1.40 V, mean of 30 mismatch samples (stretch: mean + 4 sigma under 1.5 ns) | no limit | 0.15613 | ns | ss_cold vdd=1.4, mean of 30 samples | 0.15613 | 0.15613 | measured on the schematic (stretch) |
+| Write time, ss, 1.40 V, sigma of 30 mismatch samples | no limit | 0.015976 | ns | ss_cold vdd=1.4, sigma of 30 samples | 0.015976 | 0.015976 | measured on the schematic (stretch) |
+| Model read access time against the transistors, absolute error | at most 10 | 3.88 | % | ff_hot | 1.16 | 3.88 | met |
 | March C- bench around the macro model: failed checks | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Unknown output bits after reset, Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
 | Sequencer setup slack, slow corner, 5% derate | at least 0 | 7.48 | ns | tt | 7.48 | 7.48 | met |
@@ -77,29 +78,40 @@ The datasheet gives the figures corner by corner.
 | Sequencer setup slack, fast corner, 5% derate | at least 0 | 13.189 | ns | tt | 13.189 | 13.189 | met |
 | Sequencer hold slack, fast corner, 5% derate | at least 0 | 0.199 | ns | tt | 0.199 | 0.199 | met |
 | Sequencer routed with no DRC or routing violation | at most 0 | 0 | markers | tt | 0 | 0 | met |
-| Plate down (10%) to the word line starting to fall (90%), in delay-line stages of the same run, 1.40 and 1.98 V | at least 1 | 1.3648 | stages | ff_hot vdd=1.4 | 1.3648 | 2.4044 | met on the schematic |
-| Plate down (10%) to the word line starting to fall (90%), 1.40 and 1.98 V (60 ps is under one delay-line stage at every corner) | at least 60 | 118.13 | ps | ff_hot vdd=1.98 | 118.13 | 494.44 | met on the schematic |
-| Word line low (10%) to the clamp gate passing VDD/2, 1.40 and 1.98 V (25 ps, a third of the shortest delay-line stage, keeps the order with margin) | at least 25 | 79.569 | ps | ff_hot vdd=1.98 | 79.569 | 381.67 | met on the schematic |
-| Energy a cycle, clock buffer, registers and control drivers, tt, 1.8 V, 50 MHz | no limit | 1.5288 | pJ | tt | 1.5288 | 1.5288 | measured on the schematic (stretch) |
-| Energy a cycle, one-shot delay line and windows, tt, 1.8 V, 50 MHz | no limit | 0.69444 | pJ | tt | 0.69444 | 0.69444 | measured on the schematic (stretch) |
-| Energy a cycle, predecoder, row decoder and word lines, tt, 1.8 V, 50 MHz | no limit | 0.37578 | pJ | tt | 0.37578 | 0.37578 | measured on the schematic (stretch) |
-| Energy a cycle, 16 columns: bitlines, precharge, write drivers and boost, tt, 1.8 V, 50 MHz | no limit | 2.3684 | pJ | tt | 2.3684 | 2.3684 | measured on the schematic (stretch) |
-| Energy a cycle, 8 sense amplifiers and output stages, tt, 1.8 V, 50 MHz | no limit | 0.69916 | pJ | tt | 0.69916 | 0.69916 | measured on the schematic (stretch) |
+| Plate down (10%) to the word line starting to fall (90%), in delay-line stages of the same run, 1.40 and 1.98 V | at least 1 | 1.394 | stages | ff_hot vdd=1.4 | 1.394 | 2.6433 | met on the schematic |
+| Plate down (10%) to the word line starting to fall (90%), 1.40 and 1.98 V (60 ps is under one delay-line stage at every corner) | at least 60 | 121.05 | ps | ff_hot vdd=1.98 | 121.05 | 466.26 | met on the schematic |
+| Word line low (10%) to the clamp gate passing VDD/2, 1.40 and 1.98 V (25 ps, a third of the shortest delay-line stage, keeps the order with margin) | at least 25 | 122.2 | ps | ff_hot vdd=1.98 | 122.2 | 415.81 | met on the schematic |
+| NEG at the kick's start (highest from the clamp gate at 90% to the plate at 90%, both falling), 1.40 and 1.98 V | at least -10, at most 10 | 9.8046 | mV | ff_hot vdd=1.98 | -2.3404 | 9.8046 | met on the schematic |
+| Written bitline below VDD at the next clock edge, 50 MHz, 1.40 and 1.98 V | at most 10 | 0.006 | mV | ff_hot vdd=1.4 | 0 | 0.006 | met on the schematic |
+| Energy a cycle, clock buffer, registers and control drivers, tt, 1.8 V, 50 MHz | no limit | 1.4076 | pJ | tt | 1.4076 | 1.4076 | measured on the schematic (stretch) |
+| Energy a cycle, one-shot delay line and windows, tt, 1.8 V, 50 MHz | no limit | 0.69691 | pJ | tt | 0.69691 | 0.69691 | measured on the schematic (stretch) |
+| Energy a cycle, predecoder, row decoder and word lines, tt, 1.8 V, 50 MHz | no limit | 0.36603 | pJ | tt | 0.36603 | 0.36603 | measured on the schematic (stretch) |
+| Energy a cycle, 16 columns: bitlines, precharge, write drivers and boost, tt, 1.8 V, 50 MHz | no limit | 2.6678 | pJ | tt | 2.6678 | 2.6678 | measured on the schematic (stretch) |
+| Energy a cycle, 8 sense amplifiers and output stages, tt, 1.8 V, 50 MHz | no limit | 0.49148 | pJ | tt | 0.49148 | 0.49148 | measured on the schematic (stretch) |
 | Write margin (VDD less the flipping word-line voltage), low bitline at 0 V, 1.40 V, mean of 50 mismatch samples | no limit | 487.46 | mV | tt vdd=1.4, mean of 50 samples | 345.7 | 642.78 | measured (stretch) |
 | Write margin, low bitline at 0 V, 1.40 V, sigma of 50 mismatch samples | no limit | 52.55 | mV | tt vdd=1.4, sigma of 50 samples | 52.317 | 53.153 | measured (stretch) |
-| Write margin, low bitline at the corner's shallower boost level, 1.40 V, mean of 50 mismatch samples | no limit | 653.8 | mV | tt vdd=1.4, mean of 50 samples | 496.97 | 813.74 | measured (stretch) |
-| Write margin, low bitline at the corner's shallower boost level, 1.40 V, sigma of 50 mismatch samples | no limit | 54.268 | mV | tt vdd=1.4, sigma of 50 samples | 54.268 | 55.584 | measured (stretch) |
-| Sense-amplifier input-referred offset, sigma of 30 mismatch samples, 1.40 V, -40 C (untrimmed offset budget) | at most 12 | 8.2879 | mV | sf_cold temp=-40 vdd=1.4, sigma of 30 samples | 7.9055 | 8.2879 | met on the schematic |
-| Sense-amplifier input-referred offset, mean of 30 mismatch samples, 1.40 V, -40 C | no limit | 0.207 | mV | tt temp=-40 vdd=1.4, mean of 30 samples | 0.083533 | 0.65467 | measured on the schematic (stretch) |
+| Write margin, low bitline at -120 mV (the specification's shallowest boost level), 1.40 V, mean of 50 mismatch samples | no limit | 619.24 | mV | tt vdd=1.4, mean of 50 samples | 474.67 | 778.91 | measured (stretch) |
+| Write margin, low bitline at -120 mV, 1.40 V, sigma of 50 mismatch samples | no limit | 53.743 | mV | tt vdd=1.4, sigma of 50 samples | 53.743 | 55.069 | measured (stretch) |
+| Write margin, low bitline at 0 V, 1.40 V, -40 C, sf and fs, mean of 50 mismatch samples | no limit | 642.78 | mV | sf_cold temp=-40 vdd=1.4, mean of 50 samples | 342.94 | 642.78 | measured (stretch) |
+| Write margin, low bitline at 0 V, 1.40 V, -40 C, sf and fs, sigma of 50 mismatch samples | no limit | 52.875 | mV | sf_cold temp=-40 vdd=1.4, sigma of 50 samples | 52.246 | 52.875 | measured (stretch) |
+| Write margin, low bitline at -120 mV, 1.40 V, -40 C, sf and fs, mean of 50 mismatch samples | no limit | 778.91 | mV | sf_cold temp=-40 vdd=1.4, mean of 50 samples | 473.11 | 778.91 | measured (stretch) |
+| Write margin, low bitline at -120 mV, 1.40 V, -40 C, sf and fs, sigma of 50 mismatch samples | no limit | 54.212 | mV | sf_cold temp=-40 vdd=1.4, sigma of 50 samples | 53.243 | 54.212 | measured (stretch) |
+| Sense-amplifier input-referred offset, sigma of 30 mismatch samples, 1.40 V, -40 C (untrimmed offset budget) | at most 12 | 8.844 | mV | fs_hot temp=-40 vdd=1.4, sigma of 30 samples | 8.0954 | 8.844 | met on the schematic |
+| Sense-amplifier input-referred offset, mean of 30 mismatch samples, 1.40 V, -40 C | no limit | 0.53853 | mV | tt temp=-40 vdd=1.4, mean of 30 samples | 0.5319 | 0.5561 | measured on the schematic (stretch) |
 | Setup of the D0 and CEN registers before CLK rises, worst of both registers and data edges | at most 500 | 231.88 | ps | ss_cold | 41.463 | 231.88 | met on the schematic |
 | Hold of the D0 and CEN registers after CLK rises, worst of both registers and data edges | at most 500 | 15.394 | ps | ff_hot | -73.015 | 15.394 | met on the schematic |
-| Split at the sense amplifier when SAE rises, smaller of both data values, fs, 1.40 V, -40 C | at least 150 | 346.17 | mV | fs_hot temp=-40 vdd=1.4 | 346.17 | 346.17 | met on the schematic |
+| Split at the sense amplifier when SAE rises, smaller of both data values, fs, 1.40 V, -40 C | at least 150 | 328.22 | mV | fs_hot temp=-40 vdd=1.4 | 328.22 | 328.22 | met on the schematic |
+| Reads of both data values through the sense amplifier, ff, 1.40 V, 125 C, every one of 30 mismatch samples | at most 0 | 0 | bits | ff_hot temp=125 vdd=1.4 sample 1 | 0 | 0 | met on the schematic |
+| Split at the sense amplifier when SAE rises, smaller of both data values, ff, 1.40 V, 125 C, every one of 30 mismatch samples | at least 150 | 167.5 | mV | ff_hot temp=125 vdd=1.4 sample 23 | 167.5 | 327.2 | met on the schematic |
+| Split at the sense amplifier when SAE rises, smaller of both data values, ff, 1.40 V, 125 C | at least 150 | 256.38 | mV | ff_hot temp=125 vdd=1.4 | 256.38 | 256.38 | met on the schematic |
+| Split at SAE, smaller of both data values, sigma of 30 mismatch samples, 1.40 V, -40 C, sf and fs | no limit | 21.536 | mV | sf_cold temp=-40 vdd=1.4, sigma of 30 samples | 21.536 | 38.441 | measured on the schematic (stretch) |
+| Split at SAE, smaller of both data values, sigma of 30 mismatch samples, ff, 1.40 V, 125 C | no limit | 36.433 | mV | ff_hot temp=125 vdd=1.4, sigma of 30 samples | 36.433 | 36.433 | measured on the schematic (stretch) |
 
 The column slice alone (`signoff/column.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Boost level on the low bitline of the drawn column slice alone, 1.40 and 1.98 V (extracted slice) | at least -280, at most -120 | -266.1 | mV | ff_hot vdd=1.98 | -266.1 | -151.9 | met |
+| Boost level on the low bitline of the drawn column slice alone, 1.40 and 1.98 V (extracted slice) | at least -280, at most -120 | -259.02 | mV | ff_hot vdd=1.98 | -259.02 | -169.64 | met |
 
 ## Column layout
 
