@@ -55,22 +55,22 @@ CQ0 q0 0 15f
 .ic v(xslice.xcolumn0.xcell13_q)={vdd}
 .ic v(xslice.xcolumn0.xcell14_q)={vdd}
 .ic v(xslice.xcolumn0.xcell15_q)={vdd}
-.ic v(xslice.xcolumn1.xcell0_q)=0 v(xslice.xcolumn1.xcell0_qb)={vdd}
-.ic v(xslice.xcolumn1.xcell1_q)=0 v(xslice.xcolumn1.xcell1_qb)={vdd}
-.ic v(xslice.xcolumn1.xcell2_q)=0 v(xslice.xcolumn1.xcell2_qb)={vdd}
-.ic v(xslice.xcolumn1.xcell3_q)=0 v(xslice.xcolumn1.xcell3_qb)={vdd}
-.ic v(xslice.xcolumn1.xcell4_q)=0 v(xslice.xcolumn1.xcell4_qb)={vdd}
-.ic v(xslice.xcolumn1.xcell5_q)=0 v(xslice.xcolumn1.xcell5_qb)={vdd}
-.ic v(xslice.xcolumn1.xcell6_q)=0 v(xslice.xcolumn1.xcell6_qb)={vdd}
-.ic v(xslice.xcolumn1.xcell7_q)=0 v(xslice.xcolumn1.xcell7_qb)={vdd}
-.ic v(xslice.xcolumn1.xcell8_q)=0 v(xslice.xcolumn1.xcell8_qb)={vdd}
-.ic v(xslice.xcolumn1.xcell9_q)=0 v(xslice.xcolumn1.xcell9_qb)={vdd}
-.ic v(xslice.xcolumn1.xcell10_q)=0 v(xslice.xcolumn1.xcell10_qb)={vdd}
-.ic v(xslice.xcolumn1.xcell11_q)=0 v(xslice.xcolumn1.xcell11_qb)={vdd}
-.ic v(xslice.xcolumn1.xcell12_q)=0 v(xslice.xcolumn1.xcell12_qb)={vdd}
-.ic v(xslice.xcolumn1.xcell13_q)=0 v(xslice.xcolumn1.xcell13_qb)={vdd}
-.ic v(xslice.xcolumn1.xcell14_q)=0 v(xslice.xcolumn1.xcell14_qb)={vdd}
-.ic v(xslice.xcolumn1.xcell15_q)=0 v(xslice.xcolumn1.xcell15_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell0_q)=0
+.ic v(xslice.xcolumn1.xcell1_q)=0
+.ic v(xslice.xcolumn1.xcell2_q)=0
+.ic v(xslice.xcolumn1.xcell3_q)=0
+.ic v(xslice.xcolumn1.xcell4_q)=0
+.ic v(xslice.xcolumn1.xcell5_q)=0
+.ic v(xslice.xcolumn1.xcell6_q)=0
+.ic v(xslice.xcolumn1.xcell7_q)=0
+.ic v(xslice.xcolumn1.xcell8_q)=0
+.ic v(xslice.xcolumn1.xcell9_q)=0
+.ic v(xslice.xcolumn1.xcell10_q)=0
+.ic v(xslice.xcolumn1.xcell11_q)=0
+.ic v(xslice.xcolumn1.xcell12_q)=0
+.ic v(xslice.xcolumn1.xcell13_q)=0
+.ic v(xslice.xcolumn1.xcell14_q)=0
+.ic v(xslice.xcolumn1.xcell15_q)=0
 
 .control
 save v(vdd) v(clk) v(xslice.bl0) v(xslice.neg0) v(xslice.boost0) v(xslice.wl15) v(xslice.xcolumn0.xboost_plate) v(xslice.xcolumn0.xboost_clamp) v(xslice.xdelay.t2) v(xslice.xdelay.t6)

@@ -159,7 +159,7 @@ def initial_conditions(values):
     lines = ["* every cell starts from a set state, and the one-shot idle (its set flop cleared).",
              "* One node a cell is enough to set it; ngspice's operating point scans the matrix row",
              "* of every forced node at each iteration, so forcing qb as well doubles its cost. The",
-             "* direct Newton attempt never converges on the array and is skipped (gmin stepping).",
+             "* direct Newton attempt failed on the array in every run looked at and is skipped.",
              ".options noopiter",
              ".ic v(xmacro.xcontrol.xreg_go.s)=0"]
     for (row, column), value in sorted(values.items()):

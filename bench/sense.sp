@@ -55,22 +55,22 @@ CQ0 q0 0 15f
 .ic v(xslice.xcolumn0.xcell13_q)=0
 .ic v(xslice.xcolumn0.xcell14_q)=0
 .ic v(xslice.xcolumn0.xcell15_q)={vdd}
-.ic v(xslice.xcolumn1.xcell0_q)={vdd} v(xslice.xcolumn1.xcell0_qb)=0
-.ic v(xslice.xcolumn1.xcell1_q)={vdd} v(xslice.xcolumn1.xcell1_qb)=0
-.ic v(xslice.xcolumn1.xcell2_q)={vdd} v(xslice.xcolumn1.xcell2_qb)=0
-.ic v(xslice.xcolumn1.xcell3_q)={vdd} v(xslice.xcolumn1.xcell3_qb)=0
-.ic v(xslice.xcolumn1.xcell4_q)={vdd} v(xslice.xcolumn1.xcell4_qb)=0
-.ic v(xslice.xcolumn1.xcell5_q)={vdd} v(xslice.xcolumn1.xcell5_qb)=0
-.ic v(xslice.xcolumn1.xcell6_q)={vdd} v(xslice.xcolumn1.xcell6_qb)=0
-.ic v(xslice.xcolumn1.xcell7_q)={vdd} v(xslice.xcolumn1.xcell7_qb)=0
-.ic v(xslice.xcolumn1.xcell8_q)={vdd} v(xslice.xcolumn1.xcell8_qb)=0
-.ic v(xslice.xcolumn1.xcell9_q)={vdd} v(xslice.xcolumn1.xcell9_qb)=0
-.ic v(xslice.xcolumn1.xcell10_q)={vdd} v(xslice.xcolumn1.xcell10_qb)=0
-.ic v(xslice.xcolumn1.xcell11_q)={vdd} v(xslice.xcolumn1.xcell11_qb)=0
-.ic v(xslice.xcolumn1.xcell12_q)={vdd} v(xslice.xcolumn1.xcell12_qb)=0
-.ic v(xslice.xcolumn1.xcell13_q)={vdd} v(xslice.xcolumn1.xcell13_qb)=0
-.ic v(xslice.xcolumn1.xcell14_q)={vdd} v(xslice.xcolumn1.xcell14_qb)=0
-.ic v(xslice.xcolumn1.xcell15_q)=0 v(xslice.xcolumn1.xcell15_qb)={vdd}
+.ic v(xslice.xcolumn1.xcell0_q)={vdd}
+.ic v(xslice.xcolumn1.xcell1_q)={vdd}
+.ic v(xslice.xcolumn1.xcell2_q)={vdd}
+.ic v(xslice.xcolumn1.xcell3_q)={vdd}
+.ic v(xslice.xcolumn1.xcell4_q)={vdd}
+.ic v(xslice.xcolumn1.xcell5_q)={vdd}
+.ic v(xslice.xcolumn1.xcell6_q)={vdd}
+.ic v(xslice.xcolumn1.xcell7_q)={vdd}
+.ic v(xslice.xcolumn1.xcell8_q)={vdd}
+.ic v(xslice.xcolumn1.xcell9_q)={vdd}
+.ic v(xslice.xcolumn1.xcell10_q)={vdd}
+.ic v(xslice.xcolumn1.xcell11_q)={vdd}
+.ic v(xslice.xcolumn1.xcell12_q)={vdd}
+.ic v(xslice.xcolumn1.xcell13_q)={vdd}
+.ic v(xslice.xcolumn1.xcell14_q)={vdd}
+.ic v(xslice.xcolumn1.xcell15_q)=0
 
 .control
 save v(q0) v(xslice.sae) v(xslice.sbl0) v(xslice.sblb0) v(vdd)
