@@ -46,7 +46,7 @@ The register bench finds at most 232 ps of setup (ss, 1.40 V, -40 C, CEN) and 15
 Results
 -------
 
-All figures are from the CI run of commit 5182328 on 2026-12-25. The corners are tt (1.8 V,
+All figures are from the CI run of commit f0a5712 on 2026-12-25. The corners are tt (1.8 V,
 25 C), ss_cold (1.40 V, -40 C, cap low), ff_hot (1.98 V, 125 C, cap high), sf_cold (1.40 V,
 -40 C, cap high) and fs_hot (1.98 V, 125 C, cap low); a supply or temperature given with a row
 overrides the corner's own.
@@ -100,7 +100,7 @@ of the kick to the word line's fall, in mV, with the kick's margins:
 =======  ==============  ==============  ==================  ==================
 Corner   1.40 V          1.98 V          assist (stages)     release (ps)
 =======  ==============  ==============  ==================  ==================
-tt       -179 / -160     -253 / -229     1.68 / 2.21         285 / 156
+tt       -178 / -160     -253 / -229     1.67 / 2.21         283 / 156
 ss_cold  -170 / -143     -243 / -213     1.96 / 2.64         416 / 188
 ff_hot   -187 / -166     -261 / -235     1.39 / 1.81         182 / 122
 sf_cold  -169 / -151     -249 / -227     1.66 / 2.35         278 / 147
@@ -137,7 +137,7 @@ Model
 
 The Python model (``model/``) takes its parameters from block testbenches at each corner and
 gives read access within 3.9% of the transistor read (model testbench in the CI run of commit
-5182328):
+f0a5712):
 
 =======  ===========  ================  ======  ===================  ===================
 Corner   model (ns)   transistor (ns)   error   write, 0 V BL (ns)   write, boost (ns)
@@ -254,7 +254,7 @@ Energy
 The supply power misses its limit by 88%. The power testbench splits its supply by block group:
 a cycle of its sequence is 1.41 pJ in the clock buffer, registers and control drivers, 0.70 pJ
 in the one-shot, 0.37 pJ in the decoder and word lines, 2.67 pJ in the columns and 0.49 pJ in
-the sense amplifiers and outputs (5.63 pJ, 281 uW, CI run of commit 5182328). A write takes
+the sense amplifiers and outputs (5.63 pJ, 281 uW, CI run of commit f0a5712). A write takes
 7.4 pJ and a read 4.1 pJ (``make energy-detail`` at commit 69bfab9). The bitline precharge
 takes 0.97 pJ a cycle and the kick plates of the written columns 0.93 pJ. The design notes
 give the split by sub-block and by the groups of the energy budget.
@@ -296,4 +296,4 @@ temperature (``make model-sweep``). The dashed line is the specification's 6 ns.
 .. image:: column_layout.png
 
 The drawn column slice, 5.07 x 91.04 um (461.6 um2, the column configuration's area in the CI run
-of commit 5182328), lying on its side with the bottom edge on the right.
+of commit f0a5712), lying on its side with the bottom edge on the right.

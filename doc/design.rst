@@ -503,5 +503,10 @@ folders at ss, 1.40 V, -40 C and rejected:
 - the pins changing 1 ns after the clock edge and a 30% duty, so that their edges and the
   clock's fall land inside the access: 1,349 time points over 300 ns against 1,179.
 
+The CI run of commit f0a5712, whose benches differ only in the second slice column's initial
+conditions, took 33.4 minutes on 8 cores and 255 CPU-minutes, every bench about a tenth longer
+than above (checkerboards 94 and 48, model 24, sense 19, write 17, function 15): the sum of wall
+times moves by that much between runs of the same benches on this machine.
+
 The column's own configuration (DRC, LVS, extraction, the slice bench and its fault) takes under
 a minute. The supply sweep and the crossings are make targets outside CI.

@@ -34,7 +34,7 @@ stock OpenROAD flow on sky130hd.
 ## Results
 
 The tables below are `spec/table.md` of the CI run of 2026-12-25 (`bash .ci/run` in a clean
-clone of commit 5182328, 34.4 minutes on 8 cores, 231 CPU-minutes), whose verdicts were
+clone of commit f0a5712, 33.4 minutes on 8 cores, 255 CPU-minutes), whose verdicts were
 SIGNOFF PASS for the column slice and SIGNOFF OPEN for the macro. Every macro figure comes from
 the extracted column slice with the periphery's schematics and estimated wire loads, which
 signoff's status column calls "on the schematic". The model row compares the Python model with
@@ -104,8 +104,8 @@ inside its limits, the energy budget by block group, the write word line's lead 
 | Reads of both data values through the sense amplifier, ff, 1.40 V, 125 C, every one of 30 mismatch samples | at most 0 | 0 | bits | ff_hot temp=125 vdd=1.4 sample 1 | 0 | 0 | met on the schematic |
 | Split at the sense amplifier when SAE rises, smaller of both data values, ff, 1.40 V, 125 C, every one of 30 mismatch samples | at least 150 | 167.5 | mV | ff_hot temp=125 vdd=1.4 sample 23 | 167.5 | 327.2 | met on the schematic |
 | Split at the sense amplifier when SAE rises, smaller of both data values, ff, 1.40 V, 125 C | at least 150 | 256.38 | mV | ff_hot temp=125 vdd=1.4 | 256.38 | 256.38 | met on the schematic |
-| Split at SAE, smaller of both data values, sigma of 30 mismatch samples, 1.40 V, -40 C, sf and fs | no limit | 21.536 | mV | sf_cold temp=-40 vdd=1.4, sigma of 30 samples | 21.536 | 38.441 | measured on the schematic (stretch) |
-| Split at SAE, smaller of both data values, sigma of 30 mismatch samples, ff, 1.40 V, 125 C | no limit | 36.433 | mV | ff_hot temp=125 vdd=1.4, sigma of 30 samples | 36.433 | 36.433 | measured on the schematic (stretch) |
+| Split at SAE, smaller of both data values, sigma of 30 mismatch samples, 1.40 V, -40 C, sf and fs | no limit | 21.525 | mV | sf_cold temp=-40 vdd=1.4, sigma of 30 samples | 21.525 | 38.441 | measured on the schematic (stretch) |
+| Split at SAE, smaller of both data values, sigma of 30 mismatch samples, ff, 1.40 V, 125 C | no limit | 36.431 | mV | ff_hot temp=125 vdd=1.4, sigma of 30 samples | 36.431 | 36.431 | measured on the schematic (stretch) |
 
 The column slice alone (`signoff/column.toml`):
 
