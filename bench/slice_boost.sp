@@ -50,6 +50,7 @@ XBUFWL11 0 wl11 vdrv 0 bench_buffer
 XBUFWL12 0 wl12 vdrv 0 bench_buffer
 XBUFWL13 0 wl13 vdrv 0 bench_buffer
 XBUFWL14 0 wl14 vdrv 0 bench_buffer
+XBUFSWL 0 swl vdrv 0 bench_buffer
 XBUFSAE 0 sae vdrv 0 bench_buffer
 
 * the input charge of the column's PRE_N, WSEL and BOOST and of the amplifier's PRE_N, through
@@ -58,7 +59,7 @@ VQPRE pre_n pre_n_column 0
 VQWSEL wsel wsel_column 0
 VQBOOST boost boost_column 0
 VQSENSE pre_n pre_n_sense 0
-XCOLUMN wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n_column rsel_n wsel_column wd wd_n boost_column sbl sblb bl blb neg vdd 0 column
+XCOLUMN wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 swl pre_n_column rsel_n wsel_column wd wd_n boost_column sbl sblb bl blb neg vdd 0 column
 XSENSE sbl sblb sae pre_n_sense one_n zero_n vdd 0 sense_amp
 
 * every cell holds 1 on the boosted side, the worst for droop
@@ -78,6 +79,7 @@ XSENSE sbl sblb sae pre_n_sense one_n zero_n vdd 0 sense_amp
 .ic v(xcolumn.xcell13.q)={vdd} v(xcolumn.xcell13.qb)=0
 .ic v(xcolumn.xcell14.q)={vdd} v(xcolumn.xcell14.qb)=0
 .ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0
+.ic v(xcolumn.xcell16.q)={vdd} v(xcolumn.xcell16.qb)=0
 
 .control
 save v(vdd) v(bl) v(neg) v(boost) v(wl15) v(xcolumn.xboost_clamp) v(xcolumn.xboost_plate) i(vqpre) i(vqwsel) i(vqboost) i(vqsense)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Ullvar column slice: 16 bitcells, precharge, read mux, write driver and boost.
+# Ullvar column slice: 16 bitcells and the spare row's cell, precharge, read mux, write driver and boost.
 
 import os
 import sys
@@ -37,7 +37,9 @@ MIM_PITCH = MIM_SIDE + MIM_GAP
 assert 1.0 <= MIM_SIDE <= 3.0, "one column of units fits the slice with its plate tabs"
 MIM_BOTTOM = 2.1                # 1.5 above the NEG drop at the bottom edge
 
-ROWS = 16
+# word lines from the bottom up, the spare row last, next to the precharge
+WORD_LINES = [f"WL{row}" for row in range(16)] + ["SWL"]
+ROWS = len(WORD_LINES)
 
 # Bitcell pitch and the rows of its devices
 CELL_WIDTH = 5.07
@@ -81,8 +83,8 @@ class Pen:
         index = self.layout.layer(*LABELS[layer])
         self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
-    def place(self, child, x=0.0, y=0.0, mirror=False):
-        rotation = db.DTrans.M0 if mirror else db.DTrans.R0
+    def place(self, child, x=0.0, y=0.0, mirror=False, turn=False):
+        rotation = db.DTrans.M0 if mirror else db.DTrans.R180 if turn else db.DTrans.R0
         self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
 
     # contacts and vias
@@ -653,7 +655,12 @@ def build(path):
         else:
             pen.place(bitcell, 0.0, array_bottom + row * CELL_HEIGHT)
     pen.place(tap_row, 0.0, array_bottom)
-    pen.place(tap_row, 0.0, array_top, mirror=True)
+    # The top tap row must face the last row's upper edge. A mirrored row shows the cell's lower
+    # edge there, and an unmirrored one its upper edge, which is the lower edge turned by 180 degrees.
+    if ROWS % 2:
+        pen.place(tap_row, w, array_top, turn=True)
+    else:
+        pen.place(tap_row, 0.0, array_top, mirror=True)
     pre_n_y = draw_precharge(pen, array_top + 1.25)
     mim_top = MIM_BOTTOM + (KICK_UNITS + BALLAST_UNITS - 1) * MIM_PITCH + MIM_SIDE
     top = round(max(mim_top + 0.14, pre_n_y + 1.3) + 0.3, 2)
@@ -701,8 +708,8 @@ def build(path):
     pen.via1(w - 0.17, top - 0.13, along="x")
 
     # pins
-    for row in range(ROWS):
-        pen.label("met1", 0.1, array_bottom + row * CELL_HEIGHT + CELL_HEIGHT / 2, f"WL{row}")
+    for row, name in enumerate(WORD_LINES):
+        pen.label("met1", 0.1, array_bottom + row * CELL_HEIGHT + CELL_HEIGHT / 2, name)
     pen.label("met1", 0.1, pre_n_y, "PRE_N")
     pen.label("met1", 0.1, heights["boost"], "BOOST")
     pen.label("met1", w - 0.1, heights["WD"], "WD")

@@ -1,6 +1,6 @@
 * Ullvar column slice
 
-.subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N RSEL_N WSEL WD WD_N BOOST SBL SBLB BL BLB NEG VDD VSS
+.subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 SWL PRE_N RSEL_N WSEL WD WD_N BOOST SBL SBLB BL BLB NEG VDD VSS
 
 * cells
 XCELL0 BL BLB WL0 VDD VSS bitcell
@@ -19,6 +19,9 @@ XCELL12 BL BLB WL12 VDD VSS bitcell
 XCELL13 BL BLB WL13 VDD VSS bitcell
 XCELL14 BL BLB WL14 VDD VSS bitcell
 XCELL15 BL BLB WL15 VDD VSS bitcell
+
+* spare row, next to the precharge
+XCELL16 BL BLB SWL VDD VSS bitcell
 
 XPRECHARGE BL BLB PRE_N VDD precharge
 
