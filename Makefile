@@ -3,7 +3,7 @@
 CONFIG := signoff/ullvar.toml
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SPICE_BENCHES := function read checkerboard checkerboard_noassist boost rsnm standby power write sense write_margin sense_offset register_timing model
+SPICE_BENCHES := function function_repair read checkerboard checkerboard_noassist boost boost_spare rsnm standby power write sense write_margin sense_offset register_timing model
 LOGIC_BENCHES := march reset
 
 # A macro run holds about 2.4 GB in ngspice, so parallel runs are limited by memory as well as cores.
@@ -63,7 +63,7 @@ generate:
 
 # generated netlists and decks must equal what their scripts write now
 check-generated: generate
-	git diff --exit-code -- spice/ullvar.spice spice/predecoder.spice spice/row_decoder.spice bench/*.sp bench/*.json
+	git diff --exit-code -- spice/ullvar.spice spice/predecoder.spice spice/row_decoder.spice spice/spare_row.spice bench/*.sp bench/*.json
 
 pytest:
 	python3 -m pytest -q tests

@@ -3,6 +3,7 @@
 
 Usage (from the project root, after the deck ran in $SIGNOFF_DIR):
     python3 bench/macro_check.py function
+    python3 bench/macro_check.py function_repair
     python3 bench/macro_check.py checkerboard
 
 The deck writes samples.txt (wrdata: a time and a value column for every vector), and
@@ -66,9 +67,71 @@ def function_errors(expect, time, samples, vdd):
             q = samples[f"v(q{index})"][window]
             held = at(time, samples[f"v(q{index})"], cycle["start"])
             errors += bool(np.max(np.abs(q - held)) > 0.1 * vdd)
-        for row in range(expect["rows"]):
-            errors += bool(np.max(samples[f"v(xmacro.wl{row})"][window]) > 0.1 * vdd)
+        for name in expect["word_lines"]:
+            errors += bool(np.max(samples[name][window]) > 0.1 * vdd)
     return errors
+
+
+def window_of(time, cycle):
+    window = (time >= cycle["start"]) & (time < cycle["stop"])
+    if not np.any(window):
+        raise BenchError(f"no sample inside cycle {cycle['cycle']}")
+    return window
+
+
+def repair_errors(expect, time, samples, vdd):
+    """The function errors, plus every access whose own word line (main or spare) did not
+    open or in which another one rose above a tenth of VDD, and every checked cell node that
+    does not hold its value at the two check times."""
+    errors = function_errors(expect, time, samples, vdd)
+    for access in expect["accesses"]:
+        window = window_of(time, access)
+        for name in expect["word_lines"]:
+            peak = np.max(samples[name][window])
+            if name == access["word_line"]:
+                errors += bool(peak < 0.5 * vdd)
+            else:
+                errors += bool(peak > 0.1 * vdd)
+    for check in expect["states"]:
+        for cell in check["cells"]:
+            name = f"v(xmacro.xcolumn{cell['column']}.xcell{cell['row']}_q)"
+            errors += bit(at(time, samples[name], check["time"]), vdd) != cell["value"]
+    return errors
+
+
+def compare_lead(expect, time, samples, vdd):
+    """Shortest time, over the accesses, from the compare settling to WLE reaching a tenth of
+    VDD. The compare has settled once EQL, EQH and the MISS line of the accessed row's A[4:3]
+    group have made their last crossing of VDD/2 in the cycle, so a crossing after WLE gives a
+    negative lead. An access in which none of
+    them moves gives no figure. One in which, when WLE rises, the spare row is not fully
+    selected (EQL and EQH high, MISS low) or a main access does not hold the spare row off
+    (EQL or EQH low) with its own group free (MISS high) is an error."""
+    leads = []
+    wrong = 0
+    for access in expect["accesses"]:
+        window = window_of(time, access)
+        t, wle = time[window], samples["v(xmacro.wle)"][window]
+        rising = np.flatnonzero(wle > 0.1 * vdd)
+        if rising.size == 0:
+            raise BenchError(f"WLE does not rise in cycle {access['cycle']}")
+        opened = rising[0]
+        levels = {}
+        for name in ("v(xmacro.eql)", "v(xmacro.eqh)", f"v(xmacro.miss{access['group']})"):
+            line = samples[name][window]
+            levels[name] = bit(line[opened], vdd)
+            side = line > vdd / 2
+            changes = np.flatnonzero(side[1:] != side[:-1])
+            if changes.size:
+                leads.append(t[opened] - t[changes[-1] + 1])
+        eql, eqh, miss = levels.values()
+        if access["word_line"] == "v(xmacro.swl)":
+            wrong += not (eql and eqh and not miss)
+        else:
+            wrong += not ((not eql or not eqh) and miss)
+    if not leads:
+        raise BenchError("the compare does not move in any access")
+    return min(leads), wrong
 
 
 def checkerboard_counts(expect, time, samples, vdd):
@@ -79,7 +142,7 @@ def checkerboard_counts(expect, time, samples, vdd):
     wrong bits read back plus cells that do not hold their target after the write pass
     (a cell that no address reaches keeps its complement).  flips counts cells that
     changed while another cell was written or read: before their own write, or after
-    they had taken their value.
+    they had taken their value, and held cells (never addressed) that left their start.
     """
     period = expect["period"]
     cycles = expect["cycles"]
@@ -115,6 +178,14 @@ def checkerboard_counts(expect, time, samples, vdd):
         if any(state != 1 - target for state in before) or (took and any(state != target for state in after)):
             flips += 1
 
+    # cells that no access reaches (the spare row with the repair off) hold their start
+    for cell in expect["held"]:
+        name = f"v(xmacro.xcolumn{cell['column']}.xcell{cell['row']}_q)"
+        states = [bit(value, vdd) for value in samples[name][: len(cycles) + 1]]
+        if states[0] != cell["value"]:
+            raise BenchError(f"held cell {(cell['row'], cell['column'])} does not start at its value")
+        flips += any(state != cell["value"] for state in states)
+
     for index, cycle in enumerate(cycles):
         if cycle["kind"] != "read":
             continue
@@ -134,6 +205,10 @@ def main(bench):
     time, samples = load_samples(folder / "samples.txt", expect["vectors"])
     if bench == "function":
         print(f"errors = {function_errors(expect, time, samples, vdd)}")
+    elif bench == "function_repair":
+        lead, wrong = compare_lead(expect, time, samples, vdd)
+        print(f"errors = {repair_errors(expect, time, samples, vdd) + wrong}")
+        print(f"compare_lead_ps = {1e12 * lead:.1f}")
     elif bench.startswith("checkerboard"):
         errors, flips = checkerboard_counts(expect, time, samples, vdd)
         print(f"errors = {errors}")

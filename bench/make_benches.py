@@ -15,6 +15,7 @@ sys.path.insert(0, str(HERE.parent / "spice"))
 import make_ullvar  # noqa: E402
 
 ROWS = 16
+SPARE = 16              # the spare row's cells are xcell16 of every column
 COLUMNS = 16
 BITS = 8
 WORDS = 32
@@ -39,6 +40,7 @@ XN2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3
 """
 
 PINS = ["CEN", "WEN"] + [f"A{k}" for k in range(5)] + [f"D{k}" for k in range(BITS)]
+REPAIR_PINS = ["RED_EN"] + [f"RED_A{k}" for k in range(4)]
 
 
 def cell_of(word, bit):
@@ -64,19 +66,31 @@ class Sequence:
         self.windowed = windowed
         self.nbl_en = nbl_en
         self.cycles = []
+        self.repair = (0, 0)
+
+    def add(self, **cycle):
+        self.cycles.append(dict(cycle, RED_EN=self.repair[0], RED_A=self.repair[1]))
 
     def idle(self):
-        self.cycles.append(dict(CEN=1, WEN=1, address=0, data=0, kind="idle"))
+        self.add(CEN=1, WEN=1, address=0, data=0, kind="idle")
 
     def write(self, address, data):
-        self.cycles.append(dict(CEN=0, WEN=0, address=address, data=data, kind="write"))
+        self.add(CEN=0, WEN=0, address=address, data=data, kind="write")
 
     def read(self, address):
-        self.cycles.append(dict(CEN=0, WEN=1, address=address, data=0, kind="read"))
+        self.add(CEN=0, WEN=1, address=address, data=0, kind="read")
 
-    def deselect(self, address, data):
-        # CEN high with a write set up: nothing may move
-        self.cycles.append(dict(CEN=1, WEN=0, address=address, data=data, kind="deselect"))
+    def deselect(self, address, data, repair=None):
+        """CEN high with a write set up: nothing may move. The repair pins take their new
+        value (RED_EN, RED_A) inside this cycle, which is the only time they may change."""
+        if repair is not None:
+            self.repair = repair
+        self.add(CEN=1, WEN=0, address=address, data=data, kind="deselect")
+
+    def target(self, address):
+        """(row, spare) that an access to `address` reaches with this cycle's repair pins."""
+        row = address >> 1
+        return row, bool(self.repair[0] and row == self.repair[1])
 
     def edge(self, index):
         return OFFSET + index * PERIOD
@@ -87,8 +101,10 @@ class Sequence:
 
     @staticmethod
     def level(cycle, pin):
-        if pin in ("CEN", "WEN"):
+        if pin in ("CEN", "WEN", "RED_EN"):
             return cycle[pin]
+        if pin.startswith("RED_A"):
+            return (cycle["RED_A"] >> int(pin[5:])) & 1
         if pin[0] == "A":
             return (cycle["address"] >> int(pin[1:])) & 1
         return (cycle["data"] >> int(pin[1:])) & 1
@@ -115,6 +131,18 @@ class Sequence:
             previous = value
         return points
 
+    def repair_points(self, pin):
+        """A repair pin changes a quarter period after the edge of the deselected cycle that
+        sets it, while CEN is high, and holds through every access."""
+        points = [(0.0, self.level(self.cycles[0], pin))]
+        for index, cycle in enumerate(self.cycles[1:], 1):
+            value, previous = self.level(cycle, pin), self.level(self.cycles[index - 1], pin)
+            if value != previous:
+                assert cycle["kind"] == "deselect"
+                change = self.edge(index) + PERIOD / 4
+                points += [(change, previous), (change + EDGE, value)]
+        return points
+
     def clock_points(self):
         points = [(0.0, 0)]
         for index in range(len(self.cycles)):
@@ -138,12 +166,21 @@ class Sequence:
         level = "{vdd}" if self.nbl_en else "0"
         lines.append(f"VNBLIN nbl_en_in 0 {level}")
         lines.append("XBUFNBL nbl_en_in nbl_en vdrv 0 bench_buffer")
+        for pin in REPAIR_PINS:
+            name = pin.lower()
+            points = self.repair_points(pin)
+            if len(points) == 1:
+                lines.append(f"V{pin}IN {name}_in 0 {'{vdd}' if points[0][1] else '0'}")
+            else:
+                lines.append(f"V{pin}IN {name}_in 0 {self.pwl(points)}")
+            lines.append(f"XBUF{pin} {name}_in {name} vdrv 0 bench_buffer")
         return "\n".join(lines)
 
 
 def macro_instance(split=False):
     pins = "clk cen wen " + " ".join(f"a{k}" for k in range(5)) + " "
     pins += " ".join(f"d{k}" for k in range(BITS)) + " nbl_en "
+    pins += " ".join(pin.lower() for pin in REPAIR_PINS) + " "
     pins += " ".join(f"q{k}" for k in range(BITS))
     if split:
         supplies = " ".join(f"vdd_{group}" for group in make_ullvar.SUPPLIES)
@@ -226,13 +263,14 @@ def function_bench():
     sequence.read(0)
 
     # written cells start from the complement; the rest hold zeros
-    values = {(row, column): 0 for row in range(ROWS) for column in range(COLUMNS)}
+    values = {(row, column): 0 for row in range(ROWS + 1) for column in range(COLUMNS)}
     for word, data in pattern.items():
         for bit in range(BITS):
             values[cell_of(word, bit)] = 1 - ((data >> bit) & 1)
 
     step = 50e-12
-    names = [f"v(q{k})" for k in range(BITS)] + [f"v(xmacro.wl{r})" for r in range(ROWS)]
+    word_lines = [f"v(xmacro.wl{r})" for r in range(ROWS)] + ["v(xmacro.swl)"]
+    names = [f"v(q{k})" for k in range(BITS)] + word_lines
     reads = []
     deselected = []
     for index, cycle in enumerate(sequence.cycles):
@@ -247,8 +285,93 @@ def function_bench():
     # and its own points are written: with interpolated output and a cap above the output
     # step, ngspice 45 stops writing points part of the way through the run.
     text += sampled_control(names, f"tran {step * 1e12:.0f}p {sequence.stop * 1e9:.0f}n 0 0.2n", interp=False)
-    write_deck("function", text, dict(step=step, vectors=names, bits=BITS, rows=ROWS,
+    write_deck("function", text, dict(step=step, vectors=names, bits=BITS, word_lines=word_lines,
                                       reads=reads, deselected=deselected))
+
+
+def function_repair_bench():
+    """Repaired accesses: RED_EN rises with RED_A = 0011 (row 3), then RED_A moves to 0101
+    (row 5). Between them the two addresses differ in every pair of RED_A bits but one, and
+    each pair differs in one of them, so a swap of any two bits shows."""
+    sequence = Sequence(duty=0.3, windowed=True)
+    sequence.idle()
+    sequence.deselect(6, 0xFF, repair=(1, 0b0011))
+    sequence.write(6, 0x96)     # spare row, column 0
+    sequence.write(7, 0x69)     # spare row, column 1
+    sequence.write(5, 0xC3)     # row 2
+    sequence.write(8, 0x3C)     # row 4
+    sequence.read(6)
+    sequence.read(5)
+    sequence.read(8)
+    sequence.deselect(10, 0x00, repair=(1, 0b0101))
+    sequence.write(10, 0x5A)    # spare row, column 0 again
+    sequence.write(9, 0xA5)     # row 4, column 1
+    sequence.read(10)
+    sequence.read(9)
+    sequence.read(7)            # row 3 is a main row again and holds its start
+    sequence.read(11)           # the spare row's column 1, written as word 7
+
+    # The replaced rows 3 and 5 start at ones, and every written cell at the complement of
+    # what it takes. The spare row's column 1 starts at ~0x69 and column 0 at ~0x96.
+    values = {(row, column): 0 for row in range(ROWS + 1) for column in range(COLUMNS)}
+    for row in (3, 5):
+        for column in range(COLUMNS):
+            values[(row, column)] = 1
+
+    def cells(row, parity, data):
+        return {(row, 2 * bit + parity): (data >> bit) & 1 for bit in range(BITS)}
+
+    def complement(state):
+        return {key: 1 - value for key, value in state.items()}
+
+    for key, value in complement({**cells(SPARE, 0, 0x96), **cells(SPARE, 1, 0x69), **cells(2, 1, 0xC3),
+                                  **cells(4, 0, 0x3C), **cells(4, 1, 0xA5)}).items():
+        values[key] = value
+
+    # cell states on the nodes: at the second repair's deselected cycle and at the end
+    main_three = {key: 1 for key in cells(3, 0, 0)} | {key: 1 for key in cells(3, 1, 0)}
+    main_five = {key: 1 for key in cells(5, 0, 0)} | {key: 1 for key in cells(5, 1, 0)}
+    first = {**cells(SPARE, 0, 0x96), **cells(SPARE, 1, 0x69), **cells(2, 1, 0xC3), **cells(4, 0, 0x3C),
+             **main_three, **main_five}
+    final = {**cells(SPARE, 0, 0x5A), **cells(SPARE, 1, 0x69), **cells(2, 1, 0xC3), **cells(4, 0, 0x3C),
+             **cells(4, 1, 0xA5), **main_three, **main_five}
+    middle = next(index for index, cycle in enumerate(sequence.cycles) if cycle["RED_A"] == 0b0101)
+
+    memory = {}
+    reads = []
+    accesses = []
+    deselected = []
+    repair = (0, 0)
+    for index, cycle in enumerate(sequence.cycles):
+        repair = (cycle["RED_EN"], cycle["RED_A"])
+        row = cycle["address"] >> 1
+        spare = bool(repair[0] and row == repair[1])
+        key = (SPARE if spare else row, cycle["address"] & 1)
+        if cycle["kind"] == "write":
+            memory[key] = cycle["data"]
+        if cycle["kind"] in ("write", "read"):
+            accesses.append(dict(cycle=index, start=sequence.edge(index), stop=sequence.edge(index + 1),
+                                 word_line="v(xmacro.swl)" if spare else f"v(xmacro.wl{row})", group=row >> 2))
+        if cycle["kind"] == "read":
+            start = 0xFF if row in (3, 5) and not spare else 0
+            reads.append(dict(cycle=index, word=cycle["address"], data=memory.get(key, start),
+                              strobe=sequence.edge(index) + PERIOD - 1e-9))
+        if cycle["kind"] == "deselect":
+            deselected.append(dict(cycle=index, start=sequence.edge(index), stop=sequence.edge(index + 1)))
+
+    step = 50e-12
+    word_lines = [f"v(xmacro.wl{r})" for r in range(ROWS)] + ["v(xmacro.swl)"]
+    checked = sorted(set(first) | set(final))
+    names = ([f"v(q{k})" for k in range(BITS)] + word_lines
+             + [f"v({cell_node(row, column)})" for row, column in checked] + ["v(xmacro.wle)", "v(xmacro.eql)", "v(xmacro.eqh)"] + [f"v(xmacro.miss{k})" for k in range(4)])
+    states = [dict(time=sequence.edge(middle), cells=[dict(row=r, column=c, value=v) for (r, c), v in sorted(first.items())]),
+              dict(time=sequence.stop - 1e-9, cells=[dict(row=r, column=c, value=v) for (r, c), v in sorted(final.items())])]
+    text = header("function testbench, repaired accesses: the spare row in place of rows 3 and 5, 30% duty", sequence)
+    text += initial_conditions(values) + "\n\n"
+    text += sampled_control(names, f"tran {step * 1e12:.0f}p {sequence.stop * 1e9:.0f}n 0 0.2n", interp=False)
+    write_deck("function_repair", text, dict(step=step, vectors=names, bits=BITS, word_lines=word_lines,
+                                             reads=reads, deselected=deselected, accesses=accesses,
+                                             states=states))
 
 
 def checkerboard_bench(name, nbl_en, title):
@@ -265,8 +388,13 @@ def checkerboard_bench(name, nbl_en, title):
             target[cell_of(word, bit)] = (checkerboard_value(word) >> bit) & 1
     start = {key: 1 - value for key, value in target.items()}
 
+    # With RED_EN low the spare row is never selected, so its cells are unselected cells on
+    # every written column and must hold their start, a checkerboard of their own.
+    held = {(SPARE, column): column & 1 for column in range(COLUMNS)}
+    start.update(held)
+
     cells = [(row, column) for row in range(ROWS) for column in range(COLUMNS)]
-    names = [f"v(q{k})" for k in range(BITS)] + [f"v({cell_node(row, column)})" for row, column in cells]
+    names = [f"v(q{k})" for k in range(BITS)] + [f"v({cell_node(row, column)})" for row, column in cells + list(held)]
     cycles = []
     for index, cycle in enumerate(sequence.cycles):
         cycles.append(dict(kind=cycle["kind"], word=cycle["address"],
@@ -274,11 +402,13 @@ def checkerboard_bench(name, nbl_en, title):
     text = header(title, sequence)
     text += initial_conditions(start) + "\n\n"
     # Output is interpolated to one point a cycle, 15 ns after each edge, which keeps
-    # 264 saved nodes small; the solver's own step is capped at 1 ns.
+    # 280 saved nodes small; the solver's own step is capped at 1 ns.
     text += sampled_control(names, f"tran {PERIOD * 1e9:.0f}n {sequence.stop * 1e9:.0f}n 0 1n")
     write_deck(name, text, dict(period=PERIOD, vectors=names, bits=BITS,
                                 cells=[dict(row=row, column=column, target=target[(row, column)])
                                        for row, column in cells],
+                                held=[dict(row=row, column=column, value=value)
+                                      for (row, column), value in held.items()],
                                 cycles=cycles))
 
 
@@ -291,8 +421,13 @@ def read_bench():
     sequence.read(31)
     sequence.write(31, 0xAA)
     sequence.read(31)
-    values = {(row, column): 0 for row in range(ROWS) for column in range(COLUMNS)}
+    # then the same toggle from the spare row, repaired in place of row 15
+    sequence.deselect(31, 0x00, repair=(1, 15))
+    sequence.write(31, 0x55)
+    sequence.read(31)
+    values = {(row, column): 0 for row in range(ROWS + 1) for column in range(COLUMNS)}
     edge = sequence.edge(4)
+    spare_edge = sequence.edge(7)
     lines = [
         ".control",
         "save v(vdd) v(clk) " + " ".join(f"v(q{k})" for k in range(BITS)),
@@ -307,8 +442,16 @@ def read_bench():
                      f"targ v(q{bit}) val=$&half {direction}=1 td={edge * 1e9:.1f}n")
     lines.append("compose accesses values " + " ".join(f"access{bit}" for bit in range(BITS)))
     lines.append("let access_ns = 1e9 * vecmax(accesses)")
-    lines += ["print access_ns", ".endc", ".end"]
-    text = header("read testbench: clock to Q of a read that toggles every bit", sequence)
+    lines.append("print access_ns")
+    for bit in range(BITS):
+        direction = "rise" if (0x55 >> bit) & 1 else "fall"
+        lines.append(f"meas tran spare{bit} trig v(clk) val=$&half rise=8 "
+                     f"targ v(q{bit}) val=$&half {direction}=1 td={spare_edge * 1e9:.1f}n")
+    lines.append("compose spares values " + " ".join(f"spare{bit}" for bit in range(BITS)))
+    lines.append("let spare_access_ns = 1e9 * vecmax(spares)")
+    lines.append("let spare_slower_pct = 100 * (spare_access_ns / access_ns - 1)")
+    lines += ["print spare_access_ns", "print spare_slower_pct", ".endc", ".end"]
+    text = header("read testbench: clock to Q of a read that toggles every bit, from a main row and from the spare row", sequence)
     text += initial_conditions(values) + "\n\n" + "\n".join(lines) + "\n"
     write_deck("read", text)
 
@@ -322,7 +465,7 @@ def power_sequence():
     for index, word in enumerate(words):
         sequence.write(word, 0x5A if index & 1 else 0xA5)
         sequence.read(word)
-    values = {(row, column): (row + column) & 1 for row in range(ROWS) for column in range(COLUMNS)}
+    values = {(row, column): (row + column) & 1 for row in range(ROWS + 1) for column in range(COLUMNS)}
     start, stop = sequence.edge(2), sequence.edge(2 + 2 * len(words))
     return sequence, values, start, stop
 
@@ -353,7 +496,7 @@ def standby_bench():
     sequence = Sequence(duty=0.5)
     sequence.idle()
     sequence.write(13, 0x96)
-    values = {(row, column): (row * 3 + column) & 1 for row in range(ROWS) for column in range(COLUMNS)}
+    values = {(row, column): (row * 3 + column) & 1 for row in range(ROWS + 1) for column in range(COLUMNS)}
     stop = sequence.edge(2) + 60e-9
     lines = [
         ".control",
@@ -372,6 +515,7 @@ def standby_bench():
 
 if __name__ == "__main__":
     function_bench()
+    function_repair_bench()
     checkerboard_bench("checkerboard", 1, "checkerboard testbench: 32 writes then 32 reads, assist on")
     checkerboard_bench("checkerboard_noassist", 0,
                        "checkerboard testbench with the assist off (NBL_EN low)")

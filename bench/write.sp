@@ -32,7 +32,7 @@ XBUFD0 0 d0 vdrv 0 bench_buffer
 VNBLIN nbl_in 0 {vdd * nbl}
 XBUFNBL nbl_in nbl_en vdrv 0 bench_buffer
 
-XSLICE clk cen wen a0 a1 a2 a3 a4 d0 nbl_en q0 vdd 0 slice
+XSLICE clk cen wen a0 a1 a2 a3 a4 d0 nbl_en 0 0 0 0 0 q0 vdd 0 slice
 CQ0 q0 0 15f
 
 * every cell of column 0 holds 1 on the boosted side, the worst for droop, and the
@@ -57,6 +57,7 @@ CQ0 q0 0 15f
 .ic v(xslice.xcolumn0.xcell13_q)={vdd}
 .ic v(xslice.xcolumn0.xcell14_q)={vdd}
 .ic v(xslice.xcolumn0.xcell15_q)={vdd}
+.ic v(xslice.xcolumn0.xcell16_q)={vdd}
 .ic v(xslice.xcolumn1.xcell0_q)=0
 .ic v(xslice.xcolumn1.xcell1_q)=0
 .ic v(xslice.xcolumn1.xcell2_q)=0
@@ -73,6 +74,7 @@ CQ0 q0 0 15f
 .ic v(xslice.xcolumn1.xcell13_q)=0
 .ic v(xslice.xcolumn1.xcell14_q)=0
 .ic v(xslice.xcolumn1.xcell15_q)=0
+.ic v(xslice.xcolumn1.xcell16_q)=0
 
 .control
 save v(xslice.wl15) v(xslice.xcolumn0.xcell15_q) v(xslice.xcolumn0.xcell15_qb) v(vdd)

@@ -174,7 +174,7 @@ XBUFA3 vdrv a3 vdrv 0 bench_buffer
 XBUFA4 vdrv a4 vdrv 0 bench_buffer
 XBUFD0 0 d0 vdrv 0 bench_buffer
 XBUFNBL vdrv nbl_en vdrv 0 bench_buffer
-XSLICE clk cen wen a0 a1 a2 a3 a4 d0 nbl_en q0 vdd 0 slice
+XSLICE clk cen wen a0 a1 a2 a3 a4 d0 nbl_en 0 0 0 0 0 q0 vdd 0 slice
 CQ0 q0 0 15f
 .ic v(xslice.xcontrol.xreg_go.s)=0
 
@@ -238,7 +238,7 @@ def mux_table(path):
 def read_path(suffix, bitline, sense):
     """A read column with its mux on, the other column's mux off and the sense amplifier's input
     on the sense lines; precharge off and every word line low."""
-    word_lines = " ".join("0" for _ in range(16))
+    word_lines = " ".join("0" for _ in range(17))
     return f"""VBLB{suffix} blb{suffix} 0 {{vdd}}
 VBLO{suffix} blo{suffix} 0 {{vdd}}
 VBLBO{suffix} blbo{suffix} 0 {{vdd}}
@@ -270,7 +270,7 @@ def column(corner):
     probe = shifted(subckt_text(corner.netlist, "column"), "column", "column_probe", {}, ports=("xboost_plate",))
     if not re.search(r"\bxboost_plate\b", probe.split("\n", 1)[1]):
         raise BenchError("the column netlist has no net xboost_plate (the kick ratio needs the extraction)")
-    word_lines = " ".join(f"wl{i}" for i in range(16))
+    word_lines = " ".join(f"wl{i}" for i in range(16)) + " 0"
     vdd = corner.vdd
     deck = corner.preamble("Ullvar model: bitline and sense-line capacitance, kick ratio") + probe + f"""
 

@@ -14,6 +14,7 @@ from scipy.stats import norm
 # A read counts as failed when the split at SAE is under this many offset sigmas.
 SENSE_SIGMAS = 6.0
 CELLS = 256
+UNSELECTED = 16         # cells on a bitline besides the read one: 15 main rows and the spare row
 
 
 class ModelError(ValueError):
@@ -114,11 +115,11 @@ def read_transient(c_bitline, c_sense, voltage, current, mux, vdd, rise, fall, e
 def split_at_sae(c_bitline, c_sense, voltage, current, mux, leakage, vdd, rise, fall, sae, gate_voltage,
                  gate_current):
     """Split at the sense amplifier when SAE rises: the read side's sense line from
-    read_transient, against the other side, which loses only the leakage of the 15 unselected
-    cells that hold the opposite value."""
+    read_transient, against the other side, which loses only the leakage of the 16 unselected
+    cells (the spare row's among them) that hold the opposite value."""
     _, _, sense = read_transient(c_bitline, c_sense, voltage, current, mux, vdd, rise, fall, sae,
                                  gate_voltage, gate_current)
-    return vdd - sense[-1] - 15 * leakage * max(sae - rise[0], 0.0) / (c_bitline + c_sense)
+    return vdd - sense[-1] - UNSELECTED * leakage * max(sae - rise[0], 0.0) / (c_bitline + c_sense)
 
 
 # Sense amplifier

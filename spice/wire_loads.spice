@@ -6,7 +6,7 @@
 * decoder, control and sense amplifier rows
 .subckt wire_loads_periphery CLK GO PRE_W WLE_W WLX_W WR_W RD_W SAE_W BST_W RST PRE_N WLE SAE BOOST0 BOOST1 WSEL0 WSEL1 RSEL0_N RSEL1_N
 + RA1 RA1_N RA2 RA2_N RA3 RA3_N RA4 RA4_N PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3
-+ WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD0_N WD1_N WD2_N WD3_N WD4_N WD5_N WD6_N WD7_N VSS
++ WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD0_N WD1_N WD2_N WD3_N WD4_N WD5_N WD6_N WD7_N EQL EQH MISS0 MISS1 MISS2 MISS3 VSS
 * clock and one-shot, about 20 um each
 CCLK CLK VSS 2.5f
 CGO GO VSS 2.5f
@@ -64,4 +64,11 @@ CWD6 WD6 VSS 3.5f
 CWD6N WD6_N VSS 3.5f
 CWD7 WD7 VSS 3.5f
 CWD7N WD7_N VSS 3.5f
+* repair compare to the predecoder and the spare row, about 30 um
+CEQL EQL VSS 3.5f
+CEQH EQH VSS 3.5f
+CMISS0 MISS0 VSS 3.5f
+CMISS1 MISS1 VSS 3.5f
+CMISS2 MISS2 VSS 3.5f
+CMISS3 MISS3 VSS 3.5f
 .ends wire_loads_periphery

@@ -49,6 +49,9 @@ def ideal_checkerboard(expect, alias=None, disturb=None, stuck=None):
         key = (cell["row"], cell["column"])
         name = f"v(xmacro.xcolumn{key[1]}.xcell{key[0]}_q)"
         samples[name] = np.array([VDD * h[key] for h in history])
+    for cell in expect["held"]:
+        name = f"v(xmacro.xcolumn{cell['column']}.xcell{cell['row']}_q)"
+        samples[name] = np.full(len(history), VDD * cell["value"])
     return time, samples
 
 
@@ -101,9 +104,22 @@ def test_a_start_that_already_holds_the_pattern_is_refused():
         macro_check.checkerboard_counts(expect, time, samples, VDD)
 
 
+def test_spare_row_cells_are_checked_and_a_flip_among_them_counts():
+    expect = expectations("checkerboard")
+    assert len(expect["held"]) == 16 and {cell["row"] for cell in expect["held"]} == {16}
+    time, samples = ideal_checkerboard(expect)
+    name = "v(xmacro.xcolumn9.xcell16_q)"
+    samples[name] = samples[name].copy()
+    samples[name][20:] = VDD - samples[name][20:]
+    assert macro_check.checkerboard_counts(expect, time, samples, VDD) == (0, 1)
+    samples[name][:] = VDD - samples[name][0]
+    with pytest.raises(macro_check.BenchError):
+        macro_check.checkerboard_counts(expect, time, samples, VDD)
+
+
 def ideal_function(expect, wrong=None, glitch_row=None, q_moves=False):
     step = expect["step"]
-    stop = max(r["strobe"] for r in expect["reads"]) + 2e-9
+    stop = max([r["strobe"] for r in expect["reads"]] + [c["time"] for c in expect.get("states", [])]) + 2e-9
     time = np.arange(0, stop, step)
     samples = {name: np.zeros_like(time) for name in expect["vectors"]}
     for read in expect["reads"]:
@@ -162,3 +178,88 @@ def test_command_fails_on_missing_or_short_samples(tmp_path):
     result = run_cli(tmp_path, "checkerboard")
     assert result.returncode != 0
     assert "errors" not in result.stdout
+
+
+SETTLE = 0.6e-9        # the compare settles 0.6 ns after the edge
+WLE_RISE = 1.0e-9      # and WLE rises 1.0 ns after it
+
+
+def ideal_repair(expect, opened=None, late_miss=None):
+    """Samples of a repaired run that works, or with one access's word line replaced by
+    `opened` = (cycle, name), or the accessed group's MISS settling after WLE in cycle
+    `late_miss`."""
+    time, samples = ideal_function(expect)
+    for name in expect["vectors"]:
+        samples.setdefault(name, np.zeros_like(time))
+    state = {"v(xmacro.eql)": 0.0, "v(xmacro.eqh)": 0.0}
+    for group in range(4):
+        samples[f"v(xmacro.miss{group})"][:] = VDD
+    for access in expect["accesses"]:
+        inside = (time >= access["start"]) & (time < access["stop"])
+        word_line = access["word_line"]
+        if opened and opened[0] == access["cycle"]:
+            word_line = opened[1]
+        samples[word_line][inside & (time > access["start"] + WLE_RISE) & (time < access["start"] + 2e-9)] = VDD
+        samples["v(xmacro.wle)"][inside & (time > access["start"] + WLE_RISE - 0.05e-9)
+                                 & (time < access["start"] + 2e-9)] = VDD
+        spare = access["word_line"] == "v(xmacro.swl)"
+        settle = access["start"] + (WLE_RISE + 0.2e-9 if late_miss == access["cycle"] else SETTLE)
+        new = {"v(xmacro.eql)": VDD if spare else 0.0, "v(xmacro.eqh)": VDD if spare else 0.0}
+        for name, level in new.items():
+            before = inside & (time < access["start"] + SETTLE)
+            samples[name][before] = state[name]
+            samples[name][inside & ~before] = level
+            samples[name][time >= access["stop"]] = level
+        miss = samples[f"v(xmacro.miss{access['group']})"]
+        miss[inside & (time >= settle)] = 0.0 if spare else VDD
+        miss[inside & (time < settle)] = VDD if spare else 0.0
+        state = new
+    for check in expect["states"]:
+        for cell in check["cells"]:
+            name = f"v(xmacro.xcolumn{cell['column']}.xcell{cell['row']}_q)"
+            samples[name][np.abs(time - check["time"]) < 1e-9] = VDD * cell["value"]
+    return time, samples
+
+
+def test_repaired_run_that_works_has_no_error_and_its_lead():
+    expect = expectations("function_repair")
+    time, samples = ideal_repair(expect)
+    assert macro_check.repair_errors(expect, time, samples, VDD) == 0
+    lead, wrong = macro_check.compare_lead(expect, time, samples, VDD)
+    assert lead == pytest.approx(WLE_RISE - 0.05e-9 - SETTLE, abs=2 * expect["step"])
+    assert wrong == 0
+
+
+def test_repaired_run_catches_a_main_row_opening_in_place_of_the_spare():
+    expect = expectations("function_repair")
+    spare = next(a for a in expect["accesses"] if a["word_line"] == "v(xmacro.swl)")
+    row = expect["reads"][0]["word"] >> 1
+    time, samples = ideal_repair(expect, opened=(spare["cycle"], f"v(xmacro.wl{row})"))
+    # the spare row's line stays low and a main one opens
+    assert macro_check.repair_errors(expect, time, samples, VDD) == 2
+
+
+def test_repaired_run_catches_a_replaced_cell_that_took_data():
+    expect = expectations("function_repair")
+    time, samples = ideal_repair(expect)
+    cell = next(c for c in expect["states"][-1]["cells"] if c["row"] == 5)
+    name = f"v(xmacro.xcolumn{cell['column']}.xcell5_q)"
+    samples[name][:] = VDD * (1 - cell["value"])
+    assert macro_check.repair_errors(expect, time, samples, VDD) == 2
+
+
+def test_a_miss_that_settles_after_wle_gives_a_negative_lead_and_an_error():
+    expect = expectations("function_repair")
+    spare = next(a for a in expect["accesses"] if a["word_line"] == "v(xmacro.swl)")
+    lead, wrong = macro_check.compare_lead(expect, *ideal_repair(expect, late_miss=spare["cycle"]), VDD)
+    assert wrong == 1
+    assert lead < 0
+
+
+def test_repair_command_prints_errors_and_lead(tmp_path):
+    expect = expectations("function_repair")
+    time, samples = ideal_repair(expect)
+    write_samples(tmp_path / "samples.txt", time, samples, expect["vectors"])
+    result = run_cli(tmp_path, "function_repair")
+    assert result.returncode == 0, result.stderr
+    assert "errors = 0" in result.stdout and "compare_lead_ps = " in result.stdout

@@ -76,8 +76,8 @@ def test_charge_shares_once_the_word_line_has_closed():
 def test_leakage_of_the_other_bitline_reduces_the_split():
     clean = split(conductance(100e-6))
     leaky = split(conductance(100e-6), leakage=1e-9)
-    # 15 cells of 1 nA for 0.5 ns on 30 fF is 0.25 mV
-    assert clean - leaky == pytest.approx(15 * 1e-9 * 0.5e-9 / 30e-15, rel=1e-2)
+    # 16 cells (15 main rows and the spare) of 1 nA for 0.5 ns on 30 fF is 0.27 mV
+    assert clean - leaky == pytest.approx(16 * 1e-9 * 0.5e-9 / 30e-15, rel=1e-2)
 
 
 def test_no_split_before_the_word_line_rises():
