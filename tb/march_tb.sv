@@ -13,7 +13,15 @@ module march_case #(
     parameter int AGGRESSOR_WORD = 0,
     parameter int AGGRESSOR_BIT = 0,
     parameter bit AGGRESSOR_RISE = 1'b1,
-    parameter int FAULTY_ADDRESS = 0
+    parameter int FAULTY_ADDRESS = 0,
+    parameter int SECOND_WORD = -1,
+    parameter int SECOND_BIT = 0,
+    parameter bit SELF_REPAIR = 1'b0,
+    parameter bit FUSE_EN = 1'b0,
+    parameter logic [3:0] FUSE_A = 4'd0,
+    parameter bit CHECK_REPAIR = 1'b0,
+    parameter bit EXPECT_VALID = 1'b0,
+    parameter logic [3:0] EXPECT_ROW = 4'd0
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -28,12 +36,17 @@ module march_case #(
     logic [4:0] A;
     logic [7:0] D;
     logic [7:0] Q;
+    logic RED_EN;
+    logic [3:0] RED_A;
     logic done;
     logic pass;
+    logic REPAIR_VALID;
+    logic [3:0] REPAIR_A;
     int cycles = 0;
 
     march #(.READ_LATENCY(1)) sequencer (
-        .clk, .rst_n, .start, .CEN, .WEN, .A, .D, .Q, .done, .pass
+        .clk, .rst_n, .start, .self_repair(SELF_REPAIR), .fuse_en(FUSE_EN), .fuse_a(FUSE_A),
+        .CEN, .WEN, .A, .D, .Q, .RED_EN, .RED_A, .done, .pass, .REPAIR_VALID, .REPAIR_A
     );
 
     ullvar_behav #(
@@ -44,9 +57,11 @@ module march_case #(
         .AGGRESSOR_WORD(AGGRESSOR_WORD),
         .AGGRESSOR_BIT(AGGRESSOR_BIT),
         .AGGRESSOR_RISE(AGGRESSOR_RISE),
-        .FAULTY_ADDRESS(FAULTY_ADDRESS)
+        .FAULTY_ADDRESS(FAULTY_ADDRESS),
+        .SECOND_WORD(SECOND_WORD),
+        .SECOND_BIT(SECOND_BIT)
     ) macro (
-        .CLK(clk), .CEN, .WEN, .A, .D, .Q, .NBL_EN(1'b1)
+        .CLK(clk), .CEN, .WEN, .A, .D, .Q, .NBL_EN(1'b1), .RED_EN, .RED_A
     );
 
     // cycles from the start pulse to done
@@ -59,15 +74,22 @@ module march_case #(
     end
 
     assign finished = done === 1'b1;
-    assign wrong = !(done === 1'b1 && pass === EXPECT_PASS);
+    assign wrong = !(done === 1'b1 && pass === EXPECT_PASS
+                     && (!CHECK_REPAIR || (REPAIR_VALID === EXPECT_VALID && REPAIR_A === EXPECT_ROW)));
 
     // one line a case, in index order
     always @(posedge report) begin
         #(INDEX);
-        if (wrong) begin
-            $display("case %-32s expect %b  done %b  pass %b  cycles %0d  WRONG", NAME, EXPECT_PASS, done, pass, cycles);
+        if (CHECK_REPAIR) begin
+            $write("case %-32s expect %b %b %2d  done %b  pass %b  repair %b %2d  cycles %0d", NAME,
+                   EXPECT_PASS, EXPECT_VALID, EXPECT_ROW, done, pass, REPAIR_VALID, REPAIR_A, cycles);
         end else begin
-            $display("case %-32s expect %b  done %b  pass %b  cycles %0d", NAME, EXPECT_PASS, done, pass, cycles);
+            $write("case %-32s expect %b  done %b  pass %b  cycles %0d", NAME, EXPECT_PASS, done, pass, cycles);
+        end
+        if (wrong) begin
+            $display("  WRONG");
+        end else begin
+            $display("");
         end
     end
 
@@ -76,7 +98,7 @@ endmodule
 
 module march_tb;
 
-    localparam int CASES = 31;
+    localparam int CASES = 45;
     localparam int MAX_CYCLES = 2000;
 
     logic clk = 1'b0;
@@ -139,6 +161,41 @@ module march_tb;
     `CASE(30, "no_word_a31_reads_ff",               0, "no_word",           0, 0, 1,    0, 0, 1, 31)
 
 `undef CASE
+
+    // The cases above run with self_repair low, so the sequencer stops after the first pass as it
+    // did before the spare row. The repair cases also check REPAIR_VALID and REPAIR_A. Words 32
+    // and 33 are the spare row's, and the second cell takes the first one's fault kind and value.
+    // The repaired rows include 3 and 5 (0011 and 0101), which between them expose a swap of any
+    // two bits of REPAIR_A or RED_A.
+`define REPAIR_CASE(index, name, expect, valid, row, self_repair, fuse_en, fuse_a, fault, word, bit_, value, second_word, second_bit, aggressor_word, aggressor_bit, rise, address) \
+    march_case #( \
+        .INDEX(index), .NAME(name), .EXPECT_PASS(expect), .FAULT(fault), \
+        .FAULT_WORD(word), .FAULT_BIT(bit_), .FAULT_VALUE(value), \
+        .AGGRESSOR_WORD(aggressor_word), .AGGRESSOR_BIT(aggressor_bit), .AGGRESSOR_RISE(rise), \
+        .FAULTY_ADDRESS(address), .SECOND_WORD(second_word), .SECOND_BIT(second_bit), \
+        .SELF_REPAIR(self_repair), .FUSE_EN(fuse_en), .FUSE_A(fuse_a), \
+        .CHECK_REPAIR(1'b1), .EXPECT_VALID(valid), .EXPECT_ROW(row) \
+    ) case_``index ( \
+        .clk, .rst_n, .start, .report, .finished(finished[index]), .wrong(wrong[index]) \
+    );
+
+    //        index  name                                pass valid row self fuse   fault             word bit val second aggressor rise address
+    `REPAIR_CASE(31, "repair_good",                        1, 0,  0,   1,   0,  0,  "none",              0, 0, 0,   -1, 0,   0, 0, 1,  0)
+    `REPAIR_CASE(32, "repair_stuck_w7_b2_at1",             1, 1,  3,   1,   0,  0,  "stuck",             7, 2, 1,   -1, 0,   0, 0, 1,  0)
+    `REPAIR_CASE(33, "repair_transition_w10_b5_no_fall",   1, 1,  5,   1,   0,  0,  "transition",       10, 5, 0,   -1, 0,   0, 0, 1,  0)
+    `REPAIR_CASE(34, "repair_force_w24_b0_w25_b6_to1",     1, 1, 12,   1,   0,  0,  "coupling_force",   25, 6, 1,   -1, 0,  24, 0, 1,  0)
+    `REPAIR_CASE(35, "repair_force_w2_b0_w21_b3_to1",      1, 1, 10,   1,   0,  0,  "coupling_force",   21, 3, 1,   -1, 0,   2, 0, 1,  0)
+    `REPAIR_CASE(36, "two_rows_stuck_w6_b1_w19_b4_at0",    0, 0,  0,   1,   0,  0,  "stuck",             6, 1, 0,   19, 4,   0, 0, 1,  0)
+    `REPAIR_CASE(37, "two_rows_transition_w0_w31",         0, 0,  0,   1,   0,  0,  "transition",        0, 7, 1,   31, 0,   0, 0, 1,  0)
+    `REPAIR_CASE(38, "two_rows_alias_a3_w5",               0, 0,  0,   1,   0,  0,  "alias",             5, 0, 0,   -1, 0,   0, 0, 1,  3)
+    `REPAIR_CASE(39, "spare_stuck_w32_b0_at1_unused",      1, 0,  0,   1,   0,  0,  "stuck",            32, 0, 1,   -1, 0,   0, 0, 1,  0)
+    `REPAIR_CASE(40, "stuck_w11_b6_spare_w33_b1_at0",      0, 1,  5,   1,   0,  0,  "stuck",            11, 6, 0,   33, 1,   0, 0, 1,  0)
+    `REPAIR_CASE(41, "fuse_row9_good",                     1, 0,  0,   1,   1,  9,  "none",              0, 0, 0,   -1, 0,   0, 0, 1,  0)
+    `REPAIR_CASE(42, "fuse_row9_hides_stuck_w18_b3_at1",   1, 0,  0,   1,   1,  9,  "stuck",            18, 3, 1,   -1, 0,   0, 0, 1,  0)
+    `REPAIR_CASE(43, "fuse_row6_spare_stuck_w32_b7_at0",   0, 1,  6,   1,   1,  6,  "stuck",            32, 7, 0,   -1, 0,   0, 0, 1,  0)
+    `REPAIR_CASE(44, "test_only_stuck_w7_b2_at1",          0, 1,  3,   0,   0,  0,  "stuck",             7, 2, 1,   -1, 0,   0, 0, 1,  0)
+
+`undef REPAIR_CASE
 
     initial begin
         int failures;
