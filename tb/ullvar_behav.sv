@@ -1,4 +1,4 @@
-// Behavioural model of the Ullvar macro with its spare row, for logic testbenches, with one optional cell or decoder fault
+// Behavioural model of the Ullvar macro and its spare row for logic testbenches, with optional cell or decoder faults
 
 `timescale 1ns / 1ps
 
