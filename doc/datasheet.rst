@@ -23,6 +23,10 @@ Q[7:0]   out  Read data, valid within the access time after CLK and held until t
               next read.
 NBL_EN   in   High: negative-bitline assist on every write. Low: assist off
               (tester mode). Change it only with the clock stopped.
+RED_EN   in   High: the spare row replaces the row that RED_A names. Low: the
+              macro works exactly as without the spare row. Static, like a fuse.
+RED_A    in   Repair address (4 bits), the A[4:1] of the replaced row. Static.
+[3:0]
 VDD      pwr  1.40 to 1.98 V.
 VSS      pwr  Ground.
 =======  ===  ==================================================================
@@ -38,7 +42,14 @@ Hold of CEN, WEN, A, D          0.5 ns     after CLK rises, every corner
 Clock period                    20 ns      the only period tested; the one-shot
                                            re-arms inside it at every corner
 Read access, CLK to Q           3.80 ns    ss, 1.40 V, -40 C, Q loaded with 15 fF
+RED_EN, RED_A changes           --         only with the clock stopped or in a
+                                           deselected cycle (CEN high at the edge),
+                                           at least 0.5 ns before the next edge
 ==============================  =========  =======================================
+
+The repair pins are not registered. The compare reads them against the registered row address
+in every access, so they must hold through every access cycle, and a change in a deselected
+cycle has the rest of that cycle to settle.
 
 The register bench finds at most 232 ps of setup (ss, 1.40 V, -40 C, CEN) and 15 ps of hold
 (ff, 1.98 V, 125 C), so the 0.5 ns of the table leave margin at every corner.
@@ -226,26 +237,65 @@ At 1.30 V, below the specification's range, the slow corner's access is 5.5 ns, 
 corner's write margin is 5.4 sigma (a 256-cell failure probability of 1e-5).
 
 
+Repair
+------
+
+The spare row is a 17th cell in every column, on its own word line. Its word-line path repeats a
+main row's predecoder and row gates with the same sizes and loads, so a write or read of the
+spare row has a main row's timing against the kick and the sense amplifier. A repaired row reads
+and writes like any other, and the replaced row is never opened.
+
+A part is repaired in three steps.
+
+1. Run the March C- sequencer with ``self_repair`` high and the fuse inputs unblown
+   (``fuse_en`` low).
+2. At ``done`` read ``pass``, ``REPAIR_VALID`` and ``REPAIR_A``. Pass with REPAIR_VALID low
+   means that nothing needs repair. Pass with REPAIR_VALID high means that every failure lay in
+   the row REPAIR_A, which the spare row replaced for a second pass that passed. A failing part
+   is rejected.
+3. Blow the fuses: RED_EN, and RED_A with REPAIR_A. Run the sequencer again with
+   ``self_repair`` low and the fuses applied. It must pass in one pass with REPAIR_VALID low.
+
 March C- sequencer
 ------------------
 
 The sequencer (``rtl/march.sv``) tests the 32 words with March C- in both data backgrounds in
-644 cycles of 20 ns and gives one pass bit. Its testbench runs the good macro model and 30
-faulty ones with no wrong verdict (``failures = 0``), and no output is unknown after reset
-(``unknowns = 0``). Through the stock OpenROAD flow on sky130hd at 50 MHz with a 5% derate it
-has 191 cells (2,043 um2 of cells, tap cells excluded) on a die of 4,496 um2, and no routing
-violation. The slacks (``signoff sim`` runs at commit fcffab8, 1.5 minutes of flow on three
-cores):
+644 cycles of 20 ns (12.9 us at 50 MHz) and gives one pass bit. With ``self_repair`` high, a
+first pass whose failures all lie in one row is followed by the repair, applied in a deselected
+cycle, and a second pass (1,287 cycles in all), and pass covers both passes. Its ports besides
+the macro's pins:
+
+=============  ===  =====  ===========================================================
+Port           Dir  Width  Meaning
+=============  ===  =====  ===========================================================
+self_repair    in   1      High: repair a one-row failure with the spare row and test
+                           again. Low: test only, one pass. Held for the whole run.
+fuse_en        in   1      The fuse value of RED_EN. Static.
+fuse_a         in   4      The fuse value of RED_A. Static.
+RED_EN, RED_A  out  1, 4   To the macro: the fuse values, or the sequencer's own repair
+                           once applied (until the next start or reset).
+REPAIR_VALID   out  1      At done: the first pass failed and every failure lay in one
+                           row. Low when the first pass passed or two rows failed.
+REPAIR_A       out  4      At done: that row (A[4:1]) while REPAIR_VALID is high, else 0.
+=============  ===  =====  ===========================================================
+
+Its testbench runs the good macro model, 30 faulty ones with the repair off, and 14 repair
+cases (single-row faults that the repair removes, faults in two rows, a faulty spare row, and
+fuses already applied) with no wrong verdict (``failures = 0`` of 45 cases), and no output is
+unknown after reset (``unknowns = 0``). Through the stock OpenROAD flow on sky130hd at 50 MHz
+with a 5% derate it has 271 cells (3,029 um2 of cells, tap cells excluded) on a die of
+6,490 um2, and no routing violation. The slacks (``signoff sim`` flow run of commit a71bcce,
+1.4 minutes of flow on two cores):
 
 =============================  ======  ======
 Corner                         setup   hold
 =============================  ======  ======
-ss, 1.40 V, -40 C, max RC      7.48    1.114
-ff, 1.95 V, -40 C, min RC      13.19   0.199
+ss, 1.40 V, -40 C, max RC      5.652   0.997
+ff, 1.95 V, -40 C, min RC      12.898  0.145
 =============================  ======  ======
 
-The longest path runs from Q, which the macro gives at most 6 ns after the edge, into the
-compare register. The tightest hold is at the macro's inputs, which need 0.5 ns, so the flow
+The longest path runs from Q, which the macro gives at most 6 ns after the edge, through the
+compare into the register of the failing row. The tightest hold is at the macro's inputs, which need 0.5 ns, so the flow
 puts delay cells on CEN, WEN, A and D.
 
 Energy

@@ -16,10 +16,10 @@ on 2026-12-24, with the corners named.
 Array and column
 ----------------
 
-The array has 16 rows and 16 columns. Bit i of word a sits in row a[4:1] and column
-2i + a[0], so the two columns of a bit are neighbours and share one sense amplifier through a
-PMOS read mux. A column (``column``) holds 16 bitcells, the precharge and equalizer, the
-read-mux pair, the write driver and the boost.
+The array has 16 rows and a spare row, and 16 columns. Bit i of word a sits in row a[4:1] and
+column 2i + a[0], so the two columns of a bit are neighbours and share one sense amplifier
+through a PMOS read mux. A column (``column``) holds 17 bitcells (the 17th on the spare word
+line SWL), the precharge and equalizer, the read-mux pair, the write driver and the boost.
 
 =============  ======================================================================
 Block          Content and main sizes
@@ -207,13 +207,48 @@ Decoder
 -------
 
 The predecoder (``predecoder``) decodes A[2:1] with NAND2 and a line driver (PA). A[4:3] is
-decoded by a static NAND2 and inverter while WLE is low, and a NAND2 of that decode and WLE drives
-the PB line, so every word line is low between accesses and the WLE path has two NMOS in series,
-not three. The row decoder (``row_decoder``) is a NAND2 and a word-line driver per row. The
+decoded by a static NAND2 and inverter while WLE is low, and a NAND3 of WLE, that decode and the
+group's MISS line drives the PB line, so every word line is low between accesses. WLE sits on top
+of the stack at 2 um and the two static inputs below it at 4 um, so the stack pulls down about
+as hard as the two 2 um devices did before the spare row. The row decoder (``row_decoder``) is a NAND2 and a word-line driver per row. The
 pull-ups that carry the closing edge (the predecoder's 2 um WLE PMOS, the row NAND's 2.5 um PB
 PMOS) are sized so that the word line's rising and falling delays from WLE_W agree, which lets
 the read window reach the word line whole at ff, 1.40 V, 125 C. Both files are typed out by
 ``spice/make_decoder.py`` from its size table.
+
+Spare row and repair compare
+----------------------------
+
+The spare row is a 17th cell in every column on the word line SWL. With RED_EN high, an access
+whose registered A[4:1] equals RED_A[3:0] opens SWL in place of its own row. The compare
+(``compare``) is built from the static repair pins outward, so that the registered address
+goes through as few gates as possible.
+
+- Each address bit's equality is a pass-gate mux between buffered copies of RA and RA_N, chosen
+  by the static RED_A bit.
+- EQL_N is the NAND of the A[2:1] equalities, and EQH_N the NAND of the A[4:3] equalities and
+  RED_EN. Their inverters give EQL and EQH.
+- Each A[4:3] group of the predecoder has a MISS line. In the group that RED_A[3:2] names (and
+  only with RED_EN high) MISS is EQL_N through a pass gate, and in the other groups a PMOS holds
+  it at VDD. MISS is the fourth input of the group's predecoder gate, under WLE, so on a match
+  the replaced row's PB line never falls and the row stays closed.
+
+The spare row's path (``spare_row``, typed out by ``spice/make_decoder.py`` with the same size
+table as the main rows) is a copy of a predecoder gate whose static inputs are EQL and EQH in
+place of the decode and MISS, then a copy of a row gate with its PA input tied high. Its
+predecode line carries three more row gates as load, as a PB line does, and the same 5 fF of
+wire, and SWL carries 16 cells like every word line. The spare word line therefore opens and
+closes with a main row's delay from WLE, and a write of the spare row keeps the kick's assist.
+
+The compare must settle before WLE rises, or a row opens late or briefly. WLE rises about 0.9 ns
+after the registered address at ss, 1.40 V, -40 C, and 0.4 ns at tt, which is only three or
+four gate delays. The repair pins are static, so nothing of the compare but the mux, one NAND and
+one pass gate lies on the address's path to MISS, and one NAND and an inverter to EQL and EQH.
+The boost testbench's spare-row run (``bench/boost_spare.sp``) starts the address registers at
+row 0 and writes row 15 with RED_A at 1111, so every equality changes at the write's edge, and
+prints the time from the last of EQL, EQH and MISS3 past VDD/2 to WLE at a tenth of VDD: 229 ps
+at ss, 1.40 V, -40 C and 143 ps at ff, 1.40 V, 125 C (``signoff sim`` runs at commit 0efee86).
+The repaired function run gives the same lead for every access, matches and misses alike.
 
 Control and pin timing
 ----------------------
@@ -263,7 +298,7 @@ I_mux(V_s, V_b) from the sense line into the bitline, from a table swept on one 
 the other column's mux and the amplifier's input attached. At the cold corners the cell empties
 the bitline within about 0.4 ns, and the sense line then falls at the mux's current (46 uA at sf,
 1.40 V, -40 C), so the mux and not the cell sets the split there. The other side loses only the
-leakage of the 15 unselected cells. A read whose split is under six offset sigmas counts as
+leakage of the 16 unselected cells (the spare row's among them). A read whose split is under six offset sigmas counts as
 failed, and the testbench then gives no access time.
 
 The offset sigma and the margins' sigmas are the devices' threshold sigmas times their
@@ -343,10 +378,30 @@ the model's access at ss, 1.40 V, -40 C (3.88 ns) rounded up to 20 ns cycles, an
 the two files to that. An X on Q turns pass to X rather than counting as a match.
 
 The testbench (``tb/march_tb.sv``) runs a good behavioural macro (``tb/ullvar_behav.sv``, whose
-Q is X from the clock edge until the access time) and 30 faulty ones: stuck-at, transition,
+Q is X from the clock edge until the access time), 30 faulty ones and 14 repair cases. The faults are stuck-at, transition,
 inverting and forcing couplings within and across words, two addresses on one word and an
 address that reaches no word, in bits 0 and 7 at low and high addresses. It prints the count of
 wrong verdicts, and the reset test prints the count of output bits that are X or Z after reset.
+
+The sequencer also carries each read's row (A[4:1]) down the pipeline beside its expected word.
+During the first pass it keeps the row of the first failure and a flag that rises when a failure
+lands in any other row. Once that pass has drained, REPAIR_VALID is set if the pass failed and
+the flag is low, and REPAIR_A takes the row. With ``self_repair`` high it then drives RED_EN high
+and RED_A with REPAIR_A at an edge at which the macro already sees CEN high, so the pins change
+in a deselected cycle as the datasheet requires, and runs both backgrounds again (1,287 cycles
+in all). Until it applies a repair of its own it passes ``fuse_en`` and ``fuse_a`` through
+logic to RED_EN and RED_A, so a fused macro is tested with its repair on, also while the
+sequencer is held in reset. With ``self_repair`` low it only tests and reports, which is how
+the tester checks a part after blowing its fuses.
+
+The behavioural model has the spare row as words 32 and 33, reached when RED_EN is high and
+A[4:1] equals RED_A. A change of RED_EN or RED_A between an access's edge and the next edge,
+or unknown repair pins at an access, makes the written word or the read data X and prints a
+message, so a sequencer that moved the pins in an access cycle fails its testbench. The 30
+faulty models run with ``self_repair`` low. The 14 repair cases check REPAIR_VALID and
+REPAIR_A as well as pass, and use rows 3 and 5 (0011 and 0101) so that a swap of any two
+address bits shows. The repair rule is strict: a decoder fault whose failures fall in two rows
+is reported as not repairable even where replacing one of them would have been enough.
 
 ``flow/run.sh`` takes the sequencer through the stock OpenROAD flow on sky130hd at 50 MHz and
 then times the routed block once a corner with only that corner's Liberty loaded and a 5%
@@ -359,10 +414,14 @@ Column layout
 -------------
 
 ``layout/column.py`` draws the slice in one klayout.db script: the cells as point-symmetric thin
-cells with rows mirrored in pairs, the precharge above the array, the read mux, write drivers,
+cells with rows mirrored in pairs (the spare row last, unmirrored, sharing its lower edge with
+row 15, and the top tap row turned by 180 degrees to face it), the precharge above the array, the read mux, write drivers,
 clamp and logic below it, and the twenty MIM units in one column at one pitch over the array
-and the logic. BL and BLB are mirror-image tracks with the same neighbours (8.1 fF of wiring
-each in the extraction). The slice is 5.07 x 91.04 um (461.6 um2). ``signoff/column.toml`` checks it alone:
+and the logic. BL and BLB are mirror-image tracks with the same neighbours (8.4 fF of wiring
+each in the extraction, 8.0 fF before the spare cell). The spare cell adds 0.5 fF in all to a
+bitline of about 14 fF, 3.5%, because the precharge, mux and driver junctions do not grow, and
+SWL loads its driver with 2.19 fF a column against 2.20 fF on WL0 (a charge deck on the
+extraction at tt, 1.40 V, commit 253f499). The slice is 5.07 x 91.04 um (461.6 um2). ``signoff/column.toml`` checks it alone:
 DRC in KLayout's deck and Magic's full rules, LVS, and the slice bench, which drives the
 column's pins from bench buffers in the macro's order and loads the sense lines with an
 amplifier's input.

@@ -460,6 +460,31 @@ took as long and changed cell levels, method = gear took longer, and chgtol = 1e
 time points and ran 27% faster but left eight cells unwritten on every write. The testbenches
 keep the simulator's defaults.
 
+The repair compare settled after WLE
+------------------------------------
+WLE rises only three or four gate delays after the registered address (0.4 ns at tt, 0.9 ns at
+ss, 1.40 V, -40 C), and the first three compares were slower than that. Each was measured with
+the repaired function run (tt) or the spare row's boost run (ss, 1.40 V, -40 C and ff, 1.40 V,
+125 C), outside CI.
+
+- A MISS line from a NAND and NOR tree after pass-gate equalities, into the static A[4:3]
+  decode. MISS and the decode took 0.44 ns after the address at tt, so at tt MISS was still at
+  0.44 V when WLE rose on a miss after a match, and on the next read both the replaced row and
+  the spare row opened.
+- MISS moved into the predecoder's stack under WLE, with MATCH from a NOR of the two halves.
+  MISS now led WLE by 90 ps at tt and 160 ps at ss on a miss, but on a change to a match MATCH
+  rose 200 ps after WLE at ss. The pass gates hung straight off the registers' small output
+  stages, whose edges slowed under the load.
+- The compare taken from the PA lines and the static A[4:3] decode through pass gates with
+  static selects. EQL and EQH led WLE, but MISS, a NAND after EQL, fell 260 ps after WLE at ss
+  and 42 ps after it at ff, 1.40 V.
+
+Cause: every level after the address costs 100 to 250 ps at ss, 1.40 V, -40 C, and each try
+kept a loaded level or two on the way to MISS. Fix: the address rails are buffered inside the
+compare, the equalities are pass-gate muxes, EQL_N is one NAND, and MISS is EQL_N through a pass
+gate in the repaired group. The lead is 229 ps at ss, 1.40 V, -40 C and 143 ps at ff, 1.40 V,
+125 C.
+
 Testbench issues
 ----------------
 These were faults of the testbenches, not of the design, and are kept here because they hid

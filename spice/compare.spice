@@ -7,7 +7,7 @@
 .subckt compare_bit RED A A_N EQ RED_N VDD VSS
 XRI_N RED_N RED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRI_P RED_N RED VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.84/1.68: a pass gate and one NAND input (about 5 fF)
+* 0.84/1.68: a pass gate and two NAND inputs (about 6 fF)
 XBA_N B_N A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBA_P B_N A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XBB_N B A_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -48,13 +48,18 @@ XBIT2 RED_A1 RA2 RA2_N EQ2 RED_A1_N VDD VSS compare_bit
 XBIT3 RED_A2 RA3 RA3_N EQ3 RED_A2_N VDD VSS compare_bit
 XBIT4 RED_A3 RA4 RA4_N EQ4 RED_A3_N VDD VSS compare_bit
 
-* A[2:1] equal, low active
-* 1.68 n in series, 1.26 p: four hold-off pass gates, the selected group's MISS behind
-* one of them, and EQL's inverter (about 20 fF)
+* A[2:1] equal, low active, twice: EQL_N for the hold-off and EQS_N for the spare row, so
+* that neither edge of EQL waits on the hold-off's load
+* 1.68 n in series, 2.0 p: four hold-off pass gates and the selected group's MISS behind
+* one of them (about 16 fF)
 XL_N1 EQL_N EQ2 XL VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XL_N2 XL EQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XL_P1 EQL_N EQ2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XL_P2 EQL_N EQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XL_P1 EQL_N EQ2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XL_P2 EQL_N EQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS_N1 EQS_N EQ2 XS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS_N2 XS EQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS_P1 EQS_N EQ2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XS_P2 EQS_N EQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * A[4:3] equal and the repair on, low active
 XH_N1 EQH_N EQ4 XH1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -66,8 +71,8 @@ XH_P3 EQH_N RED_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.
 
 * EQL and EQH, into the spare row's stack in place of a main row's address and MISS
 * 0.84/1.68: one stack gate and 3.5 fF of wire (about 10 fF)
-XEL_N EQL EQL_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XEL_P EQL EQL_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XEL_N EQL EQS_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XEL_P EQL EQS_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XEH_N EQH EQH_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XEH_P EQH EQH_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 

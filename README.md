@@ -5,6 +5,9 @@ microcontroller. It runs from one supply of 1.40 to 1.98 V over -40 to 125 C. Th
 written gets a negative bitline: a cap_mim_m3_1 capacitor kicks the low bitline about 145 to
 260 mV below ground while the word line is open, so that the cell writes at 1.40 V. A static
 pin (NBL_EN) turns the assist off for the production tester, which then writes at 1.62 V.
+A spare row (one more cell in every column) can take the place of any one of the 16 rows: with
+the static repair pins RED_EN high and RED_A[3:0] naming the row by its A[4:1], every access to
+that row goes to the spare row instead.
 
 The macro is a set of SPICE subcircuits on nfet_01v8 and pfet_01v8, one block a file in
 `spice/`, simulated in ngspice with the kit's models. The column slice is drawn by
@@ -21,16 +24,18 @@ stock OpenROAD flow on sky130hd.
 ```
  CLK ─► clock buffer ─► CEN register (GO) ─► delay line ─┬─ PRE_N ──────────► precharge
  CEN ─┘                     ▲                             ├─ WLE ─► predecoder ─► row decoder ─► WL[15:0]
-                            └──────── RST (last tap) ─────┤
+                            └──────── RST (last tap) ─────┤            ▲ MISS[3:0]
+                                                          │            │
+ RED_EN, RED_A[3:0] ─────────────────────────────► repair compare ─┬───┘
+                                                          │        └ EQL, EQH ─► spare row path ─► SWL
  WEN, A[4:0], D[7:0] ─► input registers ─► control ───────┼─ WSEL, RSEL_N, BOOST0/1, SAE
  NBL_EN ──────────────────────────────────► control       │
                                                            ▼
-                       16 columns: 16 bitcells, precharge and equalizer, read mux,
-                       write driver, boost (clamp, kick MIM, ballast MIM)
+                       16 columns: 16 bitcells and a spare, precharge and equalizer,
+                       read mux, write driver, boost (clamp, kick MIM, ballast MIM)
                                                            │ SBL, SBLB (two columns a bit)
  Q[7:0] ◄── output driver, keeper ◄─── 8 sense amplifiers ◄┘
 ```
-
 ## Results
 
 The tables below are `spec/table.md` of the CI run of 2026-12-25 (`bash .ci/run` in a clean
@@ -118,14 +123,16 @@ The column slice alone (`signoff/column.toml`):
 ![column slice](doc/column_layout.png)
 
 The slice above lies on its side, with the bottom edge on the right. It is 5.07 x 91.04 um
-(461.6 um2). The 16 cells are point-symmetric thin cells, rows mirrored in pairs so that BL, VDD
-and VSS contacts are shared, with a tap row at each end of the array. The precharge and
-equalizer sit above the array; the read mux, the write drivers with the clamp, and the write and
+(461.6 um2). The 17 cells (16 rows and the spare row, drawn last, next to the precharge) are
+point-symmetric thin cells, rows mirrored in pairs so that BL, VDD and VSS contacts are shared,
+with a tap row at each end of the array. With an odd row count the top cell is unmirrored, so
+the top tap row is the bottom one turned by 180 degrees, which faces the cell's upper edge. The
+precharge and equalizer sit above the array; the read mux, the write drivers with the clamp, and the write and
 boost logic sit below it, with the 8 um NEG clamp as a row of eight 1 um fingers under the write
 drivers. The kick inverter is drawn as two fingers, because its 3 um NMOS would not fit beside
 the well in one. The twenty MIM units (three kick, seventeen ballast) stand in one
 column at one pitch over the logic and the array, with NEG on met4 over all of them. The column
-runs on well past the precharge, so it sets the slice's height. Word lines, PRE_N and BOOST0 or
+runs on well past the precharge, so it sets the slice's height. Word lines (SWL among them), PRE_N and BOOST0 or
 BOOST1 cross the slice in met1; WSEL, RSEL_N, SBL and SBLB leave through the bottom edge in met2, and
 WD and WD_N leave through the right edge, where the other column of the bit is mirrored.
 
