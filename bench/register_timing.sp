@@ -38,10 +38,10 @@ XBUFLOW 0 low vdrv 0 bench_buffer
 XCONTROL clk cen high low low low low low d0 low low low low low low low high rst pre_w wle_w wlx_w wr_w rd_w sae_w bst_w go pre_n wle sae boost0 boost1 wsel0 wsel1 rsel0_n rsel1_n ra1 ra1_n ra2 ra2_n ra3 ra3_n ra4 ra4_n wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd0_n wd1_n wd2_n wd3_n wd4_n wd5_n wd6_n wd7_n vdd 0 control
 XDELAY go rst pre_w wle_w wlx_w wr_w rd_w sae_w bst_w vdd 0 delay_line
 * wire loads
-* The predecode lines have no driver in this testbench, so their ports are grounded.
+* The predecode and repair lines have no driver in this testbench, so their ports are grounded.
 XWIRE clk go pre_w wle_w wlx_w wr_w rd_w sae_w bst_w rst pre_n wle sae boost0 boost1 wsel0 wsel1 rsel0_n rsel1_n
 + ra1 ra1_n ra2 ra2_n ra3 ra3_n ra4 ra4_n 0 0 0 0 0 0 0 0
-+ wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd0_n wd1_n wd2_n wd3_n wd4_n wd5_n wd6_n wd7_n 0 wire_loads_periphery
++ wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd0_n wd1_n wd2_n wd3_n wd4_n wd5_n wd6_n wd7_n 0 0 0 0 0 0 0 wire_loads_periphery
 
 * next stages of a whole macro, estimated from the column's measured input charge
 CPRE pre_n 0 60f

@@ -21,7 +21,7 @@ import snm  # noqa: E402
 import write_margin  # noqa: E402
 import ullvar_model as model  # noqa: E402
 
-PERIPHERY = ["control", "delay_line", "predecoder", "row_decoder", "sense_amp", "output", "wire_loads"]
+PERIPHERY = ["control", "delay_line", "compare", "predecoder", "row_decoder", "spare_row", "sense_amp", "output", "wire_loads"]
 
 # threshold shift of the sensitivity runs; 20 mV stands well above the offset bisection's
 # 0.5 mV bracket and is still a small signal for the latch
