@@ -34,7 +34,8 @@ COLUMN = [(r"xcell\d+_", "cells"), (r"xboost_plate$", "kick plate driver"), (r"x
           (r"xdriver_", "write drivers"), (r"pre_n$", "bitline precharge"), (r"rsel_n$", "read mux")]
 
 # Instances of the top level that get a supply of their own
-TOP = [("XPREDECODER", "predecoder"), ("XROWDECODER", "row decoder"), ("XOUTPUT", "output stages")]
+TOP = [("XPREDECODER", "predecoder"), ("XROWDECODER", "row decoder"), ("XCOMPARE", "repair compare"),
+       ("XSPAREROW", "spare row path"), ("XOUTPUT", "output stages")]
 
 # The power testbench's own window, and a write and a read from the middle of it (the power
 # sequence alternates, write first)
@@ -173,7 +174,7 @@ BUDGET = [
     ("WLE, SAE, BOOST, WSEL and RSEL drivers", 0.35, ["WLE driver", "SAE driver", "BOOST driver",
                                                       "WSEL drivers", "RSEL drivers"]),
     ("One-shot stages and windows", 0.35, ["delay stages", "window *"]),
-    ("Decoder and word line", 0.32, ["predecoder", "row decoder"]),
+    ("Decoder and word line", 0.32, ["predecoder", "row decoder", "repair compare", "spare row path"]),
     ("Sense amplifiers and outputs", 0.50, ["sense amplifier *", "sense line precharge", "output stages"]),
     ("Other (cells, read mux, wiring to VDD)", None, ["cells", "read mux", "rest of *"]),
 ]
