@@ -461,50 +461,57 @@ stopped working, so no crossing became a row of its own.
 Energy
 ------
 
-The power testbench measures 281.5 uW at tt, 1.8 V, 50 MHz (signoff sim at commit 69bfab9), against
-150 uW, and the row stands in the open items; the lock marks it out of reach. The testbench feeds
-each block group from a supply of its own, which together are the macro's supply, and prints
-the groups as the energy rows, in pJ a cycle (same run):
+The power testbench measures 284.9 uW at tt, 1.8 V, 50 MHz with the repair off (CI run of commit
+1bb48c3), against 150 uW, and the row stands in the open items; the lock marks it out of reach.
+The best figure, 281.5 uW, was measured before the spare row. The testbench feeds each block
+group from a supply of its own, which together are the macro's supply, and prints the groups as
+the energy rows, in pJ a cycle (same run):
 
 =========================================  =====
 Block group                                pJ
 =========================================  =====
-Clock buffer, registers, control drivers   1.41
+Clock buffer, registers, control drivers   1.43
 One-shot delay line and windows            0.70
-Predecoder, row decoder, word lines        0.37
-16 columns (extracted)                     2.67
+Predecoder, row decoder, compare, spare    0.40
+16 columns (extracted)                     2.68
 8 sense amplifiers and output stages       0.49
-Total                                      5.63
+Total                                      5.70
 =========================================  =====
 
 ``make energy-detail`` runs the same deck again with a supply for each sub-block, and adds them
-up by the groups of the revised energy budget (commit 69bfab9, pJ a cycle; the bitline rows are
+up by the groups of the revised energy budget (commit de2e76c, pJ a cycle; the bitline rows are
 half of the write and of the read cycle's bitline precharge):
 
 ==============================================  =====  ======
 Budget group                                    pJ     budget
 ==============================================  =====  ======
-Bitlines on writes, written and half-selected   0.62   0.57
-Bitlines on reads                               0.35   0.15
+Bitlines on writes, written and half-selected   0.63   0.57
+Bitlines on reads                               0.36   0.15
 Kick plates                                     0.93   0.88
-Boost logic and write drivers                   0.75   0.25
+Boost logic and write drivers                   0.74   0.25
 Precharge line (PRE_N)                          0.26   0.18
-Clock buffer and registers                      0.64   0.50
-WLE, SAE, BOOST, WSEL and RSEL drivers          0.50   0.35
+Clock buffer and registers                      0.65   0.50
+WLE, SAE, BOOST, WSEL and RSEL drivers          0.51   0.35
 One-shot stages and windows                     0.70   0.35
-Decoder and word line                           0.37   0.32
+Decoder and word line                           0.40   0.32
 Sense amplifiers and outputs                    0.49   0.50
 Other (cells, read mux, wiring)                 0.02
-Total                                           5.63   4.05
+Total                                           5.70   4.05
 ==============================================  =====  ======
 
-A write cycle takes 7.36 pJ and a read 4.07 pJ. The sense amplifier and output stage of the
-read path (above) took their group from 0.69 to 0.49 pJ, inside its budget. Before them, the
-read window through the matched decoder took the read bitlines from 0.40 to 0.35 pJ, BOOST
+A write cycle takes 7.62 pJ and a read 4.10 pJ. The spare row costs 0.07 pJ a cycle with the
+repair off: the compare takes 0.02 pJ (its buffered address rails switch on every address
+change, so it is 0.13 pJ on a write to a new word and nothing on the read of the same word), the
+spare row's path 0.004 pJ, the predecoder's NAND3 under WLE and its larger decode inverter 0.01
+pJ, the address registers 0.01 pJ for the compare's input buffers, and the 17th cell on every
+bitline 0.02 pJ in the bitline rows (against the split at commit 69bfab9). The sense amplifier and output
+stage of the read path took their group from 0.69 to 0.49 pJ, inside its budget. Before them,
+the read window through the matched decoder took the read bitlines from 0.40 to 0.35 pJ, BOOST
 decoded per column of the pair took 0.04 pJ off its driver, and the minimum precharge with a
-smaller PRE_N driver 0.07 pJ off the precharge line. The settled NEG costs 0.28 pJ in the clamp and its logic, and the extra ballast 0.05 pJ in
-the kick. Every group but the sense amplifiers' is over its budget. The design failures (Supply
-power over the limit) give each group's cause and the tries.
+smaller PRE_N driver 0.07 pJ off the precharge line. The settled NEG costs 0.28 pJ in the clamp
+and its logic, and the extra ballast 0.05 pJ in the kick. Every group but the sense amplifiers'
+is over its budget. The design failures (Supply power over the limit) give each group's cause
+and the tries.
 
 CPU time
 --------

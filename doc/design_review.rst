@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, and a second reading of the 
 specification added four cases (S1 to S4). Working through the first circuits added four more
 (D1 to D4), and a review of the first cut, with its CI run and benches run on a copy with extra
 probes, added L1 and W1 to W5. The model and the sequencer added M1 to M3. A review of the built specification added B1 to
-B6, and the review of the plan's energy revision V1, V3, V4 and V6. This table keeps each finding with its fix and the check that
+B6, the review of the plan's energy revision V1, V3, V4 and V6, and its spare row V2, V5 and V7
+to V9. This table keeps each finding with its fix and the check that
 covers it. Figures quoted here come from the runs named in the last column.
 
 .. list-table::
@@ -296,4 +297,41 @@ covers it. Figures quoted here come from the runs named in the last column.
        (design failures).
      - boost testbench probe at commit bf18fda (2.4 stages); write_mismatch (60 of 60) and
        boost_level, CI run of commit 5182328
-
+   * - V2
+     - A spare word line that opens on WLE skips the predecoder and row levels, so it falls about
+       a stage early against the same kick.
+     - serious
+     - The spare row's path repeats a main row's predecoder and row gates from the same size
+       table, with a predecode line loaded like a PB line; the hold-off of the replaced row is
+       a fourth input under WLE in each A[4:3] predecoder stack.
+     - boost_level_spare (-184.9 to -141.8 mV), boost_assist_spare (1.50 and 2.03 stages) and
+       boost_release_spare (170 and 399 ps) at ff_hot and ss_cold, 1.40 V, against -184.6 to
+       -141.8 mV, 1.50 and 2.03 stages, 170 and 399 ps for row 15; compare_lead (97 to 242 ps
+       at every corner and both supplies), CI run of commit 1bb48c3
+   * - V5
+     - CI grows past its budget with the repaired runs and 6% more devices.
+     - serious
+     - The repaired accesses run in their own deck at tt, ss_cold and ff_hot only, and the
+       planted compare slip is judged at tt alone.
+     - CI's own time (open item ci-time, with the split by bench in the design notes)
+   * - V7
+     - A planted swap of two RED_A bits hides whenever those bits are equal.
+     - minor
+     - The repaired run uses 0011 and then 0101. The planted swap of RED_A0 and RED_A1 works
+       at 0011 and repairs row 6 in place of row 5 at 0101.
+     - function_repaired (0 errors at tt, ss_cold, ff_hot) and the planted compare_swap fault,
+       caught by function_repaired_tt, CI run of commit 1bb48c3
+   * - V8
+     - The sequencer applied the repair with its clock running, where the pins could change
+       only with the clock stopped.
+     - minor
+     - The repair pins may change in a deselected cycle. The sequencer moves them only at
+       edges where the macro sees CEN high, and the behavioural model makes an access X when
+       they change inside it.
+     - march_bench (0 failures of 45 cases, 14 of them repair cases), CI run of commit 1bb48c3
+   * - V9
+     - 272 cells at 19 nA are over the array's leakage budget.
+     - minor
+     - 18 nA a cell.
+     - standby_leakage (2.09 uA for the whole macro at ff, 1.98 V, 125 C, 272 cells, so at most
+       7.7 nA a cell), CI run of commit 1bb48c3

@@ -74,6 +74,7 @@ As built   1.54     0.70   0.38     2.37     0.81   5.79
 4          1.53     0.69   0.38     2.37     0.70   5.67
 5          1.42     0.70   0.37     2.67     0.68   5.83
 6          1.41     0.70   0.37     2.67     0.49   5.63
+Spare row  1.43     0.70   0.40     2.68     0.49   5.70
 =========  =======  =====  =======  =======  =====  =====
 
 - First cut: 19 skewed delay stages, SAE at T5, the word line open from T2 to T14.
@@ -94,6 +95,9 @@ As built   1.54     0.70   0.38     2.37     0.81   5.79
   2/0.15 um latch NMOS and 0.5/0.15 um latch PMOS and minimum buffers and drivers, and an output
   stage that drives Q straight from the amplifier's pulses and holds it with a keeper that the
   driving pulse cuts. The power testbench gives 281.5 uW, the best so far.
+- Spare row (CI run of commit 1bb48c3): the repair compare and the spare row's path, the
+  predecoder's NAND3 under WLE with its larger decode inverter, and a 17th cell on every
+  bitline. The power testbench gives 284.9 uW, 3.4 uW more than round 6, with the repair off.
 
 Cause: the energy testbench split by sub-block (``bench/energy_detail.py`` of commit 0ee0407 on
 the energy testbench's run of the design as built, as ``make energy-detail`` runs it) shows
