@@ -57,48 +57,59 @@ The register bench finds at most 232 ps of setup (ss, 1.40 V, -40 C, CEN) and 15
 Results
 -------
 
-All figures are from the CI run of commit f0a5712 on 2026-12-25. The corners are tt (1.8 V,
+All figures are from the CI run of commit b6b6029 on 2026-12-25. The corners are tt (1.8 V,
 25 C), ss_cold (1.40 V, -40 C, cap low), ff_hot (1.98 V, 125 C, cap high), sf_cold (1.40 V,
 -40 C, cap high) and fs_hot (1.98 V, 125 C, cap low); a supply or temperature given with a row
-overrides the corner's own.
+overrides the corner's own. Every row of the specification is run with the repair off.
 
 ===========================================  ==============  ===================================
 Figure                                       Limit           Result
 ===========================================  ==============  ===================================
 Write then read back, 30% duty cycle,        0 errors        0 at every corner
 setup and hold windows of 0.5 ns
-Read access, CLK to Q, ss, 1.40 V, -40 C     6 ns max        3.80 ns
+Read access, CLK to Q, ss, 1.40 V, -40 C     6 ns max        3.81 ns
 Checkerboard, 32 writes and 32 reads,        0 errors        0 errors, 0 flips at every corner,
-assist on, 1.40 and 1.98 V                                   both supplies
+assist on, 1.40 and 1.98 V                                   both supplies, spare row included
 Checkerboard with the assist off, 1.62 V     0 errors        0 at every corner
-Boost level on the low bitline, 1.40 V       -120 to -280    -143 to -187 mV
-Boost level on the low bitline, 1.98 V       -120 to -280    -213 to -261 mV
-Boost level, column slice alone, 1.40 and    -120 to -280    -170 to -259 mV
+Boost level on the low bitline, 1.40 V       -120 to -280    -142 to -185 mV
+Boost level on the low bitline, 1.98 V       -120 to -280    -212 to -259 mV
+Boost level, column slice alone, 1.40 and    -120 to -280    -170 to -258 mV
 1.98 V
-NEG at the kick's start, 1.40 and 1.98 V     -10 to 10 mV    -2.3 to 9.8 mV
+NEG at the kick's start, 1.40 and 1.98 V     -10 to 10 mV    -2.3 to 9.5 mV
 Half-selected read SNM, 1.98 V, 125 C,       60 mV min       116 (sf) to 260 (fs) mV
 mean - 4 sigma of 50 samples
-Assisted write, sf and fs, 1.40 V, -40 C,    every sample    60 of 60, in 0.088 to 0.217 ns
+Assisted write, sf and fs, 1.40 V, -40 C,    every sample    60 of 60, in 0.097 to 0.184 ns
 30 samples each
-Sense path reads, sf and fs, 1.40 V, -40 C,  0 errors        0, split at SAE 222 to 383 mV
+Sense path reads, sf and fs, 1.40 V, -40 C,  0 errors        0, split at SAE 216 to 352 mV
 30 samples each
-Sense path reads, ff, 1.40 V, 125 C,         0 errors,       0, split at SAE 167 to 327 mV
+Sense path reads, ff, 1.40 V, 125 C,         0 errors,       0, split at SAE 168 to 296 mV
 30 samples                                   150 mV split
-Standby leakage, ff, 1.98 V, 125 C           12 uA max       1.91 uA
-Supply power, 50 MHz, alternating write      150 uW max      281 uW (missed)
+Standby leakage, ff, 1.98 V, 125 C           12 uA max       2.09 uA (272 cells)
+Supply power, 50 MHz, alternating write      150 uW max      285 uW (missed)
 and read, tt, 1.8 V
-Assisted write at 1.30 V, tt (stretch)       written         written, in 0.137 ns
-Write time, ss, 1.40 V, mean + 4 sigma of    under 1.5 ns    0.156 + 4 x 0.016 = 0.22 ns
+Assisted write at 1.30 V, tt (stretch)       written         written, in 0.139 ns
+Write time, ss, 1.40 V, mean + 4 sigma of    under 1.5 ns    0.159 + 4 x 0.014 = 0.21 ns
 30 samples (stretch)
-Split at SAE, fs, 1.40 V, -40 C              150 mV min      328 mV
+Split at SAE, fs, 1.40 V, -40 C              150 mV min      312 mV
 Sense amplifier offset sigma, 1.40 V,        12 mV max       8.4 (tt), 8.1 (sf), 8.8 (fs) mV
 -40 C, 30 samples
-Model read access against the transistors    10% max         1.2 to 3.9%
-March C- testbench, wrong verdicts           0               0
+Model read access against the transistors    10% max         1.7 to 4.1%
+March C- testbench, wrong verdicts           0               0 of 45 cases
 Sequencer outputs unknown after reset        0 bits          0
-Sequencer slack, slow and fast, 5% derate    0 ns min        setup 7.48 and 13.19, hold 1.11
-                                                             and 0.20 ns
+Sequencer slack, slow and fast, 5% derate    0 ns min        setup 5.65 and 12.90, hold 1.00
+                                                             and 0.15 ns
 Sequencer routing violations                 0               0
+Repaired writes and reads, tt, ss_cold,      0 errors        0 at each
+ff_hot
+Compare settled before WLE rises             0 ps min        97 to 242 ps (every corner, both
+                                                             supplies); 100 to 232 ps over the
+                                                             repaired accesses
+Replaced row's word line while the spare     100 mV max      7 mV
+row is written
+Spare row's boost level, ff_hot and          -120 to -280    -142 to -185 mV
+ss_cold, 1.40 V
+Spare row's read, ss, 1.40 V, -40 C          10% over        3.81 ns, 0.02% over the main row
+                                             read_access
 ===========================================  ==============  ===================================
 
 The read SNM means are 306 (tt), 349 (ss), 261 (ff), 230 (sf) and 375 (fs) mV, each with a
@@ -111,17 +122,18 @@ of the kick to the word line's fall, in mV, with the kick's margins:
 =======  ==============  ==============  ==================  ==================
 Corner   1.40 V          1.98 V          assist (stages)     release (ps)
 =======  ==============  ==============  ==================  ==================
-tt       -178 / -160     -253 / -229     1.67 / 2.21         283 / 156
-ss_cold  -170 / -143     -243 / -213     1.96 / 2.64         416 / 188
-ff_hot   -187 / -166     -261 / -235     1.39 / 1.81         182 / 122
-sf_cold  -169 / -151     -249 / -227     1.66 / 2.35         278 / 147
-fs_hot   -177 / -159     -251 / -227     1.85 / 2.18         308 / 174
+tt       -177 / -159     -251 / -228     1.77 / 2.29         269 / 146
+ss_cold  -170 / -142     -242 / -212     2.03 / 2.74         399 / 181
+ff_hot   -185 / -164     -259 / -234     1.50 / 1.91         170 / 114
+sf_cold  -169 / -150     -248 / -225     1.74 / 2.43         261 / 139
+fs_hot   -175 / -157     -248 / -225     1.95 / 2.27         292 / 165
 =======  ==============  ==============  ==================  ==================
 
 The assist runs from the plate being down to the word line starting to fall, the release from
 the word line being low to the clamp closing (values at 1.40 / 1.98 V). NEG is within 10 mV of
 VSS when the plate starts to fall at every corner and both supplies: from -2.3 mV (ss, -40 C)
-to 9.8 mV (ff, 1.98 V, 125 C).
+to 9.5 mV (ff, 1.98 V, 125 C). A write of the spare row at ff_hot and ss_cold, 1.40 V, gives the
+same figures as row 15 to within 0.3 mV, 0.01 stage and 1 ps.
 
 Write margin
 ------------
@@ -147,17 +159,17 @@ Model
 -----
 
 The Python model (``model/``) takes its parameters from block testbenches at each corner and
-gives read access within 3.9% of the transistor read (model testbench in the CI run of commit
-f0a5712):
+gives read access within 4.1% of the transistor read (model testbench in the CI run of commit
+b6b6029, with the 17-cell bitline of the extraction):
 
 =======  ===========  ================  ======  ===================  ===================
 Corner   model (ns)   transistor (ns)   error   write, 0 V BL (ns)   write, boost (ns)
 =======  ===========  ================  ======  ===================  ===================
-tt       1.495        1.512             1.2%    0.027                0.015
-ss_cold  3.886        3.805             2.1%    0.069                0.039
-ff_hot   1.121        1.166             3.9%    0.022                0.007
-sf_cold  3.470        3.372             2.9%    0.027                0.000
-fs_hot   1.376        1.413             2.6%    0.040                0.025
+tt       1.493        1.518             1.7%    0.027                0.015
+ss_cold  3.884        3.805             2.1%    0.070                0.039
+ff_hot   1.122        1.169             4.1%    0.021                0.007
+sf_cold  3.471        3.372             2.9%    0.027                0.000
+fs_hot   1.375        1.419             3.1%    0.039                0.019
 =======  ===========  ================  ======  ===================  ===================
 
 The write time runs from the word line at 50% to the written node at the trip point, with the
@@ -165,7 +177,7 @@ low bitline at 0 V or at the model's boost level for the whole write. A negative
 that the cell flips before the word line is halfway up.
 
 The margins in sigmas at each corner's own supply and temperature, with the probability that
-any of the 256 cells falls below zero (log10); the read margin is the split at SAE against the
+any of the 256 cells in use falls below zero (log10); the read margin is the split at SAE against the
 sense amplifier's offset, both with their mismatch spread, and a cell fails if either of its two
 reads does:
 
@@ -173,14 +185,14 @@ reads does:
 Corner   read SNM      write, 0 V    write,        write, model  read
                        BL            -120 mV BL    boost level
 =======  ============  ============  ============  ============  ============
-tt       18.9 (-77)    15.1 (-49)    16.9 (-62)    17.6 (-67)    21.0 (-95)
-ss_cold  13.3 (-38)    8.4 (-14)     10.5 (-23)    10.7 (-24)    21.5 (-100)
-ff_hot   18.7 (-75)    18.6 (-74)    20.1 (-87)    22.6 (-110)   18.1 (-70)
-sf_cold  11.9 (-30)    12.0 (-30)    14.6 (-45)    14.8 (-46)    27.6 (-165)
-fs_hot   22.4 (-108)   13.6 (-39)    16.4 (-58)    16.7 (-60)    16.7 (-59)
+tt       18.9 (-77)    15.1 (-49)    16.9 (-62)    17.6 (-67)    19.5 (-82)
+ss_cold  13.3 (-38)    8.4 (-14)     10.5 (-23)    10.7 (-24)    20.6 (-92)
+ff_hot   18.7 (-75)    18.6 (-74)    20.1 (-87)    21.2 (-97)    17.1 (-63)
+sf_cold  11.9 (-30)    12.0 (-30)    14.6 (-45)    14.8 (-46)    24.2 (-126)
+fs_hot   22.4 (-108)   13.6 (-39)    16.4 (-58)    18.9 (-76)    16.3 (-57)
 =======  ============  ============  ============  ============  ============
 
-The model's split sigma comes from the read cell alone (6.8 to 23.6 mV); the sense testbench's
+The model's split sigma comes from the read cell alone (7.7 to 22.6 mV); the sense testbench's
 sample sigma, which moves the periphery's timing too, is larger (design notes, Model).
 
 The SNM figures take the lobe next to the stored state. At sf, -40 C the half-selected cell
@@ -189,7 +201,8 @@ describe.
 
 The model alone over the supply range, each corner at its own temperature (``make
 model-sweep`` on 2026-12-25 at commit 4febeb5). The sweep was not rerun after the energy
-revision; the read path has changed since (read window, decoder, sense amplifier), and the
+revision or the spare row; the read path has changed since (read window, decoder, sense
+amplifier, a 17th cell on the bitline), and the
 model's own figures above at each corner's supply are the current ones. Read access in ns:
 
 ::
@@ -301,12 +314,13 @@ puts delay cells on CEN, WEN, A and D.
 Energy
 ------
 
-The supply power misses its limit by 88%. The power testbench splits its supply by block group:
-a cycle of its sequence is 1.41 pJ in the clock buffer, registers and control drivers, 0.70 pJ
-in the one-shot, 0.37 pJ in the decoder and word lines, 2.67 pJ in the columns and 0.49 pJ in
-the sense amplifiers and outputs (5.63 pJ, 281 uW, CI run of commit f0a5712). A write takes
-7.4 pJ and a read 4.1 pJ (``make energy-detail`` at commit 69bfab9). The bitline precharge
-takes 0.97 pJ a cycle and the kick plates of the written columns 0.93 pJ. The design notes
+The supply power misses its limit by 90%. The power testbench splits its supply by block group:
+a cycle of its sequence is 1.43 pJ in the clock buffer, registers and control drivers, 0.70 pJ
+in the one-shot, 0.40 pJ in the decoder, compare and word lines, 2.68 pJ in the columns and
+0.49 pJ in the sense amplifiers and outputs (5.70 pJ, 285 uW with the repair off, CI run of
+commit b6b6029). A write takes 7.6 pJ and a read 4.1 pJ (``make energy-detail`` at commit
+de2e76c). The bitline precharge takes 0.99 pJ a cycle, the kick plates of the written columns
+0.93 pJ, and the repair compare and spare row's path 0.02 pJ. The design notes
 give the split by sub-block and by the groups of the energy budget.
 
 Plots
@@ -345,5 +359,5 @@ temperature (``make model-sweep``). The dashed line is the specification's 6 ns.
 
 .. image:: column_layout.png
 
-The drawn column slice, 5.07 x 91.04 um (461.6 um2, the column configuration's area in the CI run
-of commit f0a5712), lying on its side with the bottom edge on the right.
+The drawn column slice with its 17 cells, 5.07 x 91.04 um (461.6 um2, the column configuration's
+area in the CI run of commit b6b6029), lying on its side with the bottom edge on the right.

@@ -107,26 +107,29 @@ Once the written cell has flipped, its pull-down and pass gate conduct from VSS 
 negative bitline, about 30 uA at -150 mV and -40 C, so the boost droops for as long as the word
 line stays open after the kick. That is why NEG carries about 400 fF of MIM.
 
-Over both supplies and every corner the boost testbench gives, in mV (boost testbench, signoff
-sim outside CI on 2026-12-25 at commit bf18fda; lowest over the boost and release, highest
-from the kick to the word line's fall, NEG at the kick's start, assist in stages):
+Over both supplies and every corner the boost testbench gives, in mV (CI run of commit
+b6b6029, on the 17-cell slice; lowest over the boost and release, highest from the kick to the
+word line's fall, NEG at the kick's start, assist in stages):
 
 =========  ================  ================  ======  ======  ======  ======
 Corner     1.40 V level      1.98 V level      NEG     NEG     assist  assist
                                                1.40 V  1.98 V  1.40 V  1.98 V
 =========  ================  ================  ======  ======  ======  ======
-tt         -178.8 / -160.4   -252.6 / -229.0   -0.8    5.0     1.7     2.2
-ss_cold    -170.2 / -143.1   -243.0 / -213.5   -2.4    -2.6    2.0     2.6
-ff_hot     -186.7 / -165.5   -261.1 / -235.2   6.6     9.6     1.4     1.8
-sf_cold    -169.2 / -151.3   -248.6 / -226.5   -1.3    -1.0    1.7     2.3
-fs_hot     -176.8 / -158.8   -251.1 / -226.8   5.1     8.0     1.9     2.2
+tt         -177.0 / -159.1   -250.8 / -227.6   0.2     5.7     1.8     2.3
+ss_cold    -170.0 / -141.8   -242.5 / -212.2   -2.3    -1.7    2.0     2.7
+ff_hot     -184.6 / -164.3   -259.5 / -233.5   7.0     9.5     1.5     1.9
+sf_cold    -169.0 / -150.0   -248.3 / -224.9   -1.3    -0.7    1.7     2.4
+fs_hot     -174.7 / -157.5   -247.7 / -225.1   5.5     8.0     2.0     2.3
 =========  ================  ================  ======  ======  ======  ======
 
 The levels stay inside the specification's -120 to -280 mV, but not 25 mV inside both ends, the
-aim for the extracted slice: the shallowest level is -143.1 mV (ss, 1.40 V, -40 C) and the deepest
--261.1 mV (ff, 1.98 V, 125 C), 23 and 19 mV inside. With NEG settled the deepest over the
-shallowest is 1.82, where the aim needs 1.76 or less. The supply alone gives a factor of 1.41, and
-the droop over the assist, longest at ss, 1.40 V, adds the rest.
+aim for the extracted slice: the shallowest level is -141.8 mV (ss, 1.40 V, -40 C) and the deepest
+-259.5 mV (ff, 1.98 V, 125 C), 21.8 and 20.5 mV inside. With NEG settled the deepest over the
+shallowest is 1.83, where the aim needs 1.76 or less. The supply alone gives a factor of 1.41, and
+the droop over the assist, longest at ss, 1.40 V, adds the rest. With the spare row the assist
+at ss, 1.40 V is 2.03 stages against 1.96 before (the word line falls later through the
+predecoder's NAND3), and the shallow end lost 1.3 mV (-143.1 mV in the CI run of commit 5182328),
+which the longer droop and the spare cell's 3.5% on the bitline account for together.
 
 What the assist buys
 --------------------
@@ -197,11 +200,13 @@ read-mux PMOS from 20 fF bitlines, and finds each mismatch sample's offset by a 
 the split. Over 30 samples at 1.40 V, -40 C the offset sigma is 8.4 mV at tt, 8.1 mV at sf
 and 8.8 mV at fs, with means under 0.6 mV (CI run of commit 5182328), against the plan's 12 mV.
 
-The split at SAE over the 30 mismatch samples of the sense bench at 1.40 V, -40 C is 222 to
-302 mV at sf and 236 to 383 mV at fs, and at ff, 1.40 V, 125 C, where the window is placed, 167
-to 327 mV, 256 mV without mismatch (CI run of commit 5182328): the weakest sample keeps 17 mV
-over the plan's 150 mV and 19 offset sigmas. The read access at ss, 1.40 V, -40 C is 3.80 ns in
-the same run, against 6 ns.
+The split at SAE over the 30 mismatch samples of the sense bench at 1.40 V, -40 C is 216 to
+299 mV at sf and 229 to 352 mV at fs, and at ff, 1.40 V, 125 C, where the window is placed, 168
+to 296 mV, 238 mV without mismatch (CI run of commit b6b6029, with the spare row): the weakest
+sample keeps 18 mV over the plan's 150 mV and 19 offset sigmas. Before the spare row the same
+runs gave 167 to 327 mV and 256 mV at ff, 1.40 V, 125 C (CI run of commit 5182328); the 17th
+cell and the predecoder's NAND3 took 18 mV off the nominal split there. The read access at ss,
+1.40 V, -40 C is 3.81 ns in the same run, against 6 ns.
 
 Decoder
 -------
@@ -310,25 +315,25 @@ the split's and the offset's sigmas added in power, for the worse data value, an
 if either of its two reads fails. The model prints read_split_sigma_mv, read_margin_sigmas and
 read_fail_log10 beside the write-margin and SNM figures.
 
-The model agreed with the transistor read within 3.9% at every corner (model testbench in the
-CI run of commit 5182328):
+The model agreed with the transistor read within 4.1% at every corner (model testbench in the
+CI run of commit b6b6029, with the 17-cell bitline of the extraction):
 
 =======  ===========  ================  ======  ==========  ===========  ===========  =======  ==========
 Corner   model (ns)   transistor (ns)   error   split (mV)  offset (mV)  cell split   read     log10 P,
                                                                          sigma (mV)   margin   256 cells
 =======  ===========  ================  ======  ==========  ===========  ===========  =======  ==========
-tt       1.495        1.512             1.2%    463         10.9         19.2         21.0     -94.6
-ss_cold  3.886        3.805             2.1%    321         9.9          11.1         21.5     -99.8
-ff_hot   1.121        1.166             3.9%    426         12.8         19.8         18.1     -69.8
-sf_cold  3.470        3.372             2.9%    298         8.4          6.8          27.6     -164.8
-fs_hot   1.376        1.413             2.6%    447         12.8         23.6         16.7     -59.2
+tt       1.493        1.518             1.7%    441         11.4         19.5         19.5     -81.5
+ss_cold  3.884        3.805             2.1%    310         9.8          11.3         20.6     -91.7
+ff_hot   1.122        1.169             4.1%    392         12.8         18.9         17.1     -62.8
+sf_cold  3.471        3.372             2.9%    286         9.0          7.7          24.2     -126.2
+fs_hot   1.375        1.419             3.1%    424         12.8         22.6         16.3     -56.9
 =======  ===========  ================  ======  ==========  ===========  ===========  =======  ==========
 
 The sense testbench's own spread under mismatch moves every device, the one-shot and decoder
 that place the word line and SAE as well as the cell, so its sample sigma is larger than the
-model's, which is the cell alone. In the CI run of commit 5182328 the bench's sigma of the
-smaller split is 21.5 mV at sf and 38.4 mV at fs (1.40 V, -40 C) and 36.4 mV at ff, 1.40 V,
-125 C, against the model's 6.8 mV at sf_cold, whose supply and temperature are the same. The
+model's, which is the cell alone. In the CI run of commit b6b6029 the bench's sigma of the
+smaller split is 18.8 mV at sf and 36.4 mV at fs (1.40 V, -40 C) and 33.9 mV at ff, 1.40 V,
+125 C, against the model's 7.7 mV at sf_cold, whose supply and temperature are the same. The
 split below was made on the circuits of commit 7652641, before the present sense amplifier, by
 rerunning the sense testbench's sample decks with extra probes (per read, 1 read / 0 read, in
 mV; the model's column is the cell alone at the same supply and temperature):
@@ -516,8 +521,8 @@ and the tries.
 CPU time
 --------
 
-The CI run of commit 5182328 (``bash .ci/run`` in a clean clone, 2026-12-25) took 34.4 minutes
-on 8 cores and 231 CPU-minutes in all, against the plan's 200; the open items carry the miss.
+The CI run of commit b6b6029 (``bash .ci/run`` in a clean clone, 2026-12-25) took 37.3 minutes
+on 8 cores and 280 CPU-minutes in all, against the plan's 200; the open items carry the miss.
 signoff runs as many benches at once as memory allows (a macro run holds about 3 GB). The time
 by bench, as wall time of the single-threaded runs from their run folders (so with the
 contention of up to eight runs at once):
@@ -525,26 +530,40 @@ contention of up to eight runs at once):
 =========================================  ======  ============
 Bench                                      Runs    CPU-minutes
 =========================================  ======  ============
-checkerboard (5 corners, 1.40 and 1.98 V)  10      85.0
-checkerboard_noassist (5 corners)          5       43.1
-model (5 corners, with the transistor      5       21.7
+checkerboard (5 corners, 1.40 and 1.98 V)  10      90.7
+checkerboard_noassist (5 corners)          5       43.9
+model (5 corners, with the transistor      5       27.8
 read)
-sense (90 samples and the nominal runs)    92      16.4
-write (90 samples, 1.30 V)                 91      15.2
-function (5 corners)                       5       14.0
-write_margin (7 conditions, 50 samples)    350     6.8
-register_timing                            5       4.5
+sense (90 samples and the nominal runs)    92      21.0
+write (90 samples, 1.30 V)                 91      18.3
+function (5 corners)                       5       14.7
+function_repair (tt, ss_cold, ff_hot)      3       11.8
+write_margin (7 conditions, 50 samples)    350     6.3
 power                                      1       4.3
-sense_offset (90 samples)                  90      4.0
-read, standby                              2       4.5
-boost, rsnm                                260     4.3
-flow (OpenROAD, one run)                   1       2.0
+register_timing                            5       4.1
+boost_spare (5 corners, 1.40 and 1.98 V)   10      3.9
+sense_offset (90 samples)                  90      3.7
+read (main and spare row)                  1       3.6
+boost                                      10      3.2
+standby                                    1       2.0
+flow (OpenROAD, one run)                   1       1.9
+rsnm                                       250     1.9
 march, reset (Icarus)                      2       under 0.1
-planted faults                             15      4.9
+planted faults                             19      17.2
 column configuration                       11      0.3
 =========================================  ======  ============
 
-From 268 CPU-minutes in the CI run of commit 4febeb5, the run lost the energy testbench's
+The spare row added about 50 CPU-minutes to the CI run of commit 5182328 (231). Its own runs
+are 27: the repaired accesses (11.8), the spare row's boost and compare runs (3.9), the planted
+compare slip on the repaired run at tt (7.6 of the faults) and the spare row's read in the read
+deck (about 1). The rest is the larger circuit in every deck: the checkerboards gained 6.5
+minutes with 16 more cells and the compare, the model 6 (its transistor read is the read deck,
+three cycles longer), and the slice decks of the sense and write benches 8 between them, with
+the compare, the spare row's path and 16 more cells in the slice. The repaired accesses run
+in a deck of their own at three corners, because in the function deck they would have run at
+all five.
+
+Before the spare row, from 268 CPU-minutes in the CI run of commit 4febeb5 to 231 in that of commit 5182328, CI lost the energy testbench's
 macro run (folded into the power testbench), and gained the sense rows at ff, 1.40 V, 125 C,
 the cold write-margin rows and a function testbench capped at 200 ps. What brought the macro
 runs down is the operating point. ngspice's operating point with ``.ic`` looks up every circuit

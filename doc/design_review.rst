@@ -313,7 +313,9 @@ covers it. Figures quoted here come from the runs named in the last column.
      - serious
      - The repaired accesses run in their own deck at tt, ss_cold and ff_hot only, and the
        planted compare slip is judged at tt alone.
-     - CI's own time (open item ci-time, with the split by bench in the design notes)
+     - CI's own time: 280 CPU-minutes, 37.3 minutes on 8 cores (CI run of commit b6b6029),
+       still over the 200 of the plan; the open item ci-time and the design notes (CPU time)
+       give the split by bench
    * - V7
      - A planted swap of two RED_A bits hides whenever those bits are equal.
      - minor

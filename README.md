@@ -39,29 +39,31 @@ stock OpenROAD flow on sky130hd.
 ## Results
 
 The tables below are `spec/table.md` of the CI run of 2026-12-25 (`bash .ci/run` in a clean
-clone of commit f0a5712, 33.4 minutes on 8 cores, 255 CPU-minutes), whose verdicts were
+clone of commit b6b6029, 37.3 minutes on 8 cores, 280 CPU-minutes), whose verdicts were
 SIGNOFF PASS for the column slice and SIGNOFF OPEN for the macro. Every macro figure comes from
-the extracted column slice with the periphery's schematics and estimated wire loads, which
-signoff's status column calls "on the schematic". The model row compares the Python model with
-the transistor read on the same netlists, and the March, reset and flow rows come from the
-sequencer's logic simulation and its OpenROAD run. Only the power row is missed; it stands in
-`signoff/pending` with its reason, as do the open aims of the design (the boost level 25 mV
-inside its limits, the energy budget by block group, the write word line's lead and CI's
-200 CPU-minutes). The datasheet gives the figures corner by corner.
+the extracted 17-cell column slice with the periphery's schematics and estimated wire loads,
+which signoff's status column calls "on the schematic". The model row compares the Python model
+with the transistor read on the same netlists, and the March, reset and flow rows come from the
+sequencer's logic simulation and its OpenROAD run. The spare row's rows (repaired accesses, the
+compare's lead over WLE, the spare row's boost and read) follow the locked rows, which all hold
+with the repair off. Only the power row is missed; it stands in `signoff/pending` with its
+reason, as do the open aims of the design (the boost level 25 mV inside its limits, the energy
+budget by block group, the write word line's lead and CI's 200 CPU-minutes). The datasheet gives
+the figures corner by corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Write then read back, typical (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Write then read back, every corner at its own supply (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Read access, clock to data out, slow, 1.40 V, -40 C (extracted slice) | at most 6 | 3.8047 | ns | ss_cold | 3.8047 | 3.8047 | met on the schematic |
+| Read access, clock to data out, slow, 1.40 V, -40 C (extracted slice) | at most 6 | 3.805 | ns | ss_cold | 3.805 | 3.805 | met on the schematic |
 | Checkerboard write then read of all 32 words, assist on, 1.40 and 1.98 V | at most 0 | 0 | bits | tt vdd=1.4 | 0 | 0 | met on the schematic |
 | Cells that flipped during the checkerboard writes, assist on, 1.40 and 1.98 V | at most 0 | 0 | cells | tt vdd=1.4 | 0 | 0 | met on the schematic |
-| Boost level on the low bitline, 1.40 and 1.98 V (extracted slice) | at least -280, at most -120 | -261.46 | mV | ff_hot vdd=1.98 | -261.46 | -143.08 | met on the schematic |
+| Boost level on the low bitline, 1.40 and 1.98 V (extracted slice) | at least -280, at most -120 | -259.47 | mV | ff_hot vdd=1.98 | -259.47 | -141.76 | met on the schematic |
 | Assisted write at 1.40 V, -40 C, sf and fs, every one of 30 mismatch samples | at least 1 | 1 | bit | sf_cold temp=-40 vdd=1.4 sample 1 | 1 | 1 | met on the schematic |
 | Reads of both data values through the sense amplifier, 1.40 V, -40 C, sf and fs, every one of 30 mismatch samples | at most 0 | 0 | bits | sf_cold temp=-40 vdd=1.4 sample 1 | 0 | 0 | met on the schematic |
 | Checkerboard with the assist off, 1.62 V (tester guard band) | at most 0 | 0 | bits | tt vdd=1.62 | 0 | 0 | met on the schematic |
-| Standby leakage, clock stopped, fast, 1.98 V, 125 C | at most 12 | 1.9055 | uA | ff_hot | 1.9055 | 1.9055 | met on the schematic |
-| Average supply power, 50 MHz, alternating write and read, typical, 1.8 V | at most 150 | 281.49 | uW | tt | 281.49 | 281.49 | missed on the schematic |
+| Standby leakage, clock stopped, fast, 1.98 V, 125 C | at most 12 | 2.0882 | uA | ff_hot | 2.0882 | 2.0882 | met on the schematic |
+| Average supply power, 50 MHz, alternating write and read, typical, 1.8 V | at most 150 | 284.94 | uW | tt | 284.94 | 284.94 | missed on the schematic |
 | Half-selected read SNM, mean, tt process, 1.98 V, 125 C | at least 60 | 306.43 | mV | tt temp=125 vdd=1.98, mean of 50 samples | 306.43 | 306.43 | met |
 | Half-selected read SNM, sigma, tt process (term of the goal rsnm_tt_m4s) | no limit | 28.867 | mV | tt temp=125 vdd=1.98, sigma of 50 samples | 28.867 | 28.867 | measured (stretch) |
 | Half-selected read SNM, mean, ss process, 1.98 V, 125 C | at least 60 | 349.02 | mV | ss_cold temp=125 vdd=1.98, mean of 50 samples | 349.02 | 349.02 | met |
@@ -73,26 +75,36 @@ inside its limits, the energy budget by block group, the write word line's lead 
 | Half-selected read SNM, mean, fs process, 1.98 V, 125 C | at least 60 | 374.87 | mV | fs_hot temp=125 vdd=1.98, mean of 50 samples | 374.87 | 374.87 | met |
 | Half-selected read SNM, sigma, fs process (term of the goal rsnm_fs_m4s) | no limit | 28.712 | mV | fs_hot temp=125 vdd=1.98, sigma of 50 samples | 28.712 | 28.712 | measured (stretch) |
 | Assisted write at 1.30 V, typical (1 when the cell took the new value) | at least 1 | 1 | bit | tt vdd=1.3 | 1 | 1 | met on the schematic (stretch) |
-| Write time, ss, 1.40 V, mean of 30 mismatch samples (stretch: mean + 4 sigma under 1.5 ns) | no limit | 0.15613 | ns | ss_cold vdd=1.4, mean of 30 samples | 0.15613 | 0.15613 | measured on the schematic (stretch) |
-| Write time, ss, 1.40 V, sigma of 30 mismatch samples | no limit | 0.015976 | ns | ss_cold vdd=1.4, sigma of 30 samples | 0.015976 | 0.015976 | measured on the schematic (stretch) |
-| Model read access time against the transistors, absolute error | at most 10 | 3.88 | % | ff_hot | 1.16 | 3.88 | met |
+| Write time, ss, 1.40 V, mean of 30 mismatch samples (stretch: mean + 4 sigma under 1.5 ns) | no limit | 0.1594 | ns | ss_cold vdd=1.4, mean of 30 samples | 0.1594 | 0.1594 | measured on the schematic (stretch) |
+| Write time, ss, 1.40 V, sigma of 30 mismatch samples | no limit | 0.013782 | ns | ss_cold vdd=1.4, sigma of 30 samples | 0.013782 | 0.013782 | measured on the schematic (stretch) |
+| Model read access time against the transistors, absolute error | at most 10 | 4.07 | % | ff_hot | 1.66 | 4.07 | met |
 | March C- bench around the macro model: failed checks | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Unknown output bits after reset, Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| Sequencer setup slack, slow corner, 5% derate | at least 0 | 7.48 | ns | tt | 7.48 | 7.48 | met |
-| Sequencer hold slack, slow corner, 5% derate | at least 0 | 1.114 | ns | tt | 1.114 | 1.114 | met |
-| Sequencer setup slack, fast corner, 5% derate | at least 0 | 13.189 | ns | tt | 13.189 | 13.189 | met |
-| Sequencer hold slack, fast corner, 5% derate | at least 0 | 0.199 | ns | tt | 0.199 | 0.199 | met |
+| Sequencer setup slack, slow corner, 5% derate | at least 0 | 5.652 | ns | tt | 5.652 | 5.652 | met |
+| Sequencer hold slack, slow corner, 5% derate | at least 0 | 0.997 | ns | tt | 0.997 | 0.997 | met |
+| Sequencer setup slack, fast corner, 5% derate | at least 0 | 12.898 | ns | tt | 12.898 | 12.898 | met |
+| Sequencer hold slack, fast corner, 5% derate | at least 0 | 0.145 | ns | tt | 0.145 | 0.145 | met |
 | Sequencer routed with no DRC or routing violation | at most 0 | 0 | markers | tt | 0 | 0 | met |
-| Plate down (10%) to the word line starting to fall (90%), in delay-line stages of the same run, 1.40 and 1.98 V | at least 1 | 1.394 | stages | ff_hot vdd=1.4 | 1.394 | 2.6433 | met on the schematic |
-| Plate down (10%) to the word line starting to fall (90%), 1.40 and 1.98 V (60 ps is under one delay-line stage at every corner) | at least 60 | 121.05 | ps | ff_hot vdd=1.98 | 121.05 | 466.26 | met on the schematic |
-| Word line low (10%) to the clamp gate passing VDD/2, 1.40 and 1.98 V (25 ps, a third of the shortest delay-line stage, keeps the order with margin) | at least 25 | 122.2 | ps | ff_hot vdd=1.98 | 122.2 | 415.81 | met on the schematic |
-| NEG at the kick's start (highest from the clamp gate at 90% to the plate at 90%, both falling), 1.40 and 1.98 V | at least -10, at most 10 | 9.8046 | mV | ff_hot vdd=1.98 | -2.3404 | 9.8046 | met on the schematic |
-| Written bitline below VDD at the next clock edge, 50 MHz, 1.40 and 1.98 V | at most 10 | 0.006 | mV | ff_hot vdd=1.4 | 0 | 0.006 | met on the schematic |
-| Energy a cycle, clock buffer, registers and control drivers, tt, 1.8 V, 50 MHz | no limit | 1.4076 | pJ | tt | 1.4076 | 1.4076 | measured on the schematic (stretch) |
-| Energy a cycle, one-shot delay line and windows, tt, 1.8 V, 50 MHz | no limit | 0.69691 | pJ | tt | 0.69691 | 0.69691 | measured on the schematic (stretch) |
-| Energy a cycle, predecoder, row decoder and word lines, tt, 1.8 V, 50 MHz | no limit | 0.36603 | pJ | tt | 0.36603 | 0.36603 | measured on the schematic (stretch) |
-| Energy a cycle, 16 columns: bitlines, precharge, write drivers and boost, tt, 1.8 V, 50 MHz | no limit | 2.6678 | pJ | tt | 2.6678 | 2.6678 | measured on the schematic (stretch) |
-| Energy a cycle, 8 sense amplifiers and output stages, tt, 1.8 V, 50 MHz | no limit | 0.49148 | pJ | tt | 0.49148 | 0.49148 | measured on the schematic (stretch) |
+| Repaired writes and reads (RED_A 0011, then 0101), word lines of every access, and the spare and replaced rows' cell nodes, each corner at its own supply | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Repaired writes and reads, word lines and cell nodes, typical | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| EQL, EQH and the accessed group's MISS past VDD/2 to WLE at a tenth of VDD, every access of the repaired run, matches and misses | at least 0 | 100.2 | ps | ff_hot | 100.2 | 231.6 | met on the schematic |
+| Clock to Q of the spare row's read over the main row's (read_access), less one, ss, 1.40 V, -40 C | at most 10 | 0.016846 | % | ss_cold | 0.016846 | 0.016846 | met on the schematic |
+| Clock to Q of a read that toggles every bit, from the spare row, ss, 1.40 V, -40 C | at most 6 | 3.8057 | ns | ss_cold | 3.8057 | 3.8057 | met on the schematic |
+| Plate down (10%) to the word line starting to fall (90%), in delay-line stages of the same run, 1.40 and 1.98 V | at least 1 | 1.5012 | stages | ff_hot vdd=1.4 | 1.5012 | 2.7381 | met on the schematic |
+| Plate down (10%) to the word line starting to fall (90%), 1.40 and 1.98 V (60 ps is under one delay-line stage at every corner) | at least 60 | 127.44 | ps | ff_hot vdd=1.98 | 127.44 | 483.88 | met on the schematic |
+| Word line low (10%) to the clamp gate passing VDD/2, 1.40 and 1.98 V (25 ps, a third of the shortest delay-line stage, keeps the order with margin) | at least 25 | 113.76 | ps | ff_hot vdd=1.98 | 113.76 | 398.79 | met on the schematic |
+| NEG at the kick's start (highest from the clamp gate at 90% to the plate at 90%, both falling), 1.40 and 1.98 V | at least -10, at most 10 | 9.5359 | mV | ff_hot vdd=1.98 | -2.2506 | 9.5359 | met on the schematic |
+| Written bitline below VDD at the next clock edge, 50 MHz, 1.40 and 1.98 V | at most 10 | 0.007 | mV | ff_hot vdd=1.98 | 0 | 0.007 | met on the schematic |
+| Low bitline during the assisted write of the spare row, lowest and highest, 1.40 V | at least -280, at most -120 | -141.76 | mV | ss_cold vdd=1.4 | -184.88 | -141.76 | met on the schematic |
+| Plate down (10%) to the spare word line starting to fall (90%), in delay-line stages, 1.40 V | at least 1 | 1.5035 | stages | ff_hot vdd=1.4 | 1.5035 | 2.0308 | met on the schematic |
+| Spare word line low (10%) to the clamp gate passing VDD/2, 1.40 V | at least 25 | 169.55 | ps | ff_hot vdd=1.4 | 169.55 | 398.86 | met on the schematic |
+| EQL, EQH and the replaced row's MISS past VDD/2 to WLE at a tenth of VDD, on a change to a match, 1.40 and 1.98 V | at least 0 | 97.208 | ps | ff_hot vdd=1.98 | 97.208 | 242.42 | met on the schematic |
+| Highest level of the replaced row's word line (row 15) while the spare row is written, 1.40 and 1.98 V | at most 100 | 6.9426 | mV | sf_cold vdd=1.98 | 1.0042 | 6.9426 | met on the schematic |
+| Energy a cycle, clock buffer, registers and control drivers, tt, 1.8 V, 50 MHz | no limit | 1.4262 | pJ | tt | 1.4262 | 1.4262 | measured on the schematic (stretch) |
+| Energy a cycle, one-shot delay line and windows, tt, 1.8 V, 50 MHz | no limit | 0.70261 | pJ | tt | 0.70261 | 0.70261 | measured on the schematic (stretch) |
+| Energy a cycle, predecoder, row decoder and word lines, tt, 1.8 V, 50 MHz | no limit | 0.40286 | pJ | tt | 0.40286 | 0.40286 | measured on the schematic (stretch) |
+| Energy a cycle, 16 columns: bitlines, precharge, write drivers and boost, tt, 1.8 V, 50 MHz | no limit | 2.6754 | pJ | tt | 2.6754 | 2.6754 | measured on the schematic (stretch) |
+| Energy a cycle, 8 sense amplifiers and output stages, tt, 1.8 V, 50 MHz | no limit | 0.49168 | pJ | tt | 0.49168 | 0.49168 | measured on the schematic (stretch) |
 | Write margin (VDD less the flipping word-line voltage), low bitline at 0 V, 1.40 V, mean of 50 mismatch samples | no limit | 487.46 | mV | tt vdd=1.4, mean of 50 samples | 345.7 | 642.78 | measured (stretch) |
 | Write margin, low bitline at 0 V, 1.40 V, sigma of 50 mismatch samples | no limit | 52.55 | mV | tt vdd=1.4, sigma of 50 samples | 52.317 | 53.153 | measured (stretch) |
 | Write margin, low bitline at -120 mV (the specification's shallowest boost level), 1.40 V, mean of 50 mismatch samples | no limit | 619.24 | mV | tt vdd=1.4, mean of 50 samples | 474.67 | 778.91 | measured (stretch) |
@@ -105,18 +117,18 @@ inside its limits, the energy budget by block group, the write word line's lead 
 | Sense-amplifier input-referred offset, mean of 30 mismatch samples, 1.40 V, -40 C | no limit | 0.53853 | mV | tt temp=-40 vdd=1.4, mean of 30 samples | 0.5319 | 0.5561 | measured on the schematic (stretch) |
 | Setup of the D0 and CEN registers before CLK rises, worst of both registers and data edges | at most 500 | 231.88 | ps | ss_cold | 41.463 | 231.88 | met on the schematic |
 | Hold of the D0 and CEN registers after CLK rises, worst of both registers and data edges | at most 500 | 15.394 | ps | ff_hot | -73.015 | 15.394 | met on the schematic |
-| Split at the sense amplifier when SAE rises, smaller of both data values, fs, 1.40 V, -40 C | at least 150 | 328.22 | mV | fs_hot temp=-40 vdd=1.4 | 328.22 | 328.22 | met on the schematic |
+| Split at the sense amplifier when SAE rises, smaller of both data values, fs, 1.40 V, -40 C | at least 150 | 311.61 | mV | fs_hot temp=-40 vdd=1.4 | 311.61 | 311.61 | met on the schematic |
 | Reads of both data values through the sense amplifier, ff, 1.40 V, 125 C, every one of 30 mismatch samples | at most 0 | 0 | bits | ff_hot temp=125 vdd=1.4 sample 1 | 0 | 0 | met on the schematic |
-| Split at the sense amplifier when SAE rises, smaller of both data values, ff, 1.40 V, 125 C, every one of 30 mismatch samples | at least 150 | 167.5 | mV | ff_hot temp=125 vdd=1.4 sample 23 | 167.5 | 327.2 | met on the schematic |
-| Split at the sense amplifier when SAE rises, smaller of both data values, ff, 1.40 V, 125 C | at least 150 | 256.38 | mV | ff_hot temp=125 vdd=1.4 | 256.38 | 256.38 | met on the schematic |
-| Split at SAE, smaller of both data values, sigma of 30 mismatch samples, 1.40 V, -40 C, sf and fs | no limit | 21.525 | mV | sf_cold temp=-40 vdd=1.4, sigma of 30 samples | 21.525 | 38.441 | measured on the schematic (stretch) |
-| Split at SAE, smaller of both data values, sigma of 30 mismatch samples, ff, 1.40 V, 125 C | no limit | 36.431 | mV | ff_hot temp=125 vdd=1.4, sigma of 30 samples | 36.431 | 36.431 | measured on the schematic (stretch) |
+| Split at the sense amplifier when SAE rises, smaller of both data values, ff, 1.40 V, 125 C, every one of 30 mismatch samples | at least 150 | 168.16 | mV | ff_hot temp=125 vdd=1.4 sample 16 | 168.16 | 296.46 | met on the schematic |
+| Split at the sense amplifier when SAE rises, smaller of both data values, ff, 1.40 V, 125 C | at least 150 | 237.82 | mV | ff_hot temp=125 vdd=1.4 | 237.82 | 237.82 | met on the schematic |
+| Split at SAE, smaller of both data values, sigma of 30 mismatch samples, 1.40 V, -40 C, sf and fs | no limit | 18.759 | mV | sf_cold temp=-40 vdd=1.4, sigma of 30 samples | 18.759 | 36.383 | measured on the schematic (stretch) |
+| Split at SAE, smaller of both data values, sigma of 30 mismatch samples, ff, 1.40 V, 125 C | no limit | 33.865 | mV | ff_hot temp=125 vdd=1.4, sigma of 30 samples | 33.865 | 33.865 | measured on the schematic (stretch) |
 
 The column slice alone (`signoff/column.toml`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Boost level on the low bitline of the drawn column slice alone, 1.40 and 1.98 V (extracted slice) | at least -280, at most -120 | -259.02 | mV | ff_hot vdd=1.98 | -259.02 | -169.64 | met |
+| Boost level on the low bitline of the drawn column slice alone, 1.40 and 1.98 V (extracted slice) | at least -280, at most -120 | -257.79 | mV | ff_hot vdd=1.98 | -257.79 | -169.54 | met |
 
 ## Column layout
 
