@@ -41,6 +41,11 @@ def load_samples(path, vectors):
     return time, {name: data[:, 2 * index + 1] for index, name in enumerate(vectors)}
 
 
+def cell_name(row, column):
+    """The vector of a cell's node q on the extracted column."""
+    return f"v(xmacro.xcolumn{column}.xcell{row}_q)"
+
+
 def bit(value, vdd):
     return int(value > vdd / 2)
 
@@ -49,6 +54,13 @@ def at(time, values, when):
     if when < time[0] or when > time[-1]:
         raise BenchError(f"no sample at {when:.3e} s")
     return float(np.interp(when, time, values))
+
+
+def window_of(time, cycle):
+    window = (time >= cycle["start"]) & (time < cycle["stop"])
+    if not np.any(window):
+        raise BenchError(f"no sample inside cycle {cycle['cycle']}")
+    return window
 
 
 def function_errors(expect, time, samples, vdd):
@@ -60,9 +72,7 @@ def function_errors(expect, time, samples, vdd):
             errors += seen != (read["data"] >> index) & 1
 
     for cycle in expect["deselected"]:
-        window = (time >= cycle["start"]) & (time < cycle["stop"])
-        if not np.any(window):
-            raise BenchError("no sample inside the deselected cycle")
+        window = window_of(time, cycle)
         for index in range(expect["bits"]):
             q = samples[f"v(q{index})"][window]
             held = at(time, samples[f"v(q{index})"], cycle["start"])
@@ -70,13 +80,6 @@ def function_errors(expect, time, samples, vdd):
         for name in expect["word_lines"]:
             errors += bool(np.max(samples[name][window]) > 0.1 * vdd)
     return errors
-
-
-def window_of(time, cycle):
-    window = (time >= cycle["start"]) & (time < cycle["stop"])
-    if not np.any(window):
-        raise BenchError(f"no sample inside cycle {cycle['cycle']}")
-    return window
 
 
 def repair_errors(expect, time, samples, vdd):
@@ -94,7 +97,7 @@ def repair_errors(expect, time, samples, vdd):
                 errors += bool(peak > 0.1 * vdd)
     for check in expect["states"]:
         for cell in check["cells"]:
-            name = f"v(xmacro.xcolumn{cell['column']}.xcell{cell['row']}_q)"
+            name = cell_name(cell["row"], cell["column"])
             errors += bit(at(time, samples[name], check["time"]), vdd) != cell["value"]
     return errors
 
@@ -162,7 +165,7 @@ def checkerboard_counts(expect, time, samples, vdd):
     flips = 0
     for cell in expect["cells"]:
         key = (cell["row"], cell["column"])
-        name = f"v(xmacro.xcolumn{cell['column']}.xcell{cell['row']}_q)"
+        name = cell_name(cell["row"], cell["column"])
         states = [bit(value, vdd) for value in samples[name][: len(cycles) + 1]]
         target = cell["target"]
         if states[0] != 1 - target:
@@ -180,7 +183,7 @@ def checkerboard_counts(expect, time, samples, vdd):
 
     # cells that no access reaches (the spare row with the repair off) hold their start
     for cell in expect["held"]:
-        name = f"v(xmacro.xcolumn{cell['column']}.xcell{cell['row']}_q)"
+        name = cell_name(cell["row"], cell["column"])
         states = [bit(value, vdd) for value in samples[name][: len(cycles) + 1]]
         if states[0] != cell["value"]:
             raise BenchError(f"held cell {(cell['row'], cell['column'])} does not start at its value")

@@ -87,10 +87,11 @@ class Sequence:
             self.repair = repair
         self.add(CEN=1, WEN=0, address=address, data=data, kind="deselect")
 
-    def target(self, address):
-        """(row, spare) that an access to `address` reaches with this cycle's repair pins."""
-        row = address >> 1
-        return row, bool(self.repair[0] and row == self.repair[1])
+    @staticmethod
+    def reached(cycle):
+        """(row, spare) that the cycle's address reaches with the cycle's repair pins."""
+        row = cycle["address"] >> 1
+        return row, bool(cycle["RED_EN"] and row == cycle["RED_A"])
 
     def edge(self, index):
         return OFFSET + index * PERIOD
@@ -311,41 +312,31 @@ def function_repair_bench():
     sequence.read(7)            # row 3 is a main row again and holds its start
     sequence.read(11)           # the spare row's column 1, written as word 7
 
-    # The replaced rows 3 and 5 start at ones, and every written cell at the complement of
-    # what it takes. The spare row's column 1 starts at ~0x69 and column 0 at ~0x96.
-    values = {(row, column): 0 for row in range(ROWS + 1) for column in range(COLUMNS)}
-    for row in (3, 5):
-        for column in range(COLUMNS):
-            values[(row, column)] = 1
-
     def cells(row, parity, data):
         return {(row, 2 * bit + parity): (data >> bit) & 1 for bit in range(BITS)}
 
-    def complement(state):
-        return {key: 1 - value for key, value in state.items()}
-
-    for key, value in complement({**cells(SPARE, 0, 0x96), **cells(SPARE, 1, 0x69), **cells(2, 1, 0xC3),
-                                  **cells(4, 0, 0x3C), **cells(4, 1, 0xA5)}).items():
-        values[key] = value
+    # The replaced rows 3 and 5 start at ones, and every written cell at the complement of
+    # what it takes. The spare row's column 1 starts at ~0x69 and column 0 at ~0x96.
+    replaced = (3, 5)
+    held = {key: value for row in replaced for parity in (0, 1) for key, value in cells(row, parity, 0xFF).items()}
+    values = {(row, column): 0 for row in range(ROWS + 1) for column in range(COLUMNS)}
+    values.update(held)
+    written = {**cells(SPARE, 0, 0x96), **cells(SPARE, 1, 0x69), **cells(2, 1, 0xC3), **cells(4, 0, 0x3C),
+               **cells(4, 1, 0xA5)}
+    values.update({key: 1 - value for key, value in written.items()})
 
     # cell states on the nodes: at the second repair's deselected cycle and at the end
-    main_three = {key: 1 for key in cells(3, 0, 0)} | {key: 1 for key in cells(3, 1, 0)}
-    main_five = {key: 1 for key in cells(5, 0, 0)} | {key: 1 for key in cells(5, 1, 0)}
-    first = {**cells(SPARE, 0, 0x96), **cells(SPARE, 1, 0x69), **cells(2, 1, 0xC3), **cells(4, 0, 0x3C),
-             **main_three, **main_five}
+    first = {**cells(SPARE, 0, 0x96), **cells(SPARE, 1, 0x69), **cells(2, 1, 0xC3), **cells(4, 0, 0x3C), **held}
     final = {**cells(SPARE, 0, 0x5A), **cells(SPARE, 1, 0x69), **cells(2, 1, 0xC3), **cells(4, 0, 0x3C),
-             **cells(4, 1, 0xA5), **main_three, **main_five}
+             **cells(4, 1, 0xA5), **held}
     middle = next(index for index, cycle in enumerate(sequence.cycles) if cycle["RED_A"] == 0b0101)
 
     memory = {}
     reads = []
     accesses = []
     deselected = []
-    repair = (0, 0)
     for index, cycle in enumerate(sequence.cycles):
-        repair = (cycle["RED_EN"], cycle["RED_A"])
-        row = cycle["address"] >> 1
-        spare = bool(repair[0] and row == repair[1])
+        row, spare = Sequence.reached(cycle)
         key = (SPARE if spare else row, cycle["address"] & 1)
         if cycle["kind"] == "write":
             memory[key] = cycle["data"]
@@ -353,7 +344,7 @@ def function_repair_bench():
             accesses.append(dict(cycle=index, start=sequence.edge(index), stop=sequence.edge(index + 1),
                                  word_line="v(xmacro.swl)" if spare else f"v(xmacro.wl{row})", group=row >> 2))
         if cycle["kind"] == "read":
-            start = 0xFF if row in (3, 5) and not spare else 0
+            start = 0xFF if row in replaced and not spare else 0
             reads.append(dict(cycle=index, word=cycle["address"], data=memory.get(key, start),
                               strobe=sequence.edge(index) + PERIOD - 1e-9))
         if cycle["kind"] == "deselect":
@@ -436,19 +427,19 @@ def read_bench():
         "meas tran supply find v(vdd) at=1n",
         "let half = supply / 2",
     ]
-    for bit in range(BITS):
-        direction = "rise" if (0xAA >> bit) & 1 else "fall"
-        lines.append(f"meas tran access{bit} trig v(clk) val=$&half rise=5 "
-                     f"targ v(q{bit}) val=$&half {direction}=1 td={edge * 1e9:.1f}n")
-    lines.append("compose accesses values " + " ".join(f"access{bit}" for bit in range(BITS)))
-    lines.append("let access_ns = 1e9 * vecmax(accesses)")
+
+    def toggle(prefix, data, rise, at, vector, figure):
+        """The slowest Q of a read of `data` that toggles every bit, from clock rise `rise`."""
+        for bit in range(BITS):
+            direction = "rise" if (data >> bit) & 1 else "fall"
+            lines.append(f"meas tran {prefix}{bit} trig v(clk) val=$&half rise={rise} "
+                         f"targ v(q{bit}) val=$&half {direction}=1 td={at * 1e9:.1f}n")
+        lines.append(f"compose {vector} values " + " ".join(f"{prefix}{bit}" for bit in range(BITS)))
+        lines.append(f"let {figure} = 1e9 * vecmax({vector})")
+
+    toggle("access", 0xAA, 5, edge, "accesses", "access_ns")
     lines.append("print access_ns")
-    for bit in range(BITS):
-        direction = "rise" if (0x55 >> bit) & 1 else "fall"
-        lines.append(f"meas tran spare{bit} trig v(clk) val=$&half rise=8 "
-                     f"targ v(q{bit}) val=$&half {direction}=1 td={spare_edge * 1e9:.1f}n")
-    lines.append("compose spares values " + " ".join(f"spare{bit}" for bit in range(BITS)))
-    lines.append("let spare_access_ns = 1e9 * vecmax(spares)")
+    toggle("spare", 0x55, 8, spare_edge, "spares", "spare_access_ns")
     lines.append("let spare_slower_pct = 100 * (spare_access_ns / access_ns - 1)")
     lines += ["print spare_access_ns", "print spare_slower_pct", ".endc", ".end"]
     text = header("read testbench: clock to Q of a read that toggles every bit, from a main row and from the spare row", sequence)
