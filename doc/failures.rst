@@ -516,6 +516,10 @@ or faked results.
   below -10 mV. neg_start_mv is the highest NEG from the clamp gate at 90% to the plate at 90%.
 - Under the planted kick-polarity fault the plate never falls, and that measure voided the run.
   It is printed only when the plate falls, so the fault is caught by its level.
+- After the repair ports were added, the CI run of commit 1bb48c3 gave no model or register
+  figures: the model's decks did not include the compare and the spare row's path, and the
+  register testbench still wired the periphery's wire loads with their old port list. Both now
+  follow the top level.
 - The bit-0 slice's lumped loads of the other columns came from the schematic. On the extraction
   the column measured 49 fF (BOOST) and 45 fF (WSEL) where 40 and 29 fF were lumped. They now come
   from the slice testbench's input-charge figures.
