@@ -52,9 +52,10 @@ JOG_Y = 0.58                    # pass-gate width to pull-down width
 
 # Vertical met2 tracks below the array, 0.34 apart around the middle. The outer two carry BL and BLB
 # next to the array, the driver gates lower down, and the kick plate, WSEL and WSEL_B at the bottom.
+# BOOST comes up from the bottom edge next to VDD, away from the bitline pairs' tracks.
 TRACK = {name: MIDDLE + 0.34 * step for name, step in (
     ("bl", -5), ("sbl", -4), ("clamp", -2), ("neg", -1), ("vdd", 0),
-    ("rsel_n", 2), ("wsel_n", 3), ("sblb", 4), ("blb", 5))}
+    ("boost", 1), ("rsel_n", 2), ("wsel_n", 3), ("sblb", 4), ("blb", 5))}
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
@@ -453,7 +454,9 @@ def draw_logic(pen):
     boost_y = nand.top + 0.305
     pen.box("li", boost_pad - 0.085, nand.gates[3], boost_pad + 0.085, boost_y + 0.085)
     pen.mcon(boost_pad, boost_y)
-    pen.box("met1", 0.0, boost_y - 0.115, w, boost_y + 0.115)
+    pen.via1(TRACK["boost"], boost_y)
+    # The strip stays inside the slice, because the neighbouring column takes the other BOOST line.
+    pen.box("met1", TRACK["boost"], boost_y - 0.115, boost_pad, boost_y + 0.115)
     heights["boost"] = boost_y
     nand.join(4, 3, MIDDLE - 0.4)
     pen.to_met2(TRACK["clamp"], nand.rows[4])
@@ -677,6 +680,7 @@ def build(path):
     pen.box("met2", TRACK["clamp"] - 0.07, heights["pulse"], TRACK["clamp"] + 0.07, clamp_gate)
     pen.box("met2", TRACK["blb"] - 0.07, heights["wsel_b_out"], TRACK["blb"] + 0.07, heights["wsel_b"])
     pen.box("met2", TRACK["rsel_n"] - 0.07, 0.0, TRACK["rsel_n"] + 0.07, mux_y - 0.45)
+    pen.box("met2", TRACK["boost"] - 0.07, 0.0, TRACK["boost"] + 0.07, heights["boost"])
     pen.box("met2", TRACK["neg"] - 0.07, 0.35, TRACK["neg"] + 0.07, driver_y + 1.285)
     for x1, x2 in ((0.0, 0.34), (w - 0.34, w)):
         pen.box("met2", x1, 0.0, x2, array_bottom - 1.2)
@@ -711,10 +715,10 @@ def build(path):
     for row, name in enumerate(WORD_LINES):
         pen.label("met1", 0.1, array_bottom + row * CELL_HEIGHT + CELL_HEIGHT / 2, name)
     pen.label("met1", 0.1, pre_n_y, "PRE_N")
-    pen.label("met1", 0.1, heights["boost"], "BOOST")
     pen.label("met1", w - 0.1, heights["WD"], "WD")
     pen.label("met1", w - 0.1, heights["WD_N"], "WD_N")
     pen.label("met2", TRACK["rsel_n"], 0.1, "RSEL_N")
+    pen.label("met2", TRACK["boost"], 0.1, "BOOST")
     pen.label("met2", TRACK["blb"], 0.1, "WSEL")
     pen.label("met2", TRACK["sbl"], 0.1, "SBL")
     pen.label("met2", TRACK["sblb"], 0.1, "SBLB")
