@@ -55,8 +55,27 @@ for name, spec in (("diff", (65, 20)), ("tap", (65, 44)), ("psdm", (94, 20)), ("
     region = db.Region(top.begin_shapes_rec(layout.layer(*spec))) & db.Region(window)
     asymmetric[name] = (region ^ region.transformed(turn)).area() * dbu * dbu
 
+# BOOST's shapes on met1 and met2, traced from its label through li, mcon and via1
+l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+stack = ["li", "mcon", "met1", "via1", "met2"]
+conductors = {name: l2n.make_layer(layout.layer(*spec), name) for name, spec in
+              zip(stack, ((67, 20), (67, 44), (68, 20), (68, 44), (69, 20)))}
+for name in stack:
+    l2n.connect(conductors[name])
+for lower, upper in zip(stack, stack[1:]):
+    l2n.connect(conductors[lower], conductors[upper])
+for name, spec in (("met1", (68, 5)), ("met2", (69, 5))):
+    l2n.connect(conductors[name], l2n.make_text_layer(layout.layer(*spec), name + "_label"))
+l2n.extract_netlist()
+boost_net = l2n.netlist().circuit_by_name("column").net_by_name("BOOST")
+boost = {}
+for name in ("met1", "met2"):
+    extent = l2n.shapes_of_net(boost_net, conductors[name], True).bbox() if boost_net else db.Box()
+    boost[name] = None if extent.empty() else [extent.left * dbu, extent.bottom * dbu,
+                                               extent.right * dbu, extent.top * dbu]
+
 box = top.dbbox()
-print(json.dumps({"cells": cells, "taps": placements("tap_row"), "labels": labels,
+print(json.dumps({"cells": cells, "taps": placements("tap_row"), "labels": labels, "boost": boost,
                   "width": box.width(), "height": box.height(), "asymmetric": asymmetric}))
 """
 
@@ -122,6 +141,22 @@ def test_slice_height_still_set_by_the_capacitors(slice_facts):
     assert slice_facts["width"] == pytest.approx(5.07, abs=1e-6)
     assert slice_facts["height"] == pytest.approx(91.04, abs=1e-6)
     assert slice_facts["width"] * slice_facts["height"] == pytest.approx(461.57, abs=0.01)
+
+
+# Abutted slices take BOOST0 and BOOST1 in turn, so a BOOST shape at a slice edge would join them.
+def test_boost_met1_keeps_the_spacing_to_both_slice_edges(slice_facts):
+    left, _, right, _ = slice_facts["boost"]["met1"]
+    assert left >= 0.14 - 1e-6
+    assert right <= slice_facts["width"] - 0.14 + 1e-6
+
+
+def test_boost_enters_on_met2_from_the_bottom_edge(slice_facts):
+    pins = [label for label in slice_facts["labels"] if label["text"] == "BOOST"]
+    assert [pin["layer"] for pin in pins] == [69]
+    left, bottom, right, _ = slice_facts["boost"]["met2"]
+    assert bottom == pytest.approx(0.0, abs=1e-6)
+    assert left <= pins[0]["x"] <= right
+    assert pins[0]["y"] < 0.2
 
 
 def test_unwritable_output_fails(tmp_path):
