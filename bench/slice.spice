@@ -58,14 +58,15 @@ CLOADSWL SWL VSS 7f
 
 * the other 14 columns and 7 sense amplifiers, from their measured input charge
 * PRE_N, WSEL and BOOST come from the drawn column's extraction, with its wiring across the
-* slice, on a rising edge: PRE_N 2.73 fF, WSEL 4.02 fF, BOOST 4.61 fF in a written column, and
-* 1.31 fF on the amplifier's PRE_N (signoff sim signoff/column.toml slice_boost --corner tt
-* --at vdd=1.8, commit 709d363). Each BOOST line reaches the seven other columns of its parity,
-* which are written together.
+* slice, on a rising edge: PRE_N 2.73 fF, WSEL 4.02 fF and 1.31 fF on the amplifier's PRE_N
+* (signoff sim signoff/column.toml slice_boost --corner tt --at vdd=1.8, commit 709d363), and
+* BOOST 6.33 fF in a written column with its met2 riser from the bottom edge (the same, commit
+* 84396a1). Each BOOST line reaches the seven other columns of its parity, which are written
+* together.
 * RSEL_N 1.8 fF and WD 2.1 fF from the schematic, plus wire
 CLOADPRE PRE_N VSS 47f
-CLOADBOOST0 BOOST0 VSS 35f
-CLOADBOOST1 BOOST1 VSS 35f
+CLOADBOOST0 BOOST0 VSS 44f
+CLOADBOOST1 BOOST1 VSS 44f
 CLOADWSEL0 WSEL0 VSS 28f
 CLOADWSEL1 WSEL1 VSS 28f
 CLOADRSEL0 RSEL0_N VSS 16f

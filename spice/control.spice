@@ -172,12 +172,14 @@ XSA2_P SAE SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.9744 as=0.974
 * columns' boost gates never switch. WSEL spans BST_W on both sides, so BST_W sets both edges.
 XBO0 BST_W NBL_EN WSEL0 BOOST0B VDD VSS control_nand3
 XBO1 BST_W NBL_EN WSEL1 BOOST1B VDD VSS control_nand3
-* 0.84 n, 2.52 p: 20 fF, eight columns of boost gates and wire, with a fast rise because
-* the kick must land well ahead of the word line's fall
+* 0.84 n, 3.78 p: 53 fF, eight columns of boost gates with their met2 risers and wire, with a
+* fast rise because the kick must land well ahead of the word line's fall. At 2.52 um the
+* assist fell to 1.04 stages at ff, 1.40 V, and at 2.94 um NEG was 10.6 mV above VSS at the
+* kick's start at ff, 1.98 V.
 XBO0_N BOOST0 BOOST0B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XBO0_P BOOST0 BOOST0B VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XBO0_P BOOST0 BOOST0B VDD VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.18 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
 XBO1_N BOOST1 BOOST1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XBO1_P BOOST1 BOOST1B VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XBO1_P BOOST1 BOOST1B VDD VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.18 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
 
 * write select, one per column of the pair
 XWS0 WR_W WRITE COL0 WSEL0B VDD VSS control_nand3
