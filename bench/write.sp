@@ -80,12 +80,12 @@ CQ0 q0 0 15f
 save v(xslice.wl15) v(xslice.xcolumn0.xcell15_q) v(xslice.xcolumn0.xcell15_qb) v(vdd)
 
 * The word line closes before the cell has to hold on its own, so the new value is read
-* at the end of the cycle, long after the access.
-tran 50p 25n
+* 9 ns after the edge, long after the access and before the clock falls.
+tran 50p 14.5n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 meas tran word_on when v(xslice.wl15)=$&half rise=1
-meas tran stored find v(xslice.xcolumn0.xcell15_q) at=24n
+meas tran stored find v(xslice.xcolumn0.xcell15_q) at=14n
 let written = stored lt half
 print written
 meas tran flipped when v(xslice.xcolumn0.xcell15_q)=v(xslice.xcolumn0.xcell15_qb) cross=1
