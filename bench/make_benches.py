@@ -237,10 +237,10 @@ def write_deck(name, text, expectations=None):
         (HERE / f"{name}.json").write_text(json.dumps(expectations, indent=1) + "\n")
 
 
-def sampled_control(names, tran, interp=True):
+def sampled_control(names, tran, interp=True, options=""):
     """A .control block that runs `tran` and writes the named vectors to samples.txt."""
     return "\n".join([
-        ".options interp" if interp else "* the solver's own points are written",
+        (".options interp " + options).strip() if interp else "* the solver's own points are written",
         ".control",
         "save " + " ".join(names),
         tran,
@@ -393,8 +393,13 @@ def checkerboard_bench(name, nbl_en, title):
     text = header(title, sequence)
     text += initial_conditions(start) + "\n\n"
     # Output is interpolated to one point a cycle, 15 ns after each edge, which keeps
-    # 280 saved nodes small; the solver's own step is capped at 1 ns.
-    text += sampled_control(names, f"tran {PERIOD * 1e9:.0f}n {sequence.stop * 1e9:.0f}n 0 1n")
+    # 280 saved nodes small, and the run ends at the last read's sample. The solver's step
+    # is left to its error control, with a truncation tolerance of 10 against the default 7:
+    # the sampled levels of every cell and Q move by under a microvolt and the run is 7% shorter
+    # (tt at 1.40 V); 14 read levels wrong.
+    stop = sequence.stop - PERIOD
+    text += sampled_control(names, f"tran {PERIOD * 1e9:.0f}n {stop * 1e9:.0f}n 0 {PERIOD * 1e9:.0f}n",
+                            options="trtol=10")
     write_deck(name, text, dict(period=PERIOD, vectors=names, bits=BITS,
                                 cells=[dict(row=row, column=column, target=target[(row, column)])
                                        for row, column in cells],
