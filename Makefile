@@ -3,13 +3,13 @@
 CONFIG := signoff/ullvar.toml
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SPICE_BENCHES := function function_repair read checkerboard checkerboard_noassist boost boost_spare rsnm standby power write sense write_margin sense_offset register_timing model
+SPICE_BENCHES := function function_repair read checkerboard checkerboard_noassist boost boost_spare rsnm standby power write sense sense_offset model
 LOGIC_BENCHES := march reset
 
 # A macro run holds about 2.4 GB in ngspice, so parallel runs are limited by memory as well as cores.
 JOBS := $(shell python3 -c "import os; mem = os.sysconf('SC_AVPHYS_PAGES') * os.sysconf('SC_PAGE_SIZE'); print(max(1, min(len(os.sched_getaffinity(0)), int(mem // 3e9))))")
 
-.PHONY: all sim test generate check-generated pytest signoff gds layout-plot supply-sweep crossings model-sweep energy-detail $(SPICE_BENCHES) $(LOGIC_BENCHES)
+.PHONY: all sim test generate check-generated pytest signoff gds layout-plot supply-sweep crossings model-sweep energy-detail repair-corners spare-boost write-margin register-timing $(SPICE_BENCHES) $(LOGIC_BENCHES)
 
 all: test
 
@@ -41,6 +41,24 @@ supply-sweep: gds
 CROSSINGS := ss_cold_caphigh,ff_hot_caplow,ff_hot_low,fs_cold,sf_hot
 crossings: gds
 	signoff sim -j $(JOBS) bench/crossings.toml boost write sense --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# Outside CI. The repaired accesses at both ends of the process and temperature range; CI runs
+# them at typical, and the locked function row covers every corner with the repair off.
+repair-corners: gds
+	signoff sim -j $(JOBS) $(CONFIG) function_repair --corner ss_cold,ff_hot --out build/repair_corners
+
+# Outside CI. The spare row's boost testbench at every corner and both supplies; CI runs it at
+# ss_cold and ff_hot, 1.40 V.
+spare-boost: gds
+	signoff sim -j $(JOBS) $(CONFIG) boost_spare --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at vdd=1.4,1.98 --out build/spare_boost
+
+# Outside CI. The bitcell's write margin under mismatch (bench/write_margin.toml).
+write-margin: gds
+	signoff sim -j $(JOBS) bench/write_margin.toml write_margin --out build/write_margin
+
+# Outside CI. Setup and hold of the input registers at every corner (bench/register_timing.toml).
+register-timing: gds
+	signoff sim -j $(JOBS) bench/register_timing.toml register_timing --out build/register_timing
 
 # Outside CI. The model alone at every corner from 1.30 to 1.98 V (no transistor read), and its
 # tables of access and write time, margins in sigmas and the 256 cells' failure probability.
