@@ -394,9 +394,10 @@ def checkerboard_bench(name, nbl_en, title):
     text += initial_conditions(start) + "\n\n"
     # Output is interpolated to one point a cycle, 15 ns after each edge, which keeps
     # 280 saved nodes small, and the run ends at the last read's sample. The solver's step
-    # is left to its error control, with a truncation tolerance of 10 against the default 7:
-    # the sampled levels of every cell and Q move by under a microvolt and the run is 7% shorter
-    # (tt at 1.40 V); 14 read levels wrong.
+    # is left to its error control, with a truncation tolerance of 10 against the default 7.
+    # Each moved the sampled levels of every cell and Q by under a microvolt (tt, 1.40 V), and
+    # both together at ss, 1.40 V, -40 C, which they made 14% shorter. A tolerance of 14 read
+    # levels wrong.
     stop = sequence.stop - PERIOD
     text += sampled_control(names, f"tran {PERIOD * 1e9:.0f}n {stop * 1e9:.0f}n 0 {PERIOD * 1e9:.0f}n",
                             options="trtol=10")
