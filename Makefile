@@ -3,13 +3,13 @@
 CONFIG := signoff/ullvar.toml
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SPICE_BENCHES := function function_repair read checkerboard checkerboard_noassist boost boost_spare rsnm standby power write sense sense_offset model
+SPICE_BENCHES := function function_repair read checkerboard checkerboard_noassist boost boost_spare rsnm standby power write sense model
 LOGIC_BENCHES := march reset
 
 # A macro run holds about 2.4 GB in ngspice, so parallel runs are limited by memory as well as cores.
 JOBS := $(shell python3 -c "import os; mem = os.sysconf('SC_AVPHYS_PAGES') * os.sysconf('SC_PAGE_SIZE'); print(max(1, min(len(os.sched_getaffinity(0)), int(mem // 3e9))))")
 
-.PHONY: all sim test generate check-generated pytest signoff gds layout-plot supply-sweep crossings model-sweep energy-detail repair-corners spare-boost write-margin register-timing $(SPICE_BENCHES) $(LOGIC_BENCHES)
+.PHONY: all sim test generate check-generated pytest signoff gds layout-plot supply-sweep crossings model-sweep energy-detail repair-corners spare-boost write-margin register-timing sense-offset $(SPICE_BENCHES) $(LOGIC_BENCHES)
 
 all: test
 
@@ -59,6 +59,10 @@ write-margin: gds
 # Outside CI. Setup and hold of the input registers at every corner (bench/register_timing.toml).
 register-timing: gds
 	signoff sim -j $(JOBS) bench/register_timing.toml register_timing --out build/register_timing
+
+# Outside CI. The sense amplifier's offset under mismatch (bench/sense_offset.toml).
+sense-offset: gds
+	signoff sim -j $(JOBS) bench/sense_offset.toml sense_offset --out build/sense_offset
 
 # Outside CI. The model alone at every corner from 1.30 to 1.98 V (no transistor read), and its
 # tables of access and write time, margins in sigmas and the 256 cells' failure probability.
