@@ -396,8 +396,8 @@ def checkerboard_bench(name, nbl_en, title):
     # 280 saved nodes small, and the run ends at the last read's sample. The solver's step
     # is left to its error control, with a truncation tolerance of 10 against the default 7.
     # Each moved the sampled levels of every cell and Q by under a microvolt (tt, 1.40 V), and
-    # both together at ss, 1.40 V, -40 C, which they made 14% shorter. A tolerance of 14 read
-    # levels wrong.
+    # so did both together at ss, 1.40 V, -40 C and at ff, 1.98 V, 125 C, which they made 14
+    # and 15% shorter. A tolerance of 14 read levels wrong.
     stop = sequence.stop - PERIOD
     text += sampled_control(names, f"tran {PERIOD * 1e9:.0f}n {stop * 1e9:.0f}n 0 {PERIOD * 1e9:.0f}n",
                             options="trtol=10")
