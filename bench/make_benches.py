@@ -447,6 +447,40 @@ def read_bench():
     write_deck("read", text)
 
 
+def model_read_bench():
+    # The read deck's main-row toggle in two cycles, for the model testbench's transistor read.
+    # Word 30 starts at 0x55 and word 31 at 0xAA, so a real read of word 30 puts 0x55 on Q and
+    # leaves the sense amplifiers and output stages as a read does before the toggle read.
+    sequence = Sequence(duty=0.5)
+    sequence.read(30)
+    sequence.read(31)
+    values = {(row, column): 0 for row in range(ROWS + 1) for column in range(COLUMNS)}
+    for word, data in ((30, 0x55), (31, 0xAA)):
+        for bit in range(BITS):
+            values[cell_of(word, bit)] = (data >> bit) & 1
+
+    # the run ends as the clock falls, well after Q has settled at every corner
+    edge = sequence.edge(1)
+    stop = edge + sequence.duty * PERIOD
+    lines = [
+        ".control",
+        "save v(vdd) v(clk) " + " ".join(f"v(q{k})" for k in range(BITS)),
+        f"tran 50p {stop * 1e9:.0f}n",
+        "meas tran supply find v(vdd) at=1n",
+        "let half = supply / 2",
+    ]
+    for bit in range(BITS):
+        direction = "rise" if (0xAA >> bit) & 1 else "fall"
+        lines.append(f"meas tran access{bit} trig v(clk) val=$&half rise=2 "
+                     f"targ v(q{bit}) val=$&half {direction}=1 td={edge * 1e9:.1f}n")
+    lines += ["compose accesses values " + " ".join(f"access{bit}" for bit in range(BITS)),
+              "let access_ns = 1e9 * vecmax(accesses)", "print access_ns", ".endc", ".end"]
+    text = header("model read testbench: clock to Q of a read of word 31 that toggles every bit, after a read of word 30",
+                  sequence)
+    text += initial_conditions(values) + "\n\n" + "\n".join(lines) + "\n"
+    write_deck("model_read", text)
+
+
 def power_sequence():
     """Alternating write and read over both columns and four rows, averaged over 8 cycles."""
     sequence = Sequence(duty=0.5)
@@ -513,3 +547,4 @@ if __name__ == "__main__":
     read_bench()
     power_bench()
     standby_bench()
+    model_read_bench()

@@ -613,17 +613,24 @@ wrdata {name}_wl_nbl.txt v(q) v(qb) v(vdd)
     return np.array([read_margin, write, write_boost, write_nbl])
 
 
-# Transistor read: the macro's read testbench at this corner
+# Transistor read: the read testbench's main-row toggle on the whole macro
 
-def transistor_read(corner):
-    deck = (ROOT / "bench" / "read.sp").read_text()
-    body = deck.split("\n", 1)[1]
+def macro_body(text):
+    """A macro testbench without its title and supply, for the preamble to go ahead of it."""
+    body = text.split("\n", 1)[1]
+    body, count = re.subn(r"^\.param vdd=1\.8\n", "", body, flags=re.M)
+    if count != 1:
+        raise BenchError("the macro testbench has no single .param vdd=1.8 to leave out")
     # the column comes extracted and the periphery from the preamble; the top level stays
-    body = body.replace(".param vdd=1.8\n", "")
     body = re.sub(r"^\.include spice/(column|wire_loads)\.spice\n", "", body, flags=re.M)
     body = body.replace(".include spice/ullvar.spice", f'.include "{ROOT / "spice" / "ullvar.spice"}"')
     if ".include spice/" in body:
-        raise BenchError("the read testbench's includes were not rewritten")
+        raise BenchError("the macro testbench's includes were not rewritten")
+    return body
+
+
+def transistor_read(corner):
+    body = macro_body((ROOT / "bench" / "model_read.sp").read_text())
     deck = corner.preamble("Ullvar model: transistor read") + body
     return need(run(corner.folder, "read", deck), "access_ns")[0] * 1e-9
 

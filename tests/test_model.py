@@ -390,3 +390,30 @@ def test_write_from_word_line_adds_the_climb_to_the_flip_voltage():
     assert model.write_from_word_line((0.0, 100e-12), VDD, 1.26, 30e-12) == pytest.approx(80e-12)
     with pytest.raises(model.ModelError):
         model.write_from_word_line((100e-12, 0.0), VDD, 1.26, 30e-12)
+
+
+def test_transistor_read_deck_takes_the_preamble_and_the_project_top_level():
+    body = model_bench.macro_body((ROOT / "bench" / "model_read.sp").read_text())
+    assert ".param vdd" not in body and ".include spice/" not in body
+    assert f'.include "{ROOT / "spice" / "ullvar.spice"}"' in body
+    assert "let access_ns = 1e9 * vecmax(accesses)" in body
+
+
+@pytest.mark.parametrize("deck", [
+    "* title\n.param vdd=1.8\n.include spice/column.spice\n.include spice/control.spice\n",
+    "* title\n.include spice/ullvar.spice\n",
+])
+def test_a_macro_deck_with_a_stray_include_or_no_supply_parameter_fails(deck):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.macro_body(deck)
+
+
+def test_transistor_read_deck_reads_word_30_then_toggles_every_bit_from_word_31():
+    import make_benches
+    text = (ROOT / "bench" / "model_read.sp").read_text()
+    for word, data in ((30, 0x55), (31, 0xAA)):
+        for bit in range(make_benches.BITS):
+            node = make_benches.cell_node(*make_benches.cell_of(word, bit))
+            assert f".ic v({node})={'{vdd}' if (data >> bit) & 1 else '0'}" in text
+    assert text.count("trig v(clk) val=$&half rise=2 ") == make_benches.BITS
+    assert "VCENIN cen_in 0 PWL(0.000n 0)" in text and "VWENIN wen_in 0 PWL(0.000n {vdd})" in text
