@@ -157,6 +157,8 @@ SLICE = (ROOT / "bench" / "slice.spice").read_text().replace(".include spice/bit
 # Delay line and word line: the bit-0 slice reading word 31
 
 def taps(corner):
+    # The word line is down by 9.7 ns at ss, 1.30 V, -40 C, the slowest point of the model's
+    # supply sweep, so the run stops at 12 ns.
     deck = corner.preamble("Ullvar model: clock to word line and SAE") + f"""
 .include "{ROOT / 'spice' / 'bitcell.spice'}"
 {SLICE}
@@ -180,7 +182,7 @@ CQ0 q0 0 15f
 
 .control
 save v(clk) v(xslice.wl15) v(xslice.sae) v(vdd)
-tran 20p 15n
+tran 20p 12n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 meas tran clock when v(clk)=$&half rise=1
