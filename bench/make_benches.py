@@ -451,8 +451,11 @@ def model_read_bench():
     # The read deck's main-row toggle in two cycles, for the model testbench's transistor read.
     # Word 30 starts at 0x55 and word 31 at 0xAA, so a real read of word 30 puts 0x55 on Q and
     # leaves the sense amplifiers and output stages as a read does before the toggle read.
+    # D carries 0xAA through the first read and falls to 0x00 for the toggle read, as it does
+    # after the read deck's write: four data registers switching on the measured edge slow Q
+    # by 7 ps at fs, 1.98 V, 125 C.
     sequence = Sequence(duty=0.5)
-    sequence.read(30)
+    sequence.add(CEN=0, WEN=1, address=30, data=0xAA, kind="read")
     sequence.read(31)
     values = {(row, column): 0 for row in range(ROWS + 1) for column in range(COLUMNS)}
     for word, data in ((30, 0x55), (31, 0xAA)):

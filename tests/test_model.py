@@ -417,3 +417,6 @@ def test_transistor_read_deck_reads_word_30_then_toggles_every_bit_from_word_31(
             assert f".ic v({node})={'{vdd}' if (data >> bit) & 1 else '0'}" in text
     assert text.count("trig v(clk) val=$&half rise=2 ") == make_benches.BITS
     assert "VCENIN cen_in 0 PWL(0.000n 0)" in text and "VWENIN wen_in 0 PWL(0.000n {vdd})" in text
+    # D falls from 0xAA to 0x00 for the toggle read, as after the read deck's write
+    assert "VD1IN d1_in 0 PWL(0.000n {vdd} 15.000n {vdd} 15.100n 0)" in text
+    assert "VD0IN d0_in 0 PWL(0.000n 0)" in text
