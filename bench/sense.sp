@@ -37,7 +37,12 @@ CQ0 q0 0 15f
 * the split; the one-shot starts idle (its set flop cleared)
 * one node a cell sets it (each forced node costs the operating point a matrix-row scan
 * at every iteration); the direct Newton attempt does not converge here and is skipped
-.options noopiter
+* The split is read off the sense lines at SAE's edge, so the step is set by the truncation
+* error (trtol 0.3) and not by a fixed cap: at ff, 1.40 V, 125 C a 50 ps cap with the default
+* tolerance read 238.4 mV, this setting 217.6 mV and a 10 ps cap 216.2 mV; at sf and fs,
+* 1.40 V, -40 C this setting and the 10 ps cap agree within 0.7 mV, for 0.6 times the time of
+* the 10 ps cap (sense testbench, design notes).
+.options noopiter trtol=0.3
 .ic v(xslice.xcontrol.xreg_go.s)=0
 .ic v(xslice.xcolumn0.xcell0_q)=0
 .ic v(xslice.xcolumn0.xcell1_q)=0
@@ -76,11 +81,11 @@ CQ0 q0 0 15f
 
 .control
 save v(q0) v(xslice.sae) v(xslice.sbl0) v(xslice.sblb0) v(vdd)
-tran 50p 25n
+tran 50p 20n 0 1n
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 meas tran first find v(q0) at=14n
-meas tran second find v(q0) at=24n
+meas tran second find v(q0) at=19.9n
 let errors = (first lt half) + (second gt half)
 print errors
 
