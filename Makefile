@@ -9,7 +9,7 @@ LOGIC_BENCHES := march reset
 # A macro run holds about 2.4 GB in ngspice, so parallel runs are limited by memory as well as cores.
 JOBS := $(shell python3 -c "import os; mem = os.sysconf('SC_AVPHYS_PAGES') * os.sysconf('SC_PAGE_SIZE'); print(max(1, min(len(os.sched_getaffinity(0)), int(mem // 3e9))))")
 
-.PHONY: all sim test generate check-generated pytest signoff gds layout-plot supply-sweep crossings model-sweep energy-detail repair-corners spare-boost write-margin register-timing sense-offset $(SPICE_BENCHES) $(LOGIC_BENCHES)
+.PHONY: all sim test generate check-generated pytest signoff gds layout-plot supply-sweep crossings model-sweep energy-detail repair-corners spare-boost write-margin register-timing sense-offset read-window $(SPICE_BENCHES) $(LOGIC_BENCHES)
 
 all: test
 
@@ -63,6 +63,11 @@ register-timing: gds
 # Outside CI. The sense amplifier's offset under mismatch (bench/sense_offset.toml).
 sense-offset: gds
 	signoff sim -j $(JOBS) bench/sense_offset.toml sense_offset --out build/sense_offset
+
+# Outside CI. The read window's criterion on another draw: the sense testbench at ff, 1.40 V,
+# 125 C over 100 mismatch samples, split at SAE at the mean less three sigmas at least 150 mV.
+read-window: gds
+	signoff sim -j $(JOBS) $(CONFIG) sense --corner ff_hot --at vdd=1.4 --at temp=125 --samples 100 --seed 20261226 --out build/read_window
 
 # Outside CI. The model alone at every corner from 1.30 to 1.98 V (no transistor read), and its
 # tables of access and write time, margins in sigmas and the 256 cells' failure probability.
