@@ -295,6 +295,12 @@ block testbenches it writes and runs are:
 * the offset bench with one device of each pair shifted by 20 mV, and the cell's butterfly and
   write-margin sweeps with each of its six devices shifted, for the sensitivities.
 
+The transistor read that it is judged against is ``bench/model_read.sp``: the read testbench's
+main-row toggle, a read of word 30 (0x55) and then the toggle read of word 31 (0xAA), in a deck of
+two cycles (35 ns against the read deck's 180 ns), whose access agrees with the read deck's
+within 2 ps at fs, 1.40 V, 125 C (1.4170 against 1.4187 ns). It took the model bench from about
+34 to 14.5 CPU-minutes over its five corners.
+
 Read access is then clock to SAE, plus the regeneration from the split at SAE, plus the output
 stage, for the slower data value. The split is the read side's sense line at SAE, from two nodes
 taken from the extracted column, the bitline and the sense line (about 14 fF each). The cell draws
@@ -426,7 +432,12 @@ and the logic. BL and BLB are mirror-image tracks with the same neighbours (8.4 
 each in the extraction, 8.0 fF before the spare cell). The spare cell adds 0.5 fF in all to a
 bitline of about 14 fF, 3.5%, because the precharge, mux and driver junctions do not grow, and
 SWL loads its driver with 2.19 fF a column against 2.20 fF on WL0 (a charge deck on the
-extraction at tt, 1.40 V, commit 253f499). The slice is 5.07 x 91.04 um (461.6 um2). ``signoff/column.toml`` checks it alone:
+extraction at tt, 1.40 V, commit 253f499). BOOST enters on met2 from the bottom edge, on its own
+track beside VDD, and its met1 strip runs only from that track to the boost NAND's gate, so
+abutted slices can never join BOOST0 and BOOST1 (the whole-array assembly would otherwise tie
+both drivers together on every assisted write). The risers raised each column's BOOST input from
+4.61 to 6.33 fF, and the BOOST drivers' PMOS went from 2.52 to 3.78 um to keep the kick's timing
+(design failures), about 0.045 pJ more a write at 1.8 V. The slice is 5.07 x 91.04 um (461.6 um2). ``signoff/column.toml`` checks it alone:
 DRC in KLayout's deck and Magic's full rules, LVS, and the slice bench, which drives the
 column's pins from bench buffers in the macro's order and loads the sense lines with an
 amplifier's input.

@@ -461,8 +461,23 @@ Solver tolerances tried for CI time
 -----------------------------------
 The checkerboard at ss, 1.40 V, -40 C was run with looser tolerances (outside CI): reltol = 0.002
 took as long and changed cell levels, method = gear took longer, and chgtol = 1e-13 halved the
-time points and ran 27% faster but left eight cells unwritten on every write. The testbenches
-keep the simulator's defaults.
+time points and ran 27% faster but left eight cells unwritten on every write.
+
+A second round, for CI on two cores, compared each setting with the deck as it was, on the same
+corner, before a bench took it (``signoff sim`` on scratch copies of the decks):
+
+- The checkerboards took a truncation tolerance of 10 with the step left to the error control
+  and the run ending at the last read's sample: every sampled cell and Q level within 0.5 uV of
+  the former settings at tt and ss, 1.40 V, and at ff, 1.98 V, 125 C, for 14 to 15% less time
+  (commits 8a31b0b and 53ddf97).
+- itl4 = 20 and xmu = 0.4 on a short checkerboard: no gain.
+- Clock and pin edges from smooth behavioural sources: the solver stepped over clock edges, which
+  then have no breakpoints, and a variant that kept only the breakpoints saved about 4%.
+  Rejected.
+- The repaired accesses with a 1 ns step cap and trtol = 10: the compare's lead over WLE read
+  62.9 ps against 112.2 ps with the 200 ps cap, so that deck keeps its cap.
+- The standby deck with a shorter settling window read 2.138 uA against 2.088 uA, so it keeps
+  its window.
 
 The repair compare settled after WLE
 ------------------------------------
@@ -488,6 +503,63 @@ kept a loaded level or two on the way to MISS. Fix: the address rails are buffer
 compare, the equalities are pass-gate muxes, EQL_N is one NAND, and MISS is EQL_N through a pass
 gate in the repaired group. The lead is 229 ps at ss, 1.40 V, -40 C and 143 ps at ff, 1.40 V,
 125 C.
+
+BOOST driver too weak for the drawn BOOST channel
+-------------------------------------------------
+With BOOST on met2 risers from the slice's bottom edge (Column layout), each column's BOOST input
+rose from 4.61 to 6.33 fF on the extraction, and the BOOST driver's 2.52 um PMOS brought the assist
+down to 1.04 stages at ff, 1.40 V (boost testbench, every corner and both supplies, outside CI).
+At 2.94 um NEG was 10.6 mV above VSS when the kick started at ff, 1.98 V, past the 10 mV row; at
+3.36 um it was 9.7 mV, but the shallowest level fell to -140.1 mV.
+
+Cause: the kick must land well ahead of the word line's fall, and NEG must be settled at VSS when
+it starts; a slower BOOST edge loses the first, a faster one the second.
+
+Fix: a 3.78 um PMOS. The shallowest level is -136.4 mV (ss, 1.40 V), NEG starts at most 9.0 mV
+above VSS (fs, 1.98 V, 125 C) and the assist is at least 1.66 stages (commit 7611b35).
+
+BOOST joined across abutted slices
+----------------------------------
+The slice drew BOOST as one met1 strip from edge to edge, so sixteen abutted slices would join
+BOOST0 and BOOST1: on an assisted write to an even column BOOST0's driver would fight BOOST1's for
+the whole boost window. The macro's netlist keeps the two nets apart, so no testbench could show
+it.
+
+Fix: BOOST enters each slice on met2 from the bottom edge on its own track beside VDD, and its met1
+strip runs only from that track to the boost NAND's gate (commit 84396a1). Tests on the layout
+script check that the strip keeps the met1 spacing from both slice edges.
+
+The sense testbench's step overstated the split
+-----------------------------------------------
+With a 50 ps step cap and the default truncation tolerance, the sense testbench read 238.4 mV at
+SAE at ff, 1.40 V, 125 C, where a 10 ps cap reads 216.2 mV and 5 ps 214.9 mV; at sf, 1.40 V,
+-40 C it read 254.6 mV against 263.7 mV. Every split quoted before commit 21dba75 carries this
+error, about 20 mV too high at ff, 1.40 V, 125 C.
+
+Cause: the split is read at SAE's edge on sense lines that are still moving, and a 50 ps cap
+with the default tolerance lets the step grow across that edge. A larger cap with the default
+tolerance was worse (290 mV with 100 ps, 171 mV with 200 ps).
+
+Fix: a truncation tolerance of 0.3 with a 1 ns cap, within 1.4 mV of the 10 ps cap at ff, 1.40 V,
+125 C and at sf and fs, 1.40 V, -40 C, for 1.26 times the time of the former deck.
+
+A read window met on 30 samples and missed at three sigmas
+----------------------------------------------------------
+The read window passed sense_split_hot (every one of 30 samples at least 150 mV at ff, 1.40 V,
+125 C), but with the accurate deck a draw of 100 other samples (seed 20261226) gave a mean of
+216.9 mV and a sigma of 41.1 mV: 93.6 mV at the mean less three sigmas, a least split of 100.3 mV,
+and 7 samples under 150 mV, with no read error.
+
+Cause: the window was placed for 150 mV in the weakest of 30 samples, a two-sigma statement,
+and the 50 ps step of the sense testbench added about 20 mV to every split.
+
+Fix: SAE held back by a weaker SAE NAND (0.5 um in series, 0.84 before) and the read word line
+closed later by a weaker pull-up on WLE's input inverter (2.0 um, 3.0 before). On the same draw
+the split has a mean of 320.0 mV and a sigma of 41.6 mV, 195.2 mV at the mean less three sigmas and
+194.9 mV at the least (commit 3199c70). A whole stage more (WLE_W to T7_N, SAE_W from T8) gave
+390 mV without mismatch, but 2.6 uW more at tt (1.3 uW more than the change taken) and a whole
+stage more of read access, so the smaller change went in. Read access at ss, 1.40 V, -40 C went from 3.81 to 3.88 ns, and the power
+testbench from 287.0 to 288.3 uW.
 
 Testbench issues
 ----------------
