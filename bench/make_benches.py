@@ -394,13 +394,13 @@ def checkerboard_bench(name, nbl_en, title):
     text += initial_conditions(start) + "\n\n"
     # Output is interpolated to one point a cycle, 15 ns after each edge, which keeps
     # 280 saved nodes small, and the run ends at the last read's sample. The solver's step
-    # is left to its error control, with a truncation tolerance of 10 against the default 7.
-    # Each moved the sampled levels of every cell and Q by under a microvolt (tt, 1.40 V), and
-    # so did both together at ss, 1.40 V, -40 C and at ff, 1.98 V, 125 C, which they made 14
-    # and 15% shorter. A tolerance of 14 read levels wrong.
+    # is left to its error control with ngspice's default truncation tolerance: the 1 ns cap
+    # that it had before moved no sampled level by a microvolt, and the one-shot's edges in a
+    # read at tt, 1.40 V fall on the same points with it and without it. A tolerance of 10
+    # read 72 bits wrong there (the one-shot ended a read 0.8 ns early), and 14 read levels
+    # wrong before that.
     stop = sequence.stop - PERIOD
-    text += sampled_control(names, f"tran {PERIOD * 1e9:.0f}n {stop * 1e9:.0f}n 0 {PERIOD * 1e9:.0f}n",
-                            options="trtol=10")
+    text += sampled_control(names, f"tran {PERIOD * 1e9:.0f}n {stop * 1e9:.0f}n 0 {PERIOD * 1e9:.0f}n")
     write_deck(name, text, dict(period=PERIOD, vectors=names, bits=BITS,
                                 cells=[dict(row=row, column=column, target=target[(row, column)])
                                        for row, column in cells],

@@ -146,12 +146,12 @@ XWX_NA WXB WRITE WX1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XWX_NB WX1 WLX_W VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWX_PA WXB WRITE VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XWX_PB WXB WLX_W VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-* 1.0/2.0: the WLE NAND's input (about 14 fF). On a read WLEB's rise closes the word line,
-* and the 2.0 um pull-up (3.0 before) holds it open a little longer, with SAE below: at ff,
-* 1.40 V, 125 C the split at SAE is 322 mV with both, 293 mV with SAE's change alone and 218 mV
-* with neither. A write closes on WXB and does not see it.
+* 1.0/3.0: the WLE NAND's input (about 14 fF). A 2.0 um pull-up held the read word line open
+* longer (322 mV at SAE at ff, 1.40 V, 125 C against 293 mV), but its faster fall opened the
+* write word line 13 ps sooner, and NEG then started the kick 10.1 mV above VSS at fs, 1.98 V,
+* 125 C, past the 10 mV row.
 XWI_N WLEB WLE_W VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XWI_P WLEB WLE_W VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XWI_P WLEB WLE_W VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 3 n in series against 5 p: 30 fF of predecoder gates and wire. The read window of two and a
 * half stages must still reach the word line whole at ff, 1.40 V, 125 C under mismatch: with
 * 2.4 n and 4.2 p (and a 0.64/2.0 inverter before) the weakest of 30 samples kept 179 mV at SAE
@@ -164,9 +164,8 @@ XWL_PB WLE WXB VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 ad=1.218 as=1.218 pd
 * sense enable, reads only
 * 0.5 n in series (0.84 before) hold SAE back about 47 ps at ff, 1.40 V, 125 C, 35 ps at sf and
 * 80 ps at fs, 1.40 V, -40 C. Over 100 mismatch samples at ff, 1.40 V, 125 C the split at SAE
-* then has a mean of 320 mV and a sigma of 42 mV, 195 mV at the mean less three sigmas against
-* the plan's 150 mV (94 mV before: mean 217, sigma 41). Read access at ss, 1.40 V, -40 C
-* 3.88 ns (3.81 before), and 0.027 pJ more a cycle at tt, 1.8 V (design notes, Read window).
+* then has a mean of 290 mV and a sigma of 42 mV, 164 mV at the mean less three sigmas against
+* the plan's 150 mV (94 mV before: mean 217, sigma 41), design notes, Read window in sigmas.
 XSA1_N1 SAEB SAE_W SA1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSA1_N2 SA1 READ VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSA1_P1 SAEB SAE_W VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.18 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
