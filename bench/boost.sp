@@ -137,14 +137,16 @@ end
 
 * Oxide stress: the written cell's pass gate and the driver's pull-down see VDD less the lowest
 * bitline from gate to source, and every unselected pass gate on the boosted column that holds
-* a 1 sees it from drain to source, for as long as the bitline is below ground. A bitline that
-* never goes 10 mV below ground (the kick-polarity fault) prints no duration.
+* a 1 sees it from drain to source, for as long as the bitline is below ground: from its first
+* fall through -10 mV to its last rise. The first rise can come before the kick, where at sf,
+* 1.40 V, -40 C the released clamp leaves the bitline a millivolt either side of -10 mV. A
+* bitline that never goes 10 mV below ground (the kick-polarity fault) prints no duration.
 let stress_v = supply - lowest
 print stress_v
 let stress_in = 0
 meas tran stress_in when v(xslice.bl0)=-0.01 fall=1 td=$&boost_on
 if stress_in gt 0
-  meas tran stress_out when v(xslice.bl0)=-0.01 rise=1 td=$&stress_in
+  meas tran stress_out when v(xslice.bl0)=-0.01 rise=last
   let stress_ps = 1e12 * (stress_out - stress_in)
   print stress_ps
 end
