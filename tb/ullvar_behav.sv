@@ -3,10 +3,10 @@
 `timescale 1ns / 1ps
 
 module ullvar_behav #(
-    // ACCESS_NS is the Python model's read access at the slow corner (ss, 1.40 V, -40 C), 3.88 ns
-    // in the model testbench of the CI run of commit 4febeb5 (the transistor read gave 3.83 ns). The
+    // ACCESS_NS is the Python model's read access at the slow corner (ss, 1.40 V, -40 C), 3.96 ns
+    // in the model testbench of the CI run of commit 1f57e77 (the transistor read gave 3.88 ns). The
     // sequencer's READ_LATENCY is this time rounded up to whole 20 ns cycles.
-    parameter real ACCESS_NS = 3.88,
+    parameter real ACCESS_NS = 3.96,
 
     // Fault kinds: none, stuck, transition, coupling_invert, coupling_force, alias, no_word.
     // The parameter is left untyped because Icarus 13 can't pass a string-typed parameter on.
