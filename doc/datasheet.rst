@@ -31,6 +31,46 @@ VDD      pwr  1.40 to 1.98 V.
 VSS      pwr  Ground.
 =======  ===  ==================================================================
 
+Operating conditions
+--------------------
+
+==============================  ===========================================================
+Condition                       Range
+==============================  ===========================================================
+Supply VDD                      1.40 to 1.98 V, nominal 1.8 V
+Junction temperature            -40 to 125 C
+Clock                           20 ns period (50 MHz), the only period tested
+NBL_EN                          static; high for writes below 1.62 V
+Oxide stress with the assist    2.22 to 2.24 V for 0.53 to 0.82 ns a write at 1.98 V, on
+on                              the 1.8 V devices of the written column (below)
+==============================  ===========================================================
+
+With the assist on, the low bitline of the written column goes below ground for part of every
+write. The written cell's pass gate and the write driver's pull-down then see VDD less the lowest
+bitline from gate to source, and every unselected cell on that column holding a 1 sees the same
+across its pass gate from drain to source. These are the kit's 1.8 V devices (nfet_01v8).
+The boost testbench prints the stress at every corner (VDD less the lowest bitline, and the time
+the bitline spends more than 10 mV below ground, from its first fall through -10 mV to its last
+rise; ``signoff sim`` of the boost testbench at every corner and both supplies, commit 5e3037b,
+whose levels equal those of the CI run of commit 1f57e77):
+
+=======  ==================  ==================
+Corner   1.40 V              1.98 V
+=======  ==================  ==================
+tt       1.57 V, 1234 ps     2.23 V, 668 ps
+ss_cold  1.57 V, 1828 ps     2.22 V, 821 ps
+ff_hot   1.58 V, 810 ps      2.24 V, 533 ps
+sf_cold  1.57 V, 1504 ps     2.23 V, 699 ps
+fs_hot   1.57 V, 1104 ps     2.23 V, 664 ps
+=======  ==================  ==================
+
+The stress stays inside the specification's boost window and lasts 0.5 to 0.8 ns of each 20 ns
+write cycle at 1.98 V (0.8 to 1.8 ns at 1.40 V, where it is under 1.6 V), but at 1.98 V it is
+above the devices' 1.8 V nominal rating. A system that
+writes often at the top of the supply range should count it in its lifetime budget, or hold
+NBL_EN low above 1.62 V, where the macro writes without the assist and no node goes below
+ground (the assist-off checkerboard is run at 1.62 V at every corner, not at 1.98 V).
+
 Timing at the pins
 ------------------
 
@@ -41,7 +81,7 @@ Setup of CEN, WEN, A, D         0.5 ns     before CLK rises, every corner
 Hold of CEN, WEN, A, D          0.5 ns     after CLK rises, every corner
 Clock period                    20 ns      the only period tested; the one-shot
                                            re-arms inside it at every corner
-Read access, CLK to Q           3.80 ns    ss, 1.40 V, -40 C, Q loaded with 15 fF
+Read access, CLK to Q           3.88 ns    ss, 1.40 V, -40 C, Q loaded with 15 fF
 RED_EN, RED_A changes           --         only with the clock stopped or in a
                                            deselected cycle (CEN high at the edge),
                                            at least 0.5 ns before the next edge
@@ -57,7 +97,8 @@ The register bench finds at most 232 ps of setup (ss, 1.40 V, -40 C, CEN) and 15
 Results
 -------
 
-All figures are from the CI run of commit b6b6029 on 2026-12-25. The corners are tt (1.8 V,
+All figures are from the CI run of commit 1f57e77 on 2026-12-26 unless a row names a make
+target, which runs outside CI. The corners are tt (1.8 V,
 25 C), ss_cold (1.40 V, -40 C, cap low), ff_hot (1.98 V, 125 C, cap high), sf_cold (1.40 V,
 -40 C, cap high) and fs_hot (1.98 V, 125 C, cap low); a supply or temperature given with a row
 overrides the corner's own. Every row of the specification is run with the repair off.
@@ -67,48 +108,57 @@ Figure                                       Limit           Result
 ===========================================  ==============  ===================================
 Write then read back, 30% duty cycle,        0 errors        0 at every corner
 setup and hold windows of 0.5 ns
-Read access, CLK to Q, ss, 1.40 V, -40 C     6 ns max        3.81 ns
+Read access, CLK to Q, ss, 1.40 V, -40 C     6 ns max        3.88 ns
 Checkerboard, 32 writes and 32 reads,        0 errors        0 errors, 0 flips at every corner,
 assist on, 1.40 and 1.98 V                                   both supplies, spare row included
 Checkerboard with the assist off, 1.62 V     0 errors        0 at every corner
-Boost level on the low bitline, 1.40 V       -120 to -280    -142 to -185 mV
-Boost level on the low bitline, 1.98 V       -120 to -280    -212 to -259 mV
+Boost level on the low bitline, 1.40 V       -120 to -280    -136 to -184 mV
+Boost level on the low bitline, 1.98 V       -120 to -280    -209 to -259 mV
 Boost level, column slice alone, 1.40 and    -120 to -280    -170 to -258 mV
 1.98 V
-NEG at the kick's start, 1.40 and 1.98 V     -10 to 10 mV    -2.3 to 9.5 mV
+NEG at the kick's start, 1.40 and 1.98 V     -10 to 10 mV    -2.4 to 9.0 mV
 Half-selected read SNM, 1.98 V, 125 C,       60 mV min       116 (sf) to 260 (fs) mV
 mean - 4 sigma of 50 samples
 Assisted write, sf and fs, 1.40 V, -40 C,    every sample    60 of 60, in 0.097 to 0.184 ns
 30 samples each
-Sense path reads, sf and fs, 1.40 V, -40 C,  0 errors        0, split at SAE 216 to 352 mV
+Sense path reads, sf and fs, 1.40 V, -40 C,  0 errors        0, split at SAE 216 to 395 mV
 30 samples each
-Sense path reads, ff, 1.40 V, 125 C,         0 errors,       0, split at SAE 168 to 296 mV
-30 samples                                   150 mV split
-Standby leakage, ff, 1.98 V, 125 C           12 uA max       2.09 uA (272 cells)
-Supply power, 50 MHz, alternating write      150 uW max      285 uW (missed)
-and read, tt, 1.8 V
+Sense path reads, ff, 1.40 V, 125 C,         0 errors,       0, split at SAE 224 to 341 mV;
+30 samples                                   150 mV split    mean less 3 sigma 187 mV
+Read window, ff, 1.40 V, 125 C, 100 other    mean less 3     290 - 3 x 42 = 164 mV, least
+samples (``make read-window``'s command)     sigma, 150 mV   166 mV, 0 errors
+Standby leakage, ff, 1.98 V, 125 C           12 uA max       2.08 uA (272 cells)
+Supply power, 50 MHz, alternating write      150 uW max      286.9 uW (missed; out of reach in
+and read, tt, 1.8 V                                          this organization)
 Assisted write at 1.30 V, tt (stretch)       written         written, in 0.139 ns
-Write time, ss, 1.40 V, mean + 4 sigma of    under 1.5 ns    0.159 + 4 x 0.014 = 0.21 ns
+Write time, ss, 1.40 V, mean + 4 sigma of    under 1.5 ns    0.159 + 4 x 0.014 = 0.215 ns
 30 samples (stretch)
-Split at SAE, fs, 1.40 V, -40 C              150 mV min      312 mV
-Sense amplifier offset sigma, 1.40 V,        12 mV max       8.4 (tt), 8.1 (sf), 8.8 (fs) mV
--40 C, 30 samples
-Model read access against the transistors    10% max         1.7 to 4.1%
+Split at SAE, fs, 1.40 V, -40 C              150 mV min      358 mV
+Sense amplifier offset sigma, 1.40 V,        12 mV max       8.1 to 8.8 mV at tt, sf and fs
+-40 C, 30 samples                                            (``make sense-offset``, commit
+                                                             53ddf97)
+Model read access against the transistors    10% max         1.9 to 4.2%
 March C- testbench, wrong verdicts           0               0 of 45 cases
 Sequencer outputs unknown after reset        0 bits          0
 Sequencer slack, slow and fast, 5% derate    0 ns min        setup 5.65 and 12.90, hold 1.00
                                                              and 0.15 ns
 Sequencer routing violations                 0               0
-Repaired writes and reads, tt, ss_cold,      0 errors        0 at each
-ff_hot
-Compare settled before WLE rises             0 ps min        97 to 242 ps (every corner, both
-                                                             supplies); 100 to 232 ps over the
-                                                             repaired accesses
-Replaced row's word line while the spare     100 mV max      7 mV
-row is written
-Spare row's boost level, ff_hot and          -120 to -280    -142 to -185 mV
+Repaired writes and reads, tt (CI), ss_cold  0 errors        0 at each
+and ff_hot (``make repair-corners``)
+Compare settled before WLE rises             0 ps min        112 ps over the repaired accesses
+                                                             at tt; 140 to 242 ps on a change to
+                                                             a match at ff_hot and ss_cold,
+                                                             1.40 V; 97 to 242 ps at every
+                                                             corner and both supplies (``make
+                                                             spare-boost``), 100 to 232 ps over
+                                                             the repaired accesses at ss_cold and
+                                                             ff_hot (``make repair-corners``)
+Replaced row's word line while the spare     100 mV max      3.6 mV (ff_hot and ss_cold, 1.40 V);
+row is written                                               6.9 mV at every corner and both
+                                                             supplies (``make spare-boost``)
+Spare row's boost level, ff_hot and          -120 to -280    -136 to -184 mV
 ss_cold, 1.40 V
-Spare row's read, ss, 1.40 V, -40 C          10% over        3.81 ns, 0.02% over the main row
+Spare row's read, ss, 1.40 V, -40 C          10% over        3.88 ns, 0.01% over the main row
                                              read_access
 ===========================================  ==============  ===================================
 
@@ -122,18 +172,21 @@ of the kick to the word line's fall, in mV, with the kick's margins:
 =======  ==============  ==============  ==================  ==================
 Corner   1.40 V          1.98 V          assist (stages)     release (ps)
 =======  ==============  ==============  ==================  ==================
-tt       -177 / -159     -251 / -228     1.77 / 2.29         269 / 146
-ss_cold  -170 / -142     -242 / -212     2.03 / 2.74         399 / 181
-ff_hot   -185 / -164     -259 / -234     1.50 / 1.91         170 / 114
-sf_cold  -169 / -150     -248 / -225     1.74 / 2.43         261 / 139
-fs_hot   -175 / -157     -248 / -225     1.95 / 2.27         292 / 165
+tt       -174 / -156     -249 / -225     2.03 / 2.49         378 / 205
+ss_cold  -170 / -136     -242 / -209     2.37 / 2.98         542 / 247
+ff_hot   -184 / -163     -259 / -232     1.66 / 2.03         255 / 167
+sf_cold  -169 / -144     -246 / -222     2.13 / 2.71         390 / 197
+fs_hot   -173 / -156     -246 / -223     2.10 / 2.40         397 / 227
 =======  ==============  ==============  ==================  ==================
 
 The assist runs from the plate being down to the word line starting to fall, the release from
 the word line being low to the clamp closing (values at 1.40 / 1.98 V). NEG is within 10 mV of
-VSS when the plate starts to fall at every corner and both supplies: from -2.3 mV (ss, -40 C)
-to 9.5 mV (ff, 1.98 V, 125 C). A write of the spare row at ff_hot and ss_cold, 1.40 V, gives the
-same figures as row 15 to within 0.3 mV, 0.01 stage and 1 ps.
+VSS when the plate starts to fall at every corner and both supplies: from -2.4 mV (ss, 1.40 V,
+-40 C) to 9.0 mV (fs, 1.98 V, 125 C). A write of the spare row at ff_hot and ss_cold, 1.40 V,
+gives the same levels as row 15 to within 0.3 mV, and its assist and release within 0.01 stage
+and 0.1 ps (CI run). At every corner and both supplies (``make spare-boost`` at commit 5e3037b)
+the spare row's level is -136.4 to -259.1 mV, its assist at least 1.66 stages and its release at
+least 166.9 ps, against -136.4 to -258.9 mV, 1.66 stages and 166.8 ps for row 15.
 
 Write margin
 ------------
@@ -159,17 +212,17 @@ Model
 -----
 
 The Python model (``model/``) takes its parameters from block testbenches at each corner and
-gives read access within 4.1% of the transistor read (model testbench in the CI run of commit
-b6b6029, with the 17-cell bitline of the extraction):
+gives read access within 4.2% of the transistor read (model testbench in the CI run of commit
+1f57e77, with the 17-cell bitline of the extraction):
 
 =======  ===========  ================  ======  ===================  ===================
 Corner   model (ns)   transistor (ns)   error   write, 0 V BL (ns)   write, boost (ns)
 =======  ===========  ================  ======  ===================  ===================
-tt       1.493        1.518             1.7%    0.027                0.015
-ss_cold  3.884        3.805             2.1%    0.070                0.039
-ff_hot   1.122        1.169             4.1%    0.021                0.007
-sf_cold  3.471        3.372             2.9%    0.027                0.000
-fs_hot   1.375        1.419             3.1%    0.039                0.019
+tt       1.530        1.559             1.9%    0.027                0.009
+ss_cold  3.960        3.878             2.1%    0.069                0.039
+ff_hot   1.144        1.194             4.2%    0.022                0.007
+sf_cold  3.506        3.407             2.9%    0.027                0.000
+fs_hot   1.417        1.450             2.3%    0.039                0.025
 =======  ===========  ================  ======  ===================  ===================
 
 The write time runs from the word line at 50% to the written node at the trip point, with the
@@ -185,14 +238,14 @@ reads does:
 Corner   read SNM      write, 0 V    write,        write, model  read
                        BL            -120 mV BL    boost level
 =======  ============  ============  ============  ============  ============
-tt       18.9 (-77)    15.1 (-49)    16.9 (-62)    17.6 (-67)    19.5 (-82)
-ss_cold  13.3 (-38)    8.4 (-14)     10.5 (-23)    10.7 (-24)    20.6 (-92)
-ff_hot   18.7 (-75)    18.6 (-74)    20.1 (-87)    21.2 (-97)    17.1 (-63)
-sf_cold  11.9 (-30)    12.0 (-30)    14.6 (-45)    14.8 (-46)    24.2 (-126)
-fs_hot   22.4 (-108)   13.6 (-39)    16.4 (-58)    18.9 (-76)    16.3 (-57)
+tt       18.9 (-77)    15.1 (-49)    16.9 (-62)    18.5 (-74)    25.4 (-139)
+ss_cold  13.3 (-38)    8.4 (-14)     10.5 (-23)    10.7 (-24)    23.0 (-114)
+ff_hot   18.7 (-75)    18.6 (-74)    20.1 (-87)    21.2 (-97)    20.8 (-93)
+sf_cold  11.9 (-30)    12.0 (-30)    14.6 (-45)    14.8 (-46)    28.1 (-171)
+fs_hot   22.4 (-108)   13.6 (-39)    16.4 (-58)    16.7 (-60)    18.7 (-75)
 =======  ============  ============  ============  ============  ============
 
-The model's split sigma comes from the read cell alone (7.7 to 22.6 mV); the sense testbench's
+The model's split sigma comes from the read cell alone (6.7 to 26.8 mV); the sense testbench's
 sample sigma, which moves the periphery's timing too, is larger (design notes, Model).
 
 The SNM figures take the lobe next to the stored state. At sf, -40 C the half-selected cell
@@ -314,14 +367,14 @@ puts delay cells on CEN, WEN, A and D.
 Energy
 ------
 
-The supply power misses its limit by 90%. The power testbench splits its supply by block group:
-a cycle of its sequence is 1.43 pJ in the clock buffer, registers and control drivers, 0.70 pJ
-in the one-shot, 0.40 pJ in the decoder, compare and word lines, 2.68 pJ in the columns and
-0.49 pJ in the sense amplifiers and outputs (5.70 pJ, 285 uW with the repair off, CI run of
-commit b6b6029). A write takes 7.6 pJ and a read 4.1 pJ (``make energy-detail`` at commit
-de2e76c). The bitline precharge takes 0.99 pJ a cycle, the kick plates of the written columns
-0.93 pJ, and the repair compare and spare row's path 0.02 pJ. The design notes
-give the split by sub-block and by the groups of the energy budget.
+The supply power misses its limit by 91%, and the lock records it as out of reach in this
+organization. The power testbench splits its supply by block group: a cycle of its sequence is
+1.46 pJ in the clock buffer, registers and control drivers, 0.70 pJ in the one-shot, 0.40 pJ in
+the decoder, compare and word lines, 2.69 pJ in the columns and 0.49 pJ in the sense amplifiers
+and outputs (5.74 pJ, 286.9 uW with the repair off, CI run of commit 1f57e77). A write takes 7.69 pJ and a read 4.11 pJ (``make energy-detail`` at
+commit 5e3037b). The bitline precharge takes 0.99 pJ a cycle, the kick plates of the written
+columns 0.94 pJ, and the repair compare and spare row's path 0.02 pJ.
+The design notes give the split by sub-block and by the groups of the energy budget.
 
 Plots
 -----
@@ -360,4 +413,4 @@ temperature (``make model-sweep``). The dashed line is the specification's 6 ns.
 .. image:: column_layout.png
 
 The drawn column slice with its 17 cells, 5.07 x 91.04 um (461.6 um2, the column configuration's
-area in the CI run of commit b6b6029), lying on its side with the bottom edge on the right.
+area in the CI run of commit 1f57e77), lying on its side with the bottom edge on the right.

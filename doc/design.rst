@@ -108,28 +108,31 @@ negative bitline, about 30 uA at -150 mV and -40 C, so the boost droops for as l
 line stays open after the kick. That is why NEG carries about 400 fF of MIM.
 
 Over both supplies and every corner the boost testbench gives, in mV (CI run of commit
-b6b6029, on the 17-cell slice; lowest over the boost and release, highest from the kick to the
-word line's fall, NEG at the kick's start, assist in stages):
+1f57e77, on the 17-cell slice with the BOOST channel drawn on met2; lowest over the boost and
+release, highest from the kick to the word line's fall, NEG at the kick's start, assist in
+stages):
 
 =========  ================  ================  ======  ======  ======  ======
 Corner     1.40 V level      1.98 V level      NEG     NEG     assist  assist
                                                1.40 V  1.98 V  1.40 V  1.98 V
 =========  ================  ================  ======  ======  ======  ======
-tt         -177.0 / -159.1   -250.8 / -227.6   0.2     5.7     1.8     2.3
-ss_cold    -170.0 / -141.8   -242.5 / -212.2   -2.3    -1.7    2.0     2.7
-ff_hot     -184.6 / -164.3   -259.5 / -233.5   7.0     9.5     1.5     1.9
-sf_cold    -169.0 / -150.0   -248.3 / -224.9   -1.3    -0.7    1.7     2.4
-fs_hot     -174.7 / -157.5   -247.7 / -225.1   5.5     8.0     2.0     2.3
+tt         -173.8 / -156.2   -248.6 / -224.9   0.5     4.4     2.0     2.5
+ss_cold    -170.2 / -136.4   -242.5 / -208.9   -2.4    1.0     2.4     3.0
+ff_hot     -183.7 / -163.0   -258.9 / -232.0   6.6     8.9     1.7     2.0
+sf_cold    -169.2 / -144.5   -246.2 / -221.7   -1.1    2.5     2.1     2.7
+fs_hot     -172.8 / -155.6   -245.9 / -222.9   6.0     9.0     2.1     2.4
 =========  ================  ================  ======  ======  ======  ======
 
 The levels stay inside the specification's -120 to -280 mV, but not 25 mV inside both ends, the
-aim for the extracted slice: the shallowest level is -141.8 mV (ss, 1.40 V, -40 C) and the deepest
--259.5 mV (ff, 1.98 V, 125 C), 21.8 and 20.5 mV inside. With NEG settled the deepest over the
-shallowest is 1.83, where the aim needs 1.76 or less. The supply alone gives a factor of 1.41, and
-the droop over the assist, longest at ss, 1.40 V, adds the rest. With the spare row the assist
-at ss, 1.40 V is 2.03 stages against 1.96 before (the word line falls later through the
-predecoder's NAND3), and the shallow end lost 1.3 mV (-143.1 mV in the CI run of commit 5182328),
-which the longer droop and the spare cell's 3.5% on the bitline account for together.
+aim for the extracted slice: the shallowest level is -136.4 mV (ss, 1.40 V, -40 C) and the deepest
+-258.9 mV (ff, 1.98 V, 125 C), 16.4 and 21.1 mV inside. With NEG settled the deepest over the
+shallowest is 1.90, where the aim needs 1.76 or less. The supply alone gives a factor of 1.41, and
+the droop over the assist, longest at ss, 1.40 V, adds the rest. The drawn BOOST channel took
+5.4 mV off the shallow end (-141.8 mV in the CI run of commit b6b6029): its met2 risers load BOOST
+more, and the stronger BOOST drivers that keep the assist at ff, 1.40 V land the kick earlier, so
+the written cell drains the boost for longer before the word line falls (design failures, BOOST
+driver too weak for the drawn BOOST channel). NEG starts the kick at most 9.0 mV above VSS (fs,
+1.98 V, 125 C), 1 mV inside the row.
 
 What the assist buys
 --------------------
@@ -197,16 +200,63 @@ unchanged switches only the pulse.
 
 The offset bench (``bench/sense_offset.sp``) feeds the amplifier as in the macro, through the
 read-mux PMOS from 20 fF bitlines, and finds each mismatch sample's offset by a bisection of
-the split. Over 30 samples at 1.40 V, -40 C the offset sigma is 8.4 mV at tt, 8.1 mV at sf
-and 8.8 mV at fs, with means under 0.6 mV (CI run of commit 5182328), against the plan's 12 mV.
+the split. Over 30 samples at 1.40 V, -40 C at tt, sf and fs the offset sigma is 8.1 to 8.8 mV
+(fs the largest), with means under 0.6 mV (``make sense-offset`` at commit 53ddf97; 8.4, 8.1 and
+8.8 mV in the CI run of commit 5182328), against the plan's 12 mV.
 
-The split at SAE over the 30 mismatch samples of the sense bench at 1.40 V, -40 C is 216 to
-299 mV at sf and 229 to 352 mV at fs, and at ff, 1.40 V, 125 C, where the window is placed, 168
-to 296 mV, 238 mV without mismatch (CI run of commit b6b6029, with the spare row): the weakest
-sample keeps 18 mV over the plan's 150 mV and 19 offset sigmas. Before the spare row the same
-runs gave 167 to 327 mV and 256 mV at ff, 1.40 V, 125 C (CI run of commit 5182328); the 17th
-cell and the predecoder's NAND3 took 18 mV off the nominal split there. The read access at ss,
-1.40 V, -40 C is 3.81 ns in the same run, against 6 ns.
+The split at SAE over the 30 mismatch samples of the sense bench at 1.40 V, -40 C is 216.0 to
+313.6 mV at sf and 284.4 to 395.0 mV at fs, and at ff, 1.40 V, 125 C, where the window is placed,
+223.9 to 340.6 mV, 292.9 mV without mismatch (CI run of commit 1f57e77, with SAE held back for the
+read window): the weakest sample keeps 74 mV over the plan's 150 mV, and the mean less three
+sigmas of those 30 samples is 187.2 mV (sense_split_hot_3sigma). Before the read window's change
+the same runs gave 168 to 296 mV and 238 mV at ff, 1.40 V, 125 C (CI run of commit b6b6029, with
+the sense testbench's former 50 ps step, which read about 20 mV high there). The
+read access at ss, 1.40 V, -40 C is 3.879 ns in the same run (3.805 ns before SAE's change),
+against 6 ns.
+
+Read window in sigmas
+---------------------
+
+A read fails when the sense amplifier's offset, counted against the data, is larger than the
+split at SAE. The window is judged on the sense testbench's own spread at ff, 1.40 V, 125 C, the
+least-split corner: the mean less three sigmas of the smaller split, over at least 60 mismatch
+samples, is at least the plan's 150 mV. This is the criterion, and not the model's read margin,
+because most of the bench's spread is the periphery's timing, which one macro draws once for all
+its cells and which the model leaves out (54 to 75% of the bench's variance in the table under
+Model). Three sigmas of the whole spread cover a macro with slow timing as well as a weak cell,
+and the 150 mV left is about 17 offset sigmas, which also bounds the amplifier's regeneration
+time and with it the access. The model's read margin, the cell and the offset alone, is the
+weaker bound (Model).
+
+The sense testbench leaves its step to a truncation tolerance of 0.3 with a 1 ns cap (design
+failures: the former 50 ps cap read about 20 mV high at this corner). On one draw of 100 samples
+(seed 20261226, ``signoff sim`` with ``--samples 100 --seed 20261226``, the command of ``make
+read-window``):
+
+==========================================  =====  =====  ==========  =====  ==========
+Read window                                 mean   sigma  mean less   least  samples
+                                            (mV)   (mV)   3 sigma     (mV)   under 150
+==========================================  =====  =====  ==========  =====  ==========
+before (circuits of commit 21dba75)         216.9  41.1   93.6        100.3  7
+SAE and the read word line's close (commit  320.0  41.6   195.2       194.9  0
+3199c70, make read-window)
+SAE alone (circuits of commit 1f57e77)      290.3  42.0   164.4       165.9  0
+==========================================  =====  =====  ==========  =====  ==========
+
+No sample read wrong in any draw. The window missed, so SAE's NAND went from 0.84 to 0.5 um in
+series, which holds SAE back by 47 ps at ff, 1.40 V, 125 C (35 ps at sf and 80 ps at fs, 1.40 V,
+-40 C). Without mismatch the split there went from 217.6 to 292.9 mV. The sigma did not grow,
+because it is mostly timing, which the change does not add to. A weaker pull-up on WLE's input
+inverter (2.0 um, 3.0 before) closed the read word line later as well and gave the middle row,
+but it also opened the write word line 13 ps sooner, and NEG then started the kick 10.1 mV above
+VSS at fs, 1.98 V, 125 C (design failures), so it went back. A whole stage more (WLE_W to T7_N
+and SAE_W from T8) gave 390 mV without mismatch for 2.6 uW more at tt and a stage of access, and
+a replica column was not built. The cost of SAE's change is in the read
+access at ss, 1.40 V, -40 C and the energy (Energy; Results in the datasheet).
+
+The project's row sense_split_hot_3sigma judges the same criterion in CI on sense_mismatch_hot's
+30 samples, and ``make read-window`` on the 100 samples above; sense_split_hot still asks every one
+of the 30 samples for 150 mV.
 
 Decoder
 -------
@@ -321,25 +371,26 @@ the split's and the offset's sigmas added in power, for the worse data value, an
 if either of its two reads fails. The model prints read_split_sigma_mv, read_margin_sigmas and
 read_fail_log10 beside the write-margin and SNM figures.
 
-The model agreed with the transistor read within 4.1% at every corner (model testbench in the
-CI run of commit b6b6029, with the 17-cell bitline of the extraction):
+The model agreed with the transistor read within 4.2% at every corner (model testbench in the
+CI run of commit 1f57e77, with the 17-cell bitline of the extraction and SAE held back for the
+read window; each corner at its own supply and temperature):
 
 =======  ===========  ================  ======  ==========  ===========  ===========  =======  ==========
 Corner   model (ns)   transistor (ns)   error   split (mV)  offset (mV)  cell split   read     log10 P,
                                                                          sigma (mV)   margin   256 cells
 =======  ===========  ================  ======  ==========  ===========  ===========  =======  ==========
-tt       1.493        1.518             1.7%    441         11.4         19.5         19.5     -81.5
-ss_cold  3.884        3.805             2.1%    310         9.8          11.3         20.6     -91.7
-ff_hot   1.122        1.169             4.1%    392         12.8         18.9         17.1     -62.8
-sf_cold  3.471        3.372             2.9%    286         9.0          7.7          24.2     -126.2
-fs_hot   1.375        1.419             3.1%    424         12.8         22.6         16.3     -56.9
+tt       1.530        1.559             1.9%    531         10.9         17.8         25.4     -139.4
+ss_cold  3.960        3.878             2.1%    336         9.8          10.7         23.0     -114.3
+ff_hot   1.144        1.194             4.2%    524         12.8         21.7         20.8     -93.1
+sf_cold  3.506        3.407             2.9%    302         8.4          6.7          28.1     -170.7
+fs_hot   1.417        1.450             2.3%    554         12.8         26.8         18.7     -74.6
 =======  ===========  ================  ======  ==========  ===========  ===========  =======  ==========
 
 The sense testbench's own spread under mismatch moves every device, the one-shot and decoder
 that place the word line and SAE as well as the cell, so its sample sigma is larger than the
-model's, which is the cell alone. In the CI run of commit b6b6029 the bench's sigma of the
-smaller split is 18.8 mV at sf and 36.4 mV at fs (1.40 V, -40 C) and 33.9 mV at ff, 1.40 V,
-125 C, against the model's 7.7 mV at sf_cold, whose supply and temperature are the same. The
+model's, which is the cell alone. In the CI run of commit 1f57e77 the bench's sigma of the
+smaller split is 19.6 mV at sf and 30.8 mV at fs (1.40 V, -40 C) and 33.3 mV at ff, 1.40 V,
+125 C, against the model's 6.7 mV at sf_cold, whose supply and temperature are the same. The
 split below was made on the circuits of commit 7652641, before the present sense amplifier, by
 rerunning the sense testbench's sample decks with extra probes (per read, 1 read / 0 read, in
 mV; the model's column is the cell alone at the same supply and temperature):
@@ -385,7 +436,7 @@ March C- sequencer
 0xFF) and once with the checkerboard (0x55 and 0xAA), one access a cycle, 644 cycles from start
 to done. The elements are a table of bit masks (direction, read value, write value), and the
 expected word of each read rides a pipeline of READ_LATENCY stages to meet Q. READ_LATENCY is 1,
-the model's access at ss, 1.40 V, -40 C (3.88 ns) rounded up to 20 ns cycles, and a test holds
+the model's access at ss, 1.40 V, -40 C (3.96 ns) rounded up to 20 ns cycles, and a test holds
 the two files to that. An X on Q turns pass to X rather than counting as a match.
 
 The testbench (``tb/march_tb.sv``) runs a good behavioural macro (``tb/ullvar_behav.sv``, whose
@@ -477,51 +528,59 @@ stopped working, so no crossing became a row of its own.
 Energy
 ------
 
-The power testbench measures 284.9 uW at tt, 1.8 V, 50 MHz with the repair off (CI run of commit
-1bb48c3), against 150 uW, and the row stands in the open items; the lock marks it out of reach.
-The best figure, 281.5 uW, was measured before the spare row. The testbench feeds each block
-group from a supply of its own, which together are the macro's supply, and prints the groups as
-the energy rows, in pJ a cycle (same run):
+The power testbench measures 286.9 uW at tt, 1.8 V, 50 MHz with the repair off (CI run of
+commit 1f57e77), against 150 uW, and the row stands in the open items as unmet and recorded as
+out of reach: the lock names the records of its rounds of rework, ``doc/energy/round4.rst`` to
+``round7.rst``. The best figure, 281.5 uW, was measured before the spare row. Since then the
+spare row added 0.07 pJ a cycle and the drawn BOOST channel's stronger drivers 0.04 pJ (284.9 to
+287.0 uW); SAE held back for the read window changed nothing that shows (287.0 to 286.9 uW,
+``make energy-detail`` on the circuits before and after). The testbench feeds each block group
+from a supply of its own, which together are the macro's supply, and prints the groups as the
+energy rows, in pJ a cycle (CI run of commit 1f57e77):
 
 =========================================  =====
 Block group                                pJ
 =========================================  =====
-Clock buffer, registers, control drivers   1.43
+Clock buffer, registers, control drivers   1.46
 One-shot delay line and windows            0.70
 Predecoder, row decoder, compare, spare    0.40
-16 columns (extracted)                     2.68
+16 columns (extracted)                     2.69
 8 sense amplifiers and output stages       0.49
-Total                                      5.70
+Total                                      5.74
 =========================================  =====
 
 ``make energy-detail`` runs the same deck again with a supply for each sub-block, and adds them
-up by the groups of the revised energy budget (commit de2e76c, pJ a cycle; the bitline rows are
-half of the write and of the read cycle's bitline precharge):
+up by the groups of the revised energy budget (commit 5e3037b, whose circuits are those of the
+CI run; pJ a cycle; the bitline rows are half of the write and of the read cycle's bitline
+precharge):
 
 ==============================================  =====  ======
 Budget group                                    pJ     budget
 ==============================================  =====  ======
 Bitlines on writes, written and half-selected   0.63   0.57
-Bitlines on reads                               0.36   0.15
-Kick plates                                     0.93   0.88
+Bitlines on reads                               0.35   0.15
+Kick plates                                     0.94   0.88
 Boost logic and write drivers                   0.74   0.25
 Precharge line (PRE_N)                          0.26   0.18
 Clock buffer and registers                      0.65   0.50
-WLE, SAE, BOOST, WSEL and RSEL drivers          0.51   0.35
+WLE, SAE, BOOST, WSEL and RSEL drivers          0.54   0.35
 One-shot stages and windows                     0.70   0.35
 Decoder and word line                           0.40   0.32
-Sense amplifiers and outputs                    0.49   0.50
+Sense amplifiers and outputs                    0.50   0.50
 Other (cells, read mux, wiring)                 0.02
-Total                                           5.70   4.05
+Total                                           5.74   4.05
 ==============================================  =====  ======
 
-A write cycle takes 7.62 pJ and a read 4.10 pJ. The spare row costs 0.07 pJ a cycle with the
+A write cycle takes 7.69 pJ and a read 4.11 pJ. The spare row costs 0.07 pJ a cycle with the
 repair off: the compare takes 0.02 pJ (its buffered address rails switch on every address
 change, so it is 0.13 pJ on a write to a new word and nothing on the read of the same word), the
 spare row's path 0.004 pJ, the predecoder's NAND3 under WLE and its larger decode inverter 0.01
 pJ, the address registers 0.01 pJ for the compare's input buffers, and the 17th cell on every
-bitline 0.02 pJ in the bitline rows (against the split at commit 69bfab9). The sense amplifier and output
-stage of the read path took their group from 0.69 to 0.49 pJ, inside its budget. Before them,
+bitline 0.02 pJ in the bitline rows (against the split at commit 69bfab9). The BOOST drivers for
+the met2 risers put 0.03 pJ on the drivers' group (0.51 to 0.54 pJ). A read word line closed later
+for the read window as well (commit 3199c70, since undone) put 0.02 pJ on the read bitlines. The
+sense amplifier and output stage of the read path took their group from 0.69 to 0.49 pJ, inside
+its budget (0.495 against 0.50). Before them,
 the read window through the matched decoder took the read bitlines from 0.40 to 0.35 pJ, BOOST
 decoded per column of the pair took 0.04 pJ off its driver, and the minimum precharge with a
 smaller PRE_N driver 0.07 pJ off the precharge line. The settled NEG costs 0.28 pJ in the clamp
@@ -529,80 +588,128 @@ and its logic, and the extra ballast 0.05 pJ in the kick. Every group but the se
 is over its budget. The design failures (Supply power over the limit) give each group's cause
 and the tries.
 
+Runs outside CI
+---------------
+
+Rows that repeat what a locked row already covers run as make targets, each of which prints its
+figures and exits non-zero on a miss. Each was run once on the design as it stands (the
+write-margin and offset benches simulate only the cell and the amplifier, which have not changed
+since their runs; the read window's 100 samples ran the target's command on a copy of the tree
+with the circuits of commit 1f57e77):
+
+==================  ========================  ====================================================
+Target              Run                       Figures
+==================  ========================  ====================================================
+read-window         circuits of commit        100 samples at ff, 1.40 V, 125 C: 0 read errors,
+                    1f57e77, 2026-12-26,      split at SAE 165.9 to 386.3 mV, mean 290.3 mV,
+                    33 CPU-minutes            sigma 42.0 mV, 164.4 mV at the mean less three
+                                              sigmas (section Read window in sigmas)
+repair-corners      commit 5e3037b,           repaired accesses at ss_cold and ff_hot: 0 errors,
+                    2026-12-26, 8.2           compare lead over WLE 100.2 (ff_hot) to 231.6 ps
+                    CPU-minutes               (ss_cold)
+spare-boost         commit 5e3037b,           spare row's boost at five corners, 1.40 and 1.98 V:
+                    2026-12-26, 4.5           level -259.1 to -136.4 mV, assist at least 1.66
+                    CPU-minutes               stages, release at least 166.9 ps, compare lead
+                                              97.2 to 242.4 ps, replaced row's word line at most
+                                              6.9 mV
+register-timing     commit 5e3037b,           setup of the D0 and CEN registers 41.5 to 231.9 ps
+                    2026-12-26, 4.3           (ss_cold worst), hold -73.0 to 15.4 ps (ff_hot
+                    CPU-minutes               worst), against 500 ps
+write-margin        commit 53ddf97,           50 samples a condition, 1.40 V: mean 345.7 to
+                    2026-12-26                642.8 mV with the low bitline at 0 V and 474.7 to
+                                              778.9 mV at -120 mV, sigmas 52.2 to 55.1 mV
+                                              (section What the assist buys)
+sense-offset        commit 53ddf97,           30 samples at tt, sf and fs, 1.40 V, -40 C: offset
+                    2026-12-26                sigma 8.10 to 8.84 mV (fs worst), mean 0.53 to
+                                              0.56 mV, against 12 mV
+==================  ========================  ====================================================
+
+The planted kick polarity is judged on the spare row's boost rows, two runs, where boost_level
+runs ten; with the fault the spare row's level is +47.6 mV.
+
 CPU time
 --------
 
-The CI run of commit b6b6029 (``bash .ci/run`` in a clean clone, 2026-12-25) took 37.3 minutes
-on 8 cores and 280 CPU-minutes in all, against the plan's 200; the open items carry the miss.
-signoff runs as many benches at once as memory allows (a macro run holds about 3 GB). The time
-by bench, as wall time of the single-threaded runs from their run folders (so with the
-contention of up to eight runs at once):
+The CI run of commit 1f57e77 (``bash .ci/run`` in a clean clone with an empty HOME and
+CI=true, 2026-12-26, 8 cores) took 42.1 minutes and 254.1 CPU-minutes of user time (15,248 s,
+with 4.7 minutes of system time), against the plan's 190; the open items carry the miss. The
+issue's starting point was 265 CPU-minutes. signoff runs as many benches at once as memory
+allows (a macro run holds about 3 GB). The time by bench, as wall time of the single-threaded
+runs from their run folders, so with the contention of up to eight runs at once (266.4 minutes
+in all against 254.1 of user time):
 
 =========================================  ======  ============
 Bench                                      Runs    CPU-minutes
 =========================================  ======  ============
-checkerboard (5 corners, 1.40 and 1.98 V)  10      90.7
-checkerboard_noassist (5 corners)          5       43.9
-model (5 corners, with the transistor      5       27.8
-read)
-sense (90 samples and the nominal runs)    92      21.0
-write (90 samples, 1.30 V)                 91      18.3
-function (5 corners)                       5       14.7
-function_repair (tt, ss_cold, ff_hot)      3       11.8
-write_margin (7 conditions, 50 samples)    350     6.3
-power                                      1       4.3
-register_timing                            5       4.1
-boost_spare (5 corners, 1.40 and 1.98 V)   10      3.9
-sense_offset (90 samples)                  90      3.7
-read (main and spare row)                  1       3.6
-boost                                      10      3.2
-standby                                    1       2.0
+checkerboard (5 corners, 1.40 and 1.98 V)  10      100.4
+checkerboard_noassist (5 corners, 1.62 V)  5       46.4
+sense (90 samples and 2 nominal runs)      92      37.4
+function (5 corners)                       5       16.2
+write (90 samples, 1.30 V)                 91      15.7
+model (5 corners, with the two-cycle       5       14.5
+transistor read)
+planted faults                             14      11.5
+function_repair (tt)                       1       4.9
+power                                      1       4.5
+read (main and spare row)                  1       4.3
+boost (5 corners, 1.40 and 1.98 V)         10      3.7
+standby                                    1       2.2
 flow (OpenROAD, one run)                   1       1.9
-rsnm                                       250     1.9
+rsnm                                       250     1.8
+boost_spare (ff_hot and ss_cold, 1.40 V)   2       0.8
 march, reset (Icarus)                      2       under 0.1
-planted faults                             19      17.2
-column configuration                       11      0.3
+column configuration                       14      0.4
 =========================================  ======  ============
 
-The spare row added about 50 CPU-minutes to the CI run of commit 5182328 (231). Its own runs
-are 27: the repaired accesses (11.8), the spare row's boost and compare runs (3.9), the planted
-compare slip on the repaired run at tt (7.6 of the faults) and the spare row's read in the read
-deck (about 1). The rest is the larger circuit in every deck: the checkerboards gained 6.5
-minutes with 16 more cells and the compare, the model 6 (its transistor read is the read deck,
-three cycles longer), and the slice decks of the sense and write benches 8 between them, with
-the compare, the spare row's path and 16 more cells in the slice. The repaired accesses run
-in a deck of their own at three corners, because in the function deck they would have run at
-all five.
+What left CI for make targets (design notes, Runs outside CI): the repaired accesses at ss_cold
+and ff_hot (two macro runs, about 7.9 minutes in the CI run of commit b6b6029), the spare row's
+boost beyond ff_hot and ss_cold at 1.40 V (eight slice runs, about 3.1), the write-margin sweep (6.3), the
+registers' setup and hold (4.1) and the amplifier's offset sweep (3.7). The planted kick
+polarity is judged on the spare row's two boost runs instead of the ten of boost_level (faults
+17.2 to 11.5), and the model's transistor read is a two-cycle deck (27.8 to 14.5). The
+checkerboards end at the last read's sample and leave the step to the error control; a
+truncation tolerance of 10 saved another 8 to 10% of them but read 72 bits wrong at tt, 1.40 V
+on the read window's circuits, and went back to the default (design failures).
 
-Before the spare row, from 268 CPU-minutes in the CI run of commit 4febeb5 to 231 in that of commit 5182328, CI lost the energy testbench's
-macro run (folded into the power testbench), and gained the sense rows at ff, 1.40 V, 125 C,
-the cold write-margin rows and a function testbench capped at 200 ps. What brought the macro
-runs down is the operating point. ngspice's operating point with ``.ic`` looks up every circuit
-node in the matrix row of each forced node at every iteration (ZeroNoncurRow in its load
-routine), so the 513 forced nodes of a macro deck cost 0.3 s an iteration, against about 10 ms
-for a transient iteration, and the operating point took 68 s of the 80 s of a checkerboard deck
-run to 6 ns at ss, 1.40 V, -40 C. The benches now force one node a cell (the other follows
-through the cell's inverter) and skip the direct Newton attempt, which went on to gmin stepping
-in every macro and slice run looked at: 25 s for the same run, and 10.5 to 7.7 s for a slice
-deck. All 256 cells started in their set states at every corner and at 1.40, 1.62 and 1.98 V,
-and the checkerboard at ss, 1.40 V, -40 C and at ff, 1.98 V, 125 C gave 0 errors and 0 flips as
-before (``signoff sim`` on the testbenches of commit d5c989b).
-
-The rest is the macro's transient: about 5,000 time points of 16,100 unknowns for a 66-cycle
+What remains is the locked rows themselves. The checkerboards alone are 147 of the 266 minutes,
+nine to ten minutes a run: the macro's transient, 5,000 to 5,900 time points of 16,100 unknowns a
 checkerboard, because the kit's MOSFETs carry body-resistance nodes (rbodymod = 1), at about six
-Newton iterations a point. Three ways to shorten it were tried on copies of signoff's run
-folders at ss, 1.40 V, -40 C and rejected:
+Newton iterations a point and three quarters of the time in device evaluation. With the
+function, sense and write mismatch, model, power, read, boost, standby, SNM and flow rows the
+locked rows take about 235 of the 266 minutes, or about 225 CPU-minutes at this run's ratio of
+user to wall time, so 190 is out of reach without a faster run per deck whatever the project's
+own rows do. Those take about 31 minutes: the sense runs at ff, 1.40 V, 125 C (13.8), the planted
+faults (11.5), the repaired accesses at tt (4.9) and the spare row's boost (0.8).
 
-- ngspice's device bypass: no gain in the transient (69 against 67 s over 300 ns);
-- a truncation-error tolerance twice ngspice's (trtol = 14): the transient 22% shorter, but the
-  full checkerboard then sampled 136 wrong levels on the outputs and cells;
-- the pins changing 1 ns after the clock edge and a 30% duty, so that their edges and the
-  clock's fall land inside the access: 1,349 time points over 300 ns against 1,179.
+On two cores the run is longer than CI's 120 minutes. A clean clone of commit 01c022b under
+``taskset -c 0,1`` ran each macro deck in about the same time as on 8 cores (function 234 to 283 s,
+checkerboard 546 to 656 s a run) and had done about 97 CPU-minutes when it was stopped at 48.5
+minutes to free the machine for the 8-core run; at 254 CPU-minutes the whole run would take
+about 130 minutes on two cores. That run was not taken to its end.
 
-The CI run of commit f0a5712, whose benches differ only in the second slice column's initial
-conditions, took 33.4 minutes on 8 cores and 255 CPU-minutes, every bench about a tenth longer
-than above (checkerboards 94 and 48, model 24, sense 19, write 17, function 15): the sum of wall
-times moves by that much between runs of the same benches on this machine.
+Before the spare row, from 268 CPU-minutes in the CI run of commit 4febeb5 to 231 in that of
+commit 5182328, CI lost the energy testbench's macro run (folded into the power testbench), and
+gained the sense rows at ff, 1.40 V, 125 C, the cold write-margin rows and a function testbench
+capped at 200 ps. What brought the macro runs down then is the operating point. ngspice's
+operating point with ``.ic`` looks up every circuit node in the matrix row of each forced node
+at every iteration (ZeroNoncurRow in its load routine), so the 513 forced nodes of a macro deck
+cost 0.3 s an iteration, against about 10 ms for a transient iteration, and the operating point
+took 68 s of the 80 s of a checkerboard deck run to 6 ns at ss, 1.40 V, -40 C. The benches now
+force one node a cell (the other follows through the cell's inverter) and skip the direct Newton
+attempt, which went on to gmin stepping in every macro and slice run looked at: 25 s for the same
+run, and 10.5 to 7.7 s for a slice deck. All 256 cells started in their set states at every
+corner and at 1.40, 1.62 and 1.98 V, and the checkerboard at ss, 1.40 V, -40 C and at ff, 1.98 V,
+125 C gave 0 errors and 0 flips as before (``signoff sim`` on the testbenches of commit d5c989b).
+
+Ways to shorten the transient that were tried and rejected on copies of signoff's run folders at
+ss, 1.40 V, -40 C: ngspice's device bypass (no gain in the transient, 69 against 67 s over
+300 ns), a truncation tolerance of 14 (22% shorter, but 136 wrong sampled levels on the outputs
+and cells), and the pins changing 1 ns after the clock edge with a 30% duty (1,349 time points
+over 300 ns against 1,179). The design failures (Solver tolerances tried for CI time) give the
+others: reltol = 2e-3, gear integration, chgtol, smooth pin edges, itl4 and xmu, and the
+tolerance of 10. The sum of wall times moves by about a tenth between runs of
+the same benches on this machine.
 
 The column's own configuration (DRC, LVS, extraction, the slice bench and its fault) takes under
-a minute. The supply sweep and the crossings are make targets outside CI.
+a minute. The supply sweep, the crossings and the runs listed under Runs outside CI are make
+targets outside CI.

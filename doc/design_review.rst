@@ -6,7 +6,9 @@ specification added four cases (S1 to S4). Working through the first circuits ad
 (D1 to D4), and a review of the first cut, with its CI run and benches run on a copy with extra
 probes, added L1 and W1 to W5. The model and the sequencer added M1 to M3. A review of the built specification added B1 to
 B6, the review of the plan's energy revision V1, V3, V4 and V6, and its spare row V2, V5 and V7
-to V9. This table keeps each finding with its fix and the check that
+to V9. The review of the energy revision and the spare row as built added G1 to G6, and the
+review of the plan's Revision 3 (the periphery drawn) P2, which had to be settled before the row
+path is drawn. This table keeps each finding with its fix and the check that
 covers it. Figures quoted here come from the runs named in the last column.
 
 .. list-table::
@@ -314,15 +316,18 @@ covers it. Figures quoted here come from the runs named in the last column.
      - The repaired accesses run in their own deck at tt, ss_cold and ff_hot only, and the
        planted compare slip is judged at tt alone.
      - CI's own time: 280 CPU-minutes, 37.3 minutes on 8 cores (CI run of commit b6b6029),
-       still over the 200 of the plan; the open item ci-time and the design notes (CPU time)
-       give the split by bench
+       still over the 200 of the plan; 254 CPU-minutes in the CI run of commit 1f57e77 (G2);
+       the open item ci-time and the design notes (CPU time) give the split by bench
    * - V7
      - A planted swap of two RED_A bits hides whenever those bits are equal.
      - minor
      - The repaired run uses 0011 and then 0101. The planted swap of RED_A0 and RED_A1 works
        at 0011 and repairs row 6 in place of row 5 at 0101.
      - function_repaired (0 errors at tt, ss_cold, ff_hot) and the planted compare_swap fault,
-       caught by function_repaired_tt, CI run of commit 1bb48c3
+       caught by the repaired run at tt, CI run of commit 1bb48c3; since commit e25d37a the
+       repaired run is in CI at tt alone (function_repaired, with the fault, CI run of commit
+       1f57e77) and at ss_cold and ff_hot in make repair-corners (0 errors at both, commit
+       5e3037b)
    * - V8
      - The sequencer applied the repair with its clock running, where the pins could change
        only with the clock stopped.
@@ -337,3 +342,75 @@ covers it. Figures quoted here come from the runs named in the last column.
      - 18 nA a cell.
      - standby_leakage (2.09 uA for the whole macro at ff, 1.98 V, 125 C, 272 cells, so at most
        7.7 nA a cell), CI run of commit 1bb48c3
+   * - G1
+     - The lock named supply_power's rounds in prose where signoff reads each entry as the path
+       of an attempt's record, so the row showed as an error instead of unmet and recorded as
+       out of reach.
+     - serious
+     - One short record a round, doc/energy/round4.rst to round7.rst (what changed, the run
+       and its commit, the power figure and the split by group), which the lock now names.
+     - supply_power, unmet and recorded as out of reach at 286.9 uW, CI run of commit 1f57e77
+   * - G2
+     - CI did not fit a 2-core machine: the clean clone under two cores was still in the spec
+       check after 121 minutes, about 140 in all against 120.
+     - serious
+     - Rows that repeat a locked row's coverage became make targets (repaired accesses at
+       ss_cold and ff_hot, the spare row's boost beyond ff_hot and ss_cold at 1.40 V, the
+       write-margin sweep, the registers' setup and hold, the amplifier's offset sweep); the
+       planted kick polarity is judged on the spare row's two boost runs; the model's
+       transistor read is a two-cycle deck; the checkerboards leave the step to the error
+       control and end at the last read's sample, and the write testbench ends before the
+       clock falls, each compared with the former settings first (design notes, CPU time). A
+       truncation tolerance of 10 on the checkerboards was taken and dropped again: it read 72
+       bits wrong at tt, 1.40 V on the read window's circuits (design failures). Still open:
+       the locked rows alone take more than 190 CPU-minutes at the present speed a run.
+     - CI's own time in the CI run of commit 1f57e77 (design notes, CPU time); open in the
+       pending row ci-time
+   * - G3
+     - The read split at ff, 1.40 V, 125 C was met on its own draw only; a 100-sample draw
+       gave 116 mV at the mean less three sigmas, and with the sense testbench's step
+       corrected 93.6 mV, with 7 of 100 samples under 150 mV.
+     - minor
+     - The criterion is the mean less three sigmas of at least 60 samples, at least 150 mV;
+       SAE held back by a weaker SAE NAND (design notes, Read window in sigmas; a later close
+       of the read word line as well was taken and dropped again, design failures); the sense
+       testbench's step is set by a tight truncation tolerance.
+     - make read-window's command on the circuits of commit 1f57e77 (100 samples, seed
+       20261226: mean 290.3 mV, sigma 42.0 mV, 164.4 mV at the mean less three sigmas, least
+       165.9 mV); sense_split_hot_3sigma (187.2 mV on 30 samples) and sense_split_hot (least
+       223.9 mV), CI run of commit 1f57e77
+   * - G4
+     - The estimated wire loads follow the first floorplan, not the drawn slice: the select
+       lines run about 100 um under the sense amplifiers against 20 um estimated, and PRE_N
+       climbs 48 um to the precharge strip.
+     - minor
+     - Open: the row and sense paths are drawn next, and only the lines that leave drawn
+       blocks stay estimated, from the drawn pitches.
+     - not yet covered (every macro row, once the periphery is drawn)
+   * - G5
+     - The spare row's path holds an ideal capacitor for its predecode wire inside an IP
+       netlist, which LVS of a drawn block refuses.
+     - minor
+     - Open: the wire is drawn with the row path.
+     - not yet covered (the row path's LVS)
+   * - G6
+     - At 1.98 V the boost reaches about -259 mV, so the written cell's pass gate and the write
+       driver's pull-down see about 2.24 V from gate to source, and unselected cells holding a
+       1 on the boosted column see it across their pass gates, on 1.8 V devices.
+     - minor
+     - The datasheet states the stress under its operating conditions; the boost testbench
+       prints it (stress_v, stress_ps) at every corner and both supplies.
+     - boost testbench (stress_v 1.57 to 2.24 V), CI run of commit 1f57e77; the durations in
+       the datasheet from signoff sim of the boost testbench of commit 5e3037b (0.53 to 0.82 ns
+       at 1.98 V)
+   * - P2
+     - BOOST was one met1 strip from edge to edge, so abutted slices would join BOOST0 and
+       BOOST1 and the two drivers would fight on every assisted write; the netlist keeps the
+       nets apart, so no testbench could show it.
+     - serious
+     - BOOST enters each slice on met2 from the bottom edge, and its met1 strip stops short of
+       both slice edges; the BOOST drivers' PMOS went from 2.52 to 3.78 um for the risers'
+       load (design failures).
+     - column.toml SIGNOFF PASS (DRC, LVS, slice_boost -169.9 to -258.3 mV) and the boost rows
+       (-136.4 to -258.9 mV, NEG at the kick's start at most 9.0 mV, assist at least 1.66
+       stages), CI run of commit 1f57e77

@@ -469,7 +469,10 @@ corner, before a bench took it (``signoff sim`` on scratch copies of the decks):
 - The checkerboards took a truncation tolerance of 10 with the step left to the error control
   and the run ending at the last read's sample: every sampled cell and Q level within 0.5 uV of
   the former settings at tt and ss, 1.40 V, and at ff, 1.98 V, 125 C, for 14 to 15% less time
-  (commits 8a31b0b and 53ddf97).
+  (commits 8a31b0b and 53ddf97). On the read window's circuits the tolerance of 10 read 72 bits
+  wrong at tt, 1.40 V, and the checkerboards went back to the default tolerance (below, A loose
+  truncation tolerance cut the one-shot short); they keep the step left to the error control
+  and the shorter run.
 - itl4 = 20 and xmu = 0.4 on a short checkerboard: no gain.
 - Clock and pin edges from smooth behavioural sources: the solver stepped over clock edges, which
   then have no breakpoints, and a variant that kept only the breakpoints saved about 4%.
@@ -478,6 +481,11 @@ corner, before a bench took it (``signoff sim`` on scratch copies of the decks):
   62.9 ps against 112.2 ps with the 200 ps cap, so that deck keeps its cap.
 - The standby deck with a shorter settling window read 2.138 uA against 2.088 uA, so it keeps
   its window.
+- The function testbench with trtol = 10 and a 1 ns or 20 ns step cap in place of its 200 ps cap:
+  0 errors and every Q level at the strobes within 0.34 mV at ss, 1.40 V, -40 C and ff, 1.98 V,
+  125 C, for 15 to 35% less time (about 5 CPU-minutes over its runs), but the read word lines'
+  peaks moved by up to 24 mV, so the pulse that the cap was set for is resolved less finely.
+  The deck keeps its cap.
 
 The repair compare settled after WLE
 ------------------------------------
@@ -553,13 +561,51 @@ and 7 samples under 150 mV, with no read error.
 Cause: the window was placed for 150 mV in the weakest of 30 samples, a two-sigma statement,
 and the 50 ps step of the sense testbench added about 20 mV to every split.
 
-Fix: SAE held back by a weaker SAE NAND (0.5 um in series, 0.84 before) and the read word line
-closed later by a weaker pull-up on WLE's input inverter (2.0 um, 3.0 before). On the same draw
-the split has a mean of 320.0 mV and a sigma of 41.6 mV, 195.2 mV at the mean less three sigmas and
-194.9 mV at the least (commit 3199c70). A whole stage more (WLE_W to T7_N, SAE_W from T8) gave
-390 mV without mismatch, but 2.6 uW more at tt (1.3 uW more than the change taken) and a whole
-stage more of read access, so the smaller change went in. Read access at ss, 1.40 V, -40 C went from 3.81 to 3.88 ns, and the power
-testbench from 287.0 to 288.3 uW.
+Fix: SAE held back by a weaker SAE NAND (0.5 um in series, 0.84 before). With the read word line
+also closed later by a weaker pull-up on WLE's input inverter (2.0 um, 3.0 before), the same draw
+gave a mean of 320.0 mV and a sigma of 41.6 mV, 195.2 mV at the mean less three sigmas (commit
+3199c70), but that pull-up moved the write word line and NEG's start (below, NEG above VSS at the
+kick after the read window's change) and went back. With SAE's change alone the same draw gives
+a mean of 290.3 mV and a sigma of 42.0 mV, 164.4 mV at the mean less three sigmas and 165.9 mV at
+the least (``make read-window``'s command on the circuits of commit 1f57e77). A whole stage more
+(WLE_W to T7_N, SAE_W from T8) gave 390 mV without mismatch, but 2.6 uW more at tt and a whole
+stage more of read access, so the smaller change went in.
+
+A loose truncation tolerance cut the one-shot short
+---------------------------------------------------
+The CI run of commit 01c022b read 72 bits wrong in the checkerboard at tt, 1.40 V: nine reads
+left Q at the word read before, while every cell held its data. The checkerboards ran with a
+truncation tolerance of 10, which had matched ngspice's default to a microvolt on the sampled
+levels of the earlier circuits. Rerun to 720 ns with every point written, the failing read
+(word 1) took 55 points against 72 with the default: the one-shot's GO fell 0.8 ns early, SAE was
+0.2 ns wide against 0.9 ns, and the amplifier gave a 0 for a 1. With the default tolerance the
+whole run read 0 errors, and its one-shot edges fell on the same points as with the former 1 ns
+step cap.
+
+Cause: the error control with a tolerance of 10 let the step grow across the delay line's edges,
+and the read window's changes (commit 3199c70) moved those edges to where it stepped over them;
+sampled levels at a few corners cannot show that a setting is safe on a self-timed circuit.
+
+Fix: the checkerboards keep the step left to the error control and the run ending at the last
+read's sample, with the default truncation tolerance (commit 1f57e77): 0 errors at tt, 1.40 V
+when the failing run's deck was rerun with the default, and 0 errors and 0 flips at every corner
+and both supplies in the CI run of commit 1f57e77. The time that the tolerance saved, 8 to 10% of
+the checkerboards by the earlier comparison, is back in CI.
+
+NEG above VSS at the kick after the read window's change
+--------------------------------------------------------
+In the same CI run boost_neg_start read 10.10 mV at fs, 1.98 V, 125 C, past the 10 mV row; it was
+9.03 mV on the circuits before the read window's change. Run on that corner with each half of the
+change alone, the weaker SAE NAND gave 9.03 mV and the 2.0 um pull-up on WLE's input inverter
+10.10 mV: the smaller pull-up lets WLEB fall sooner, so the write word line opened 13 ps earlier
+(6.003 against 6.016 ns in the run), with the kick's timing unchanged. A BOOST driver of 4.2 um
+with the pull-up kept gave 9.37 mV.
+
+Cause: the pull-up was sized for the read window's close and checked on reads, and the boost rows
+were not rerun before the CI run; it also sets when the write word line opens, against which
+NEG's start has only about 1 mV of margin at fs, 1.98 V, 125 C.
+
+Fix: the pull-up is 3.0 um again and the read window keeps SAE's change alone (commit 1f57e77).
 
 Testbench issues
 ----------------
@@ -592,6 +638,10 @@ or faked results.
   figures: the model's decks did not include the compare and the spare row's path, and the
   register testbench still wired the periphery's wire loads with their old port list. Both now
   follow the top level.
+- The boost testbench's stress duration ran from the bitline's first fall through -10 mV to its
+  first rise. At sf, 1.40 V, -40 C the released clamp leaves the bitline a millivolt either side
+  of -10 mV before the kick, so it read 130 ps where the bitline stays below ground for 1.50 ns
+  (CI run of commit 1f57e77). It now runs to the last rise (commit 5e3037b).
 - The bit-0 slice's lumped loads of the other columns came from the schematic. On the extraction
   the column measured 49 fF (BOOST) and 45 fF (WSEL) where 40 and 29 fF were lumped. They now come
   from the slice testbench's input-charge figures.
