@@ -636,7 +636,11 @@ with 4.7 minutes of system time), against the plan's 190; the open items carry t
 issue's starting point was 265 CPU-minutes. signoff runs as many benches at once as memory
 allows (a macro run holds about 3 GB). The time by bench, as wall time of the single-threaded
 runs from their run folders, so with the contention of up to eight runs at once (266.4 minutes
-in all against 254.1 of user time):
+in all against 254.1 of user time). A second run of the same benches, on commit 7ed8e70 (which
+changed only the documents, the stress measure's end and the behavioural macro's access time),
+gave every figure equal and took 41.1 minutes and 276.2 CPU-minutes of user time (16,573 s), with
+the benches' wall times 6 to 19% longer: the user time of a whole run moves by about a tenth
+between runs on this machine. The split of the first run:
 
 =========================================  ======  ============
 Bench                                      Runs    CPU-minutes
@@ -684,8 +688,8 @@ faults (11.5), the repaired accesses at tt (4.9) and the spare row's boost (0.8)
 On two cores the run is longer than CI's 120 minutes. A clean clone of commit 01c022b under
 ``taskset -c 0,1`` ran each macro deck in about the same time as on 8 cores (function 234 to 283 s,
 checkerboard 546 to 656 s a run) and had done about 97 CPU-minutes when it was stopped at 48.5
-minutes to free the machine for the 8-core run; at 254 CPU-minutes the whole run would take
-about 130 minutes on two cores. That run was not taken to its end.
+minutes to free the machine for the 8-core run; at 254 to 276 CPU-minutes the whole run would
+take about 130 to 140 minutes on two cores. That run was not taken to its end.
 
 Before the spare row, from 268 CPU-minutes in the CI run of commit 4febeb5 to 231 in that of
 commit 5182328, CI lost the energy testbench's macro run (folded into the power testbench), and
