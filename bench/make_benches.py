@@ -237,10 +237,10 @@ def write_deck(name, text, expectations=None):
         (HERE / f"{name}.json").write_text(json.dumps(expectations, indent=1) + "\n")
 
 
-def sampled_control(names, tran, interp=True, options=""):
+def sampled_control(names, tran, interp=True):
     """A .control block that runs `tran` and writes the named vectors to samples.txt."""
     return "\n".join([
-        (".options interp " + options).strip() if interp else "* the solver's own points are written",
+        ".options interp" if interp else "* the solver's own points are written",
         ".control",
         "save " + " ".join(names),
         tran,
